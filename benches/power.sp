@@ -1,0 +1,51 @@
+telmar-drive power at -2 dBm
+.include $ROOT/ip/core.sp
+.include $ROOT/ip/telmar_drive.sp
+.param freq=1.71e9 vsrc=0.502
+
+* bench supply through the bond wire
+Vsup vsrc_n 0 {vdd}
+Rbw vsrc_n bw 0.1
+Lbw bw vdd 1n
+
+* 50 ohm source at -2 dBm available, DC-blocked outside the IP
+Vrf src 0 dc 0 sin(0 {vsrc} {freq})
+Rs src s1 50
+Cblk s1 s2 100p
+Vin s2 rfin 0
+
+* reference current, static pins through 1 kohm
+Iref vdd iref 50u
+Vt2 t2 0 {vdd}
+Rt2 t2 trim2 1k
+Rt1 trim1 0 1k
+Rt0 trim0 0 1k
+Rtest test 0 1k
+
+* tester loads
+Rdet det 0 10meg
+Cdet det 0 10p
+Rdref dref 0 10meg
+Cdref dref 0 10p
+Vat at 0 {vdd-0.2}
+Vatest at atest 0
+
+Rl rfout 0 50
+Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 test det dref atest telmar_drive
+
+.control
+save v(rfin) i(vin) v(rfout) v(vdd) i(vsup) v(xdut.d2) v(xdut.g2)
+tran 5p 200n 0 5p
+let d2 = v(xdut.d2)
+let g2 = v(xdut.g2)
+let vddc = v(vdd)
+write power_1710.raw v(rfin) i(vin) v(rfout) v(vdd) i(vsup) d2 g2 vddc
+alterparam freq=1.785e9
+reset
+tran 5p 200n 0 5p
+let d2 = v(xdut.d2)
+let g2 = v(xdut.g2)
+let vddc = v(vdd)
+write power_1785.raw v(rfin) i(vin) v(rfout) v(vdd) i(vsup) d2 g2 vddc
+.endc
+.end

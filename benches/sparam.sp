@@ -1,0 +1,38 @@
+telmar-drive S-parameters
+.include $ROOT/ip/core.sp
+.include $ROOT/ip/telmar_drive.sp
+
+* bench supply through the bond wire
+Vsup vsrc_n 0 {vdd}
+Rbw vsrc_n bw 0.1
+Lbw bw vdd 1n
+
+* 50 ohm source at -2 dBm available, DC-blocked outside the IP
+Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
+Cblk p1 rfin 100p
+
+* reference current, static pins through 1 kohm
+Iref vdd iref 50u
+Vt2 t2 0 {vdd}
+Rt2 t2 trim2 1k
+Rt1 trim1 0 1k
+Rt0 trim0 0 1k
+Rtest test 0 1k
+
+* tester loads
+Rdet det 0 10meg
+Cdet det 0 10p
+Rdref dref 0 10meg
+Cdref dref 0 10p
+Vat at 0 {vdd-0.2}
+Vatest at atest 0
+
+Vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
+Cblo rfout p2 100p
+Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 test det dref atest telmar_drive
+
+.control
+sp dec 40 1e8 1e10
+write sparam.raw
+.endc
+.end

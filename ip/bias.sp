@@ -1,0 +1,56 @@
+* Bias generator
+.subckt bias vdd vss iref trim2 trim1 trim0 vg1 vg2 iqleg vdb vsnk
+
+* reference mirror
+* 50 uA bench reference, 16 fingers of 4 um so that 12 fingers give 37.5 uA
+XMN0 iref iref vss vss sg13_hv_nmos w=64u l=2u ng=16
+* 12 of 16 fingers: 37.5 uA, four pMOS units of 9.375 uA
+XMN1 vbp iref vss vss sg13_hv_nmos w=48u l=2u ng=12
+* pMOS unit is one 4 um finger at L 1 um, 9.375 uA (12.5% of the M2R current)
+XMP0 vbp vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=4
+
+* driver replica
+* 43 units: 0.40 mA, M1/20 at 8 mA
+XMP1 vg1 vbp vdd vdd sg13_hv_pmos w=172u l=1u ng=43
+* M1R = M1/20, one 5 um finger
+XM1R vg1 vg1 vss vss sg13_hv_nmos w=5u l=0.45u ng=1
+
+* output replica and trim legs
+* base 4 units (50% of nominal), legs 1, 2 and 4 units, code 100 gives 75 uA
+XMPB vg2 vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=4
+XMPT0 leg0 vbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1
+XMPT1 leg1 vbp vdd vdd sg13_hv_pmos w=8u l=1u ng=2
+XMPT2 leg2 vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=4
+* switches wide enough to drop under 20 mV
+XMS0 vg2 trimb0 leg0 vdd sg13_hv_pmos w=4u l=0.45u ng=1
+XMS1 vg2 trimb1 leg1 vdd sg13_hv_pmos w=4u l=0.45u ng=1
+XMS2 vg2 trimb2 leg2 vdd sg13_hv_pmos w=8u l=0.45u ng=2
+* M2R = M2/200 at 75 uA, widened from 6.5 um to 7.3 um for the DIBL of M2 at VDD against M2R at 0.9 V
+XM2R vg2 vg2 vss vss sg13_hv_nmos w=7.3u l=0.45u ng=1
+
+* trim decode
+XIP0 trimb0 trim0 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+XIN0 trimb0 trim0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XIP1 trimb1 trim1 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+XIN1 trimb1 trim1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XIP2 trimb2 trim2 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+XIN2 trimb2 trim2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+
+* quiescent test leg
+* M2/500 as three 9.2 um fingers in series, because a single 2.6 um finger reads 30 to 70% high from its narrow-width threshold shift
+XMQ1 iqleg vg2 q1 vss sg13_hv_nmos w=9.2u l=0.45u ng=1
+XMQ2 q1 vg2 q2 vss sg13_hv_nmos w=9.2u l=0.45u ng=1
+XMQ3 q2 vg2 vss vss sg13_hv_nmos w=9.2u l=0.45u ng=1
+
+* detector follower gate bias
+* follower replica at 18.75 uA, lifted by 18.6 kohm so the follower sources sit near 0.3 V
+XMPD vdb vbp vdd vdd sg13_hv_pmos w=8u l=1u ng=2
+XMB vdb vdb sdb vss sg13_hv_nmos w=80u l=0.45u ng=8
+XRB sdb vss vss rppd w=1u l=72u b=0
+
+* constant-overdrive sink reference
+* wide MT sits near threshold, and its rppd adds a fixed overdrive of 0.17 V
+XMPS vsnk vbp vdd vdd sg13_hv_pmos w=8u l=1u ng=2
+XRS vsnk vt vss rppd w=1u l=35u b=0
+XMT vt vt vss vss sg13_hv_nmos w=40u l=1u ng=4
+.ends bias

@@ -1,0 +1,39 @@
+* Output power detector
+.subckt detector vdd vss rfout vdb vsnk det dref
+
+* attenuator
+* 380 fF over 150 fF plus the follower gate gives about 0.6, so the source stays under 1.2 V at 15 dBm and 1.62 V
+* RFOUT sees about 157 fF in parallel with 127 kohm (small signal, tt, 1.75 GHz), to be absorbed by the output network
+XCA rfout gd cap_cmim w=16u l=16u
+XCB gd vss cap_cmim w=10u l=10u
+* replica attenuator, top plate on VSS
+XCAR vss gr cap_cmim w=16u l=16u
+XCBR gr vss cap_cmim w=10u l=10u
+
+* gate feeds
+* 200 kohm rhigh, the gate feed corner sits near 1.5 MHz
+XRGD vdb gd vss rhigh w=0.5u l=73u b=0
+XRGR vdb gr vss rhigh w=0.5u l=73u b=0
+
+* followers
+* 80 um x 0.45 um = 36 um2 each, wide so that the peak loss and its source resistance stay low
+XMD vdd gd sd vss sg13_hv_nmos w=80u l=0.45u ng=8
+XMR vdd gr sr vss sg13_hv_nmos w=80u l=0.45u ng=8
+
+* sinks
+* about 100 uA at the constant overdrive from vsnk
+XMSD sd vsnk vss vss sg13_hv_nmos w=32u l=1u ng=8
+XMSR sr vsnk vss vss sg13_hv_nmos w=32u l=1u ng=8
+
+* hold capacitors
+* 2 pF, the sink droops the held peak by about 30 mV a carrier period
+XCHD sd vss cap_cmim w=36.5u l=36.5u
+XCHR sr vss cap_cmim w=36.5u l=36.5u
+
+* output filters
+* 1 kohm into 10 pF here and 10 pF at the tester pin
+XRFD sd det vss rppd w=2u l=7.5u b=0
+XRFR sr dref vss rppd w=2u l=7.5u b=0
+XCFD det vss cap_cmim w=81.6u l=81.6u
+XCFR dref vss cap_cmim w=81.6u l=81.6u
+.ends detector

@@ -1,0 +1,4 @@
+* RF pad
+.subckt pad p vss
+C1 p vss 150f
+.ends pad
