@@ -87,9 +87,10 @@ def supply_power(window, supplies):
 def amplifier_figures(window, load, supplies, input_node="rfin", input_source="vin",
                       output_node="rfout", drain="d2", gate="g2", ripple_node="vddc"):
     """Return the power-bench figures of one transient."""
-    output = window.harmonics(output_node, 2)
+    output = window.harmonics(f"v({output_node})", 2)
     pout = load_power(output[1], load)
-    pin = delivered_power(window.harmonics(input_node, 1)[1], window.harmonics(f"i({input_source})", 1)[1])
+    pin = delivered_power(window.harmonics(f"v({input_node})", 1)[1],
+                          window.harmonics(f"i({input_source})", 1)[1])
     pdc, idd = supply_power(window, supplies)
     if pin <= 0:
         raise RawFileError(window.plot.path, f"input power {pin:.4g} W is not positive "
@@ -100,7 +101,7 @@ def amplifier_figures(window, load, supplies, input_node="rfin", input_source="v
     if pout <= 0:
         raise RawFileError(window.plot.path, "no output signal at the carrier")
 
-    drain_voltage = window.raw(drain)
+    drain_voltage = window.raw(f"v({drain})")
     return {
         "pout_dbm": dbm(pout),
         "pin_dbm": dbm(pin),
@@ -110,6 +111,6 @@ def amplifier_figures(window, load, supplies, input_node="rfin", input_source="v
         "gain_db": 10 * np.log10(pout / pin),
         "hd2_dbc": 20 * np.log10(abs(output[2]) / abs(output[1])),
         "vd_peak_v": np.max(drain_voltage),
-        "vgd_peak_v": np.max(np.abs(drain_voltage - window.raw(gate))),
-        "vdd_ripple_mv": abs(window.harmonics(ripple_node, 1)[1]) * 1e3,
+        "vgd_peak_v": np.max(np.abs(drain_voltage - window.raw(f"v({gate})"))),
+        "vdd_ripple_mv": abs(window.harmonics(f"v({ripple_node})", 1)[1]) * 1e3,
     }

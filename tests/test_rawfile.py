@@ -65,7 +65,7 @@ def test_ngspice_transient_values(ngspice_run):
     assert np.allclose(plot["v(rfout)"], 0.9)
     assert np.allclose(plot["i(vsup)"], -0.009)
 
-    # Port sources keep their 50 ohm in the transient too, so rfin sees 100 of 150 ohm
+    # Expect rfin at 100 of 150 ohm, because port sources keep their 50 ohm in a transient
     assert np.max(plot["rfin"]) == pytest.approx(0.5 * 100 / 150, rel=1e-3)
     assert np.allclose(plot["i(vin)"], plot["v(rfin)"] / 100, atol=1e-9)
 
@@ -118,9 +118,10 @@ def test_empty_file(tmp_path):
         load(tmp_path / "empty.raw")
 
 
-@pytest.mark.parametrize("cut", [3000, 100, 10])
+@pytest.mark.parametrize("cut", ["half", 100, 10])
 def test_truncated_file(good_raw, cut):
-    good_raw.write_bytes(good_raw.read_bytes()[:-cut])
+    blob = good_raw.read_bytes()
+    good_raw.write_bytes(blob[:len(blob) // 2 if cut == "half" else -cut])
     with pytest.raises(RawFileError, match=r"good\.raw.*truncated"):
         read_raw(good_raw)
 

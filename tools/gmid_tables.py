@@ -213,21 +213,26 @@ def main():
         return
 
     # Find the M1 and M2 operating points
+    # The model's drain capacitance grows faster than the finger count beyond
+    # about 20 fingers in one instance, so M2 is swept as one of its 13 cells
+    # of 100 um and 10 fingers, exactly as the output stage repeats them.
     points = [
-        ("M2", "nmos", 1300.0, 130, 1, 15e-3),
-        ("M1", "nmos", 100.0, 10, 0, 8e-3),
+        ("M2", "nmos", 100.0, 10, 13, 15e-3),
+        ("M1", "nmos", 100.0, 10, 1, 8e-3),
     ]
     results = []
     fine = frange(0.3, 2.0, 0.005)
     for corner in options.corners:
-        for label, device, width, fingers, rfmode, target in points:
+        for label, device, width, fingers, cells, target in points:
             for vds in (1.62, 1.8):
                 name = f"point_{label}_{corner}_vds{vds:g}"
                 print(f"finding {label} at {target * 1e3:g} mA, VDS {vds:g} V, {corner}", flush=True)
-                rows = sweep(kit, folder, corner, device, width, 0.45, fingers, rfmode,
+                rows = sweep(kit, folder, corner, device, width, 0.45, fingers, 0,
                              [vds], fine, name)
-                point = interpolate(rows, target)
-                point.update(label=label, corner=corner, width_um=width)
+                point = interpolate(rows, target / cells)
+                for key in ("id_a", "gm_s", "gds_s", "cgg_f", "cgd_f", "cdd_f"):
+                    point[key] *= cells
+                point.update(label=label, corner=corner, width_um=width * cells)
                 results.append(point)
 
     fields = ["label", "corner", "width_um"] + COLUMNS
