@@ -3,16 +3,22 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all power test unit signoff pending tables clean
+.PHONY: all setup power test unit signoff pending tables detector-law clean
 
 all: power
 
+# Python packages
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # Main job: the power bench at the typical corner
-power:
+power: setup
 	signoff sim signoff/telmar-drive.toml power --corner tt
 
 # Unit tests, whole sign-off, open items
-test: unit signoff pending
+test: setup unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -v tests
@@ -29,6 +35,10 @@ pending:
 
 tables:
 	$(PYTHON) tools/gmid_tables.py --out build/gmid
+
+# Typical detector law, regenerated whenever the chain changes
+detector-law:
+	$(PYTHON) -m telmar.detector_law_table
 
 clean:
 	rm -rf build

@@ -7,11 +7,10 @@ Vsup vsrc_n 0 {vdd}
 Rbw vsrc_n bw 0.1
 Lbw bw vdd 1n
 
-* 50 ohm source at -2 dBm available, DC-blocked outside the IP
+* 50 ohm source with no drive
 Vrf src 0 dc 0
 Rs src s1 50
-Cblk s1 s2 100p
-Vin s2 rfin 0
+Vin s1 rfin 0
 
 * reference current, static pins through 1 kohm
 Iref vdd iref 50u

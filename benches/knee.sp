@@ -1,13 +1,17 @@
 telmar-drive output stage knee at the design gate peak
+.param vgpeak=2.2
 
+* hold the gate at its design peak
 Vd d 0 {vdd}
-Vg g 0 2.2
+Vg g 0 {vgpeak}
 Xout d g 0 output_stage
 
 .control
-* sweep the drain, knee at 125 mA, on-resistance at 50 mV
-dc Vd 0 1 2m
+* sweep the drain
+dc Vd 0 1 1m
 let id = -i(Vd)
+
+* find the knee at the 125 mA peak and the on-resistance at 50 mV
 meas dc knee_v find v(d) when id=0.125
 meas dc itriode find id at=0.05
 let ron_ohm = 0.05/itriode

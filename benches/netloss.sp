@@ -1,12 +1,13 @@
 telmar-drive output network loss and drain impedance
 .param rline=18.5 cdevice=0.66p cdetector=0.16p
+.csparam rline={rline}
 
-* supply through the bond wire
+* feed the supply through the bond wire
 Vsup vsrc_n 0 {vdd}
 Rbw vsrc_n bw 0.1
 Lbw bw vdd 1n
 
-* drain source at the load line
+* drive the drain from the load line
 * The source sits at VDD so that no DC current flows through the feed coil.
 * Cdevice stands in for M2 (small signal, 15 mA, 1.62 V, 1.75 GHz) and XCWD
 * for the output stage's drain wire load.
@@ -17,38 +18,71 @@ XCWD d 0 cparasitic c=150f
 
 Xnet d vdd rfout 0 output_network
 
-* detector attenuator input and the 50 ohm load
+* load with the detector input and 50 ohm
 Cdet rfout 0 {cdetector}
 Rl rfout 0 50
 
 .control
 * sweep the band
 ac lin 3 1710meg 1785meg
-let available = 1/(8*rline)
+
+* take the loss from the power that enters the drain node
+* Mismatch against the load line is left out here, because zdrain shows it.
+let idrive = (v(src) - v(d))/rline
+let entering = real(v(d)*conj(idrive))/2
 let delivered = mag(v(rfout))^2/(2*50)
-let loss = 10*log10(available/delivered)
-let zdrain = rline*v(d)/(v(src)-v(d))
+let loss = 10*log10(entering/delivered)
 let netloss_db = vecmax(loss)
 let loss_1710 = loss[0]
 let loss_1785 = loss[2]
-let zdrain_re_ohm = real(zdrain[1])
-let zdrain_im_ohm = imag(zdrain[1])
 echo "netloss_db = $&netloss_db"
 echo "netloss_1710_db = $&loss_1710"
 echo "netloss_1785_db = $&loss_1785"
+
+* split the loss between feed coil, trap and pi
+* Each coil's loss comes from its voltage and the current of its inductor.
+* The pi takes the rest, its MIMs and the DC block included.
+let feed = real((v(vdd) - v(d))*conj(i(l.xnet.xlf.l1)))/2
+let trap = real((v(d) - v(xnet.t))*conj(i(l.xnet.xlt.l1)))/2
+let dissipated = entering - delivered
+let feed_share = loss*feed/dissipated
+let trap_share = loss*trap/dissipated
+let pi_share = loss - feed_share - trap_share
+let feed_loss_db = vecmax(feed_share)
+let trap_loss_db = vecmax(trap_share)
+let pi_loss_db = vecmax(pi_share)
+echo "feed_loss_db = $&feed_loss_db"
+echo "trap_loss_db = $&trap_loss_db"
+echo "pi_loss_db = $&pi_loss_db"
+
+* read the drain impedance at mid-band
+let zdrain = rline*v(d)/(v(src) - v(d))
+let zdrain_re_ohm = real(zdrain[1])
+let zdrain_im_ohm = imag(zdrain[1])
 echo "zdrain_re_ohm = $&zdrain_re_ohm"
 echo "zdrain_im_ohm = $&zdrain_im_ohm"
 
+* keep the output per unit drain current for the harmonic rejection
+let transfer = rline*v(rfout)/(v(src) - v(d))
+let zt_f0_min = vecmin(mag(transfer))
+let zt_f0_db = 20*log10(zt_f0_min)
+set zt_f0_db = $&zt_f0_db
+
 * check the second harmonic
 ac lin 1 3.5g 3.5g
-let z2f0 = mag(rline*v(d)/(v(src)-v(d)))
-let z2f0_ohm = z2f0[0]
+let z2f0_ohm = mag(rline*v(d)/(v(src) - v(d)))
 echo "z2f0_ohm = $&z2f0_ohm"
 
 * check the whole second-harmonic band
 ac lin 7 3.42g 3.57g
-let z2band = mag(rline*v(d)/(v(src)-v(d)))
+let z2band = mag(rline*v(d)/(v(src) - v(d)))
 let z2f0_band_ohm = vecmax(z2band)
 echo "z2f0_band_ohm = $&z2f0_band_ohm"
+
+* compare the output per unit drain current at 2f0 with the fundamental's
+* A second-harmonic drain current of a third of the fundamental adds about -9.5 dB.
+let transfer2 = mag(rline*v(rfout)/(v(src) - v(d)))
+let h2_transfer_db = 20*log10(vecmax(transfer2)) - $zt_f0_db
+echo "h2_transfer_db = $&h2_transfer_db"
 .endc
 .end

@@ -7,9 +7,8 @@ Vsup vsrc_n 0 {vdd}
 Rbw vsrc_n bw 0.1
 Lbw bw vdd 1n
 
-* 50 ohm source at -2 dBm available, DC-blocked outside the IP
-Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
-Cblk p1 rfin 100p
+* 50 ohm ports, DC-blocked in the IP
+Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 
 * reference current, static pins through 1 kohm
 Iref vdd iref 50u
@@ -27,8 +26,7 @@ Cdref dref 0 10p
 Vat at 0 {vdd-0.2}
 Vatest at atest 0
 
-Vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
-Cblo rfout p2 100p
+Vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 test det dref atest telmar_drive
 
 .control

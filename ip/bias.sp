@@ -10,10 +10,10 @@ XMN1 vbp iref vss vss sg13_hv_nmos w=48u l=2u ng=12
 XMP0 vbp vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=4
 
 * driver replica
-* 43 units: 0.40 mA, M1/20 at 8 mA
+* 43 units: 0.40 mA, M1 near 11 mA
 XMP1 vg1 vbp vdd vdd sg13_hv_pmos w=172u l=1u ng=43
-* M1R = M1/20, one 5 um finger
-XM1R vg1 vg1 vss vss sg13_hv_nmos w=5u l=0.45u ng=1
+* M1R = M1/25, one 12 um finger
+XM1R vg1 vg1 vss vss sg13_hv_nmos w=12u l=0.45u ng=1
 
 * output replica and trim legs
 * base 4 units (50% of nominal), legs 1, 2 and 4 units, code 100 gives 75 uA
@@ -25,8 +25,9 @@ XMPT2 leg2 vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=4
 XMS0 vg2 trimb0 leg0 vdd sg13_hv_pmos w=4u l=0.45u ng=1
 XMS1 vg2 trimb1 leg1 vdd sg13_hv_pmos w=4u l=0.45u ng=1
 XMS2 vg2 trimb2 leg2 vdd sg13_hv_pmos w=8u l=0.45u ng=2
-* M2R = M2/200 at 75 uA, widened from 6.5 um to 7.3 um for the DIBL of M2 at VDD against M2R at 0.9 V
-XM2R vg2 vg2 vss vss sg13_hv_nmos w=7.3u l=0.45u ng=1
+* M2R = M2/260 at 75 uA, so M2 idles near 20 mA
+* DIBL of M2 at VDD against M2R near 0.93 V adds about 10%, carried in the quiescent budget
+XM2R vg2 vg2 vss vss sg13_hv_nmos w=5.8u l=0.45u ng=1
 
 * trim decode
 XIP0 trimb0 trim0 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
@@ -37,10 +38,10 @@ XIP2 trimb2 trim2 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
 XIN2 trimb2 trim2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * quiescent test leg
-* M2/500 as three 9.2 um fingers in series, because a single 2.6 um finger reads 30 to 70% high from its narrow-width threshold shift
-XMQ1 iqleg vg2 q1 vss sg13_hv_nmos w=9.2u l=0.45u ng=1
-XMQ2 q1 vg2 q2 vss sg13_hv_nmos w=9.2u l=0.45u ng=1
-XMQ3 q2 vg2 vss vss sg13_hv_nmos w=9.2u l=0.45u ng=1
+* M2/500 as three 10.6 um fingers in series, because a single 3 um finger reads 30 to 70% high from its narrow-width threshold shift
+XMQ1 iqleg vg2 q1 vss sg13_hv_nmos w=10.6u l=0.45u ng=1
+XMQ2 q1 vg2 q2 vss sg13_hv_nmos w=10.6u l=0.45u ng=1
+XMQ3 q2 vg2 vss vss sg13_hv_nmos w=10.6u l=0.45u ng=1
 
 * detector follower gate bias
 * follower replica at 18.75 uA, lifted by 18.6 kohm so the follower sources sit near 0.3 V

@@ -11,9 +11,10 @@ XCAR vss gr cap_cmim w=16u l=16u
 XCBR gr vss cap_cmim w=10u l=10u
 
 * gate feeds
-* 200 kohm rhigh, the gate feed corner sits near 1.5 MHz
-XRGD vdb gd vss rhigh w=0.5u l=73u b=0
-XRGR vdb gr vss rhigh w=0.5u l=73u b=0
+* 59 kohm rhigh, corner near 5 MHz
+* The follower's Cgs pumps the gate at each power step. With 200 kohm the reading kept a slow tail of about 0.01 dB.
+XRGD vdb gd vss rhigh w=0.5u l=18u b=0
+XRGR vdb gr vss rhigh w=0.5u l=18u b=0
 
 * followers
 * 80 um x 0.45 um = 36 um2 each, wide so that the peak loss and its source resistance stay low
@@ -31,9 +32,10 @@ XCHD sd vss cap_cmim w=36.5u l=36.5u
 XCHR sr vss cap_cmim w=36.5u l=36.5u
 
 * output filters
-* 1 kohm into 10 pF here and 10 pF at the tester pin
-XRFD sd det vss rppd w=2u l=7.5u b=0
-XRFR sr dref vss rppd w=2u l=7.5u b=0
+* 115 ohm into 10 pF here and 10 pF at the tester pin
+* The follower charges all 22 pF at each power step. With 1 kohm a 2.5 dB step was still 0.2 dB short after 100 ns.
+XRFD sd det vss rppd w=4u l=1.5u b=0
+XRFR sr dref vss rppd w=4u l=1.5u b=0
 XCFD det vss cap_cmim w=81.6u l=81.6u
 XCFR dref vss cap_cmim w=81.6u l=81.6u
 .ends detector

@@ -10,7 +10,7 @@ XIN testb test vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMPD vg1 test vss vss sg13_hv_nmos w=20u l=0.45u ng=2
 
 * quiescent leg to ATEST
-* about 6 mV drop at 30 uA, so the leg drain stays close to VDD - 0.2 V
+* drops 30 to 60 mV at the leg's 40 uA (ff_cold to ss_cold), so the leg drain stays within 0.3 V of VDD
 XMSW iqleg testb atest vdd sg13_hv_pmos w=10u l=0.45u ng=1
 
 * leg parked at VDD in normal mode

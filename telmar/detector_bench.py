@@ -5,7 +5,7 @@ import os
 import re
 import subprocess
 import sys
-import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -13,52 +13,73 @@ import numpy as np
 from telmar import detector
 from telmar.rawfile import RawFileError, load
 
-TRIM_LEVELS_DBM = (-13.0, -9.5, -6.0, -2.5)
-CORNER_LEVELS_DBM = (-15.0, -12.5, -10.0, -7.5, -5.0, -2.5, 0.0, 2.5)
-STEP_SECONDS = 90e-9
-TIME_STEP = "10p"
+PROBE_INPUTS_DBM = tuple(float(level) for level in np.arange(-33.0, 9.5, 3.0))
+PROBE_DWELL = 8e-9
+PROBE_TIME_STEP = 20e-12
+TRIM_TARGETS_DBM = (7.5, detector.TRIM_DBM)
+TRIM_DWELLS = (60e-9, 100e-9)
+CORNER_DWELLS = (120e-9, 90e-9, 90e-9, 90e-9, 90e-9)
+TIME_STEP = 10e-12
+TRIM_TEMP, TRIM_VDD = 25.0, 1.8
+PARENTS = ("ip/core.sp", "ip/telmar_drive.sp")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
-                     r"interrupted due to error|unable to open", re.I | re.M)
+                     r"interrupted due to error|unable to open|unknown subckt", re.I | re.M)
+
+
+@dataclass
+class Run:
+    name: str
+    temp: float
+    vdd: float
+    inputs: tuple
+    dwells: tuple
+    time_step: float = TIME_STEP
+
+    @property
+    def stop(self):
+        return float(sum(self.dwells))
 
 
 def pwl(points):
     return " ".join(f"{when:.6g} {volts:.6g}" for when, volts in points)
 
 
-def run_block(name, temp, vdd, select, levels, step):
-    stop = len(levels) * step
+def run_block(run, names):
+    selects = "\n".join(f"alter vsel_{name} dc={1 if name == run.name else 0}" for name in names)
     return f"""
-* {name} run at {temp} C and {vdd} V
-option temp={temp}
-alter vsup dc={vdd}
-alter vt2 dc={vdd}
-alter vat dc={vdd - 0.2}
-alter vselt dc={1 if select == 'trim' else 0}
-alter vselc dc={1 if select == 'corner' else 0}
-tran {TIME_STEP} {stop:.6g} 0 {TIME_STEP}
-write {name}.raw v(rfout) v(det) v(dref)
+* {run.name} at {run.temp:g} C and {run.vdd:g} V
+option temp={run.temp:g}
+alter vsup dc={run.vdd:g}
+alter vt2 dc={run.vdd:g}
+alter vat dc={run.vdd - 0.2:g}
+{selects}
+tran {run.time_step:.6g} {run.stop:.6g} 0 {run.time_step:.6g}
+write {run.name}.raw v(rfout) v(det) v(dref)
 """
 
 
-def chain_deck(includes, root, runs, step):
-    """Whole chain with a stepped RF source, one transient per (name, temp, vdd, select, levels)."""
-    envelopes = {select: detector.envelope_points(levels, step) for _, _, _, select, levels in runs}
+def chain_deck(includes, root, runs):
+    """Whole chain from a stepped 50 ohm source, one transient for each run."""
+    names = [run.name for run in runs]
+    envelopes = "\n".join(f"Venv_{run.name} env_{run.name} 0 pwl({pwl(detector.envelope_points(run.inputs, run.dwells))})\n"
+                          f"Vsel_{run.name} sel_{run.name} 0 0" for run in runs)
+    drive = " + ".join(f"v(sel_{name})*v(env_{name})" for name in names)
     lines = ["detector bench chain"]
     lines += [f".include {path}" for path in includes]
-    lines += [f".include {root}/ip/core.sp", f".include {root}/ip/telmar_drive.sp", f"""
+    lines += [f".include {Path(root) / parent}" for parent in PARENTS]
+    lines.append(f"""
 * bench supply through the bond wire
 Vsup vsrc_n 0 {{vdd}}
 Rbw vsrc_n bw 0.1
 Lbw bw vdd 1n
 
 * stepped carrier from 50 ohm, DC-blocked outside the IP
-Venvt envt 0 pwl({pwl(envelopes.get('trim', [(0, 0)]))})
-Venvc envc 0 pwl({pwl(envelopes.get('corner', [(0, 0)]))})
-Vselt selt 0 0
-Vselc selc 0 0
-Bsrc src 0 v = (v(selt)*v(envt) + v(selc)*v(envc))*sin(2*pi*{detector.F0:.6g}*time)
+{envelopes}
+Bsrc src 0 v = ({drive})*sin(2*pi*{detector.F0:.6g}*time)
 Rs src s1 50
 Cblk s1 rfin 100p
+* DC return for the node between the two DC blocks, so the operating point converges
+Rret rfin 0 100k
 
 * reference current, static pins through 1 kohm
 Iref vdd iref 50u
@@ -79,49 +100,117 @@ Rl rfout 0 50
 Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 test det dref atest telmar_drive
 
 .control
-save v(rfout) v(det) v(dref)"""]
-    lines += [run_block(name, temp, vdd, select, levels, step) for name, temp, vdd, select, levels in runs]
+save v(rfout) v(det) v(dref)""")
+    lines += [run_block(run, names) for run in runs]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, deck_text, name="detector_bench"):
+def missing_cells(netlist, root):
+    """Blocks that the top level instantiates but the netlist does not define."""
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.I | re.M))
+    needed, parents = set(), set()
+    for parent in PARENTS:
+        text = (Path(root) / parent).read_text()
+        parents |= set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M))
+        for line in text.splitlines():
+            if re.match(r"\s*x", line, re.I):
+                needed.add([word for word in line.split() if "=" not in word][-1])
+    return sorted({name.lower() for name in needed - parents} - {name.lower() for name in defined})
+
+
+def simulate(folder, deck_text, name):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
     print(f"running ngspice on {deck}", flush=True)
-    started = time.process_time()
+    before = os.times()
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
-    child = os.times()
-    print(f"ngspice finished with code {result.returncode}, "
-          f"{child.children_user + child.children_system:.1f} CPU seconds", flush=True)
+    after = os.times()
+    seconds = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    print(f"ngspice finished with code {result.returncode}, {seconds:.1f} CPU seconds", flush=True)
     failure = FAILURE.search(result.stdout + result.stderr)
     if result.returncode != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit code {result.returncode}"
         raise detector.DetectorError(f"ngspice failed ({reason}), see {log}")
-    del started
+    return seconds
 
 
-def measure(folder, name, levels, step):
-    plot = load(folder / f"{name}.raw", "tran")
-    powers, readings = detector.step_readings(plot, len(levels), step)
-    for level, power, reading in zip(levels, powers, readings):
-        print(f"  {name}: input {level:+.1f} dBm, output {power:6.2f} dBm, reading {reading:.4f} V")
-    return powers, readings
+def probe(folder, includes, root, conditions):
+    """Output power against input at each (temp, vdd), from short steps."""
+    runs = [Run(f"probe{index}", temp, vdd, PROBE_INPUTS_DBM, (PROBE_DWELL,) * len(PROBE_INPUTS_DBM),
+                PROBE_TIME_STEP) for index, (temp, vdd) in enumerate(conditions)]
+    simulate(folder, chain_deck(includes, root, runs), "probe")
+    curves = {}
+    for run, condition in zip(runs, conditions):
+        outputs = detector.probe_powers(load(folder / f"{run.name}.raw", "tran"), run.dwells)
+        print(f"  probe at {condition[0]:g} C, {condition[1]:g} V: " +
+              ", ".join(f"{level:+.0f}>{power:.1f}" for level, power in zip(run.inputs, outputs)) + " dBm")
+        curves[condition] = (np.array(run.inputs), outputs)
+    return curves
+
+
+def measure(folder, includes, root, runs, deck):
+    simulate(folder, chain_deck(includes, root, runs), deck)
+    return {run.name: detector.step_points(load(folder / f"{run.name}.raw", "tran"), run.dwells) for run in runs}
+
+
+def place_and_measure(folder, includes, root, plan, curves):
+    """Place each run's inputs from the probe, simulate, and retry once for a missed point."""
+    runs = [Run(name, temp, vdd, tuple(detector.place_inputs(*curves[(temp, vdd)], targets, name)), dwells)
+            for name, temp, vdd, targets, dwells in plan]
+    results = measure(folder, includes, root, runs, "detector_bench")
+    missed = {run.name: detector.placement_misses(results[run.name][0][:, -1], targets)
+              for run, (_, _, _, targets, _) in zip(runs, plan)}
+    if not any(missed.values()):
+        return runs, results
+
+    # Correct the inputs by the points' own misses, then simulate once more
+    print("  points off target: " + "; ".join(f"{name} {points}" for name, points in missed.items() if points))
+    runs = [Run(run.name, run.temp, run.vdd,
+                tuple(detector.correct_inputs(run.inputs, results[run.name][0][:, -1], targets,
+                                              *curves[(run.temp, run.vdd)])), run.dwells)
+            for run, (_, _, _, targets, _) in zip(runs, plan)]
+    results = measure(folder, includes, root, runs, "detector_bench_retry")
+    for run, (_, _, _, targets, _) in zip(runs, plan):
+        powers = results[run.name][0][:, -1]
+        missed = detector.placement_misses(powers, targets)
+        if missed:
+            index = missed[0]
+            raise detector.DetectorError(f"{run.name} run: point {index + 1} reached {powers[index]:.2f} dBm "
+                                         f"for a target of {targets[index]:g} dBm after one correction")
+    return runs, results
+
+
+def report(law, runs, results):
+    """Print every point and return (coefficient, errors, settle changes)."""
+    trim_powers, trim_readings = results["trim"]
+    coefficients = [detector.trim_coefficient(law, power, reading)
+                    for power, reading in zip(trim_powers[-1], trim_readings[-1])]
+    for run in runs:
+        for level, powers, readings in zip(run.inputs, *results[run.name]):
+            print(f"  {run.name}: input {level:+7.2f} dBm, output {powers[-1]:6.2f} dBm, "
+                  f"reading {readings[-1]:.4f} V")
+
+    corner_powers, corner_readings = results["corner"]
+    errors = np.array([detector.point_errors(law, coefficient, corner_powers[:, slot], corner_readings[:, slot])
+                       for slot, coefficient in enumerate(coefficients)]).T
+    changes = np.array([detector.settle_change(history) for history in errors])
+    for power, history, change in zip(corner_powers[:, -1], errors, changes):
+        print(f"  at {power:6.2f} dBm the estimate is off by {history[-1]:+.3f} dB, "
+              f"and would move {change:+.4f} dB if held longer")
+    return coefficients[-1], errors[:, -1], changes
 
 
 def parser():
-    arguments = argparse.ArgumentParser(description="Detector error after the one-point trim")
-    arguments.add_argument("--step", type=float, default=STEP_SECONDS,
-                           help="length of each power step in seconds")
-    return arguments
+    return argparse.ArgumentParser(description="Detector error after the one-point trim")
 
 
 def main(argv=None):
-    options = parser().parse_args(argv)
+    parser().parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
         temp = float(os.environ["SIGNOFF_TEMP"])
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -131,28 +220,42 @@ def main(argv=None):
     except ValueError as error:
         print(f"detector bench: bad corner setting ({error})", file=sys.stderr)
         return 2
+    root = Path.cwd()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    print(f"detector bench at {corner}: trim at 25 C and 1.8 V, then {temp:g} C and {vdd:g} V", flush=True)
+    print(f"detector bench at {corner}: trim at {TRIM_TEMP:g} C and {TRIM_VDD:g} V, "
+          f"then {temp:g} C and {vdd:g} V", flush=True)
+    started = os.times()
 
     try:
+        # Check that the netlist holds every block of the chain
+        try:
+            netlist = Path(includes[1]).read_text()
+        except OSError as error:
+            raise detector.DetectorError(f"cannot read the netlist {includes[1]} ({error.strerror})") from None
+        missing = missing_cells(netlist, root)
+        if missing:
+            raise detector.DetectorError(f"the netlist lacks {', '.join(missing)}; "
+                                         f"list every block of the chain in the bench's cell")
         law = detector.read_law()
-        runs = [("trim", 25.0, 1.8, "trim", TRIM_LEVELS_DBM),
-                ("corner", temp, vdd, "corner", CORNER_LEVELS_DBM)]
-        simulate(folder, chain_deck(includes, Path.cwd(), runs, options.step))
 
-        # Trim at 10 dBm, then estimate at the corner
-        trim = measure(folder, "trim", TRIM_LEVELS_DBM, options.step)
-        coefficient = detector.trim_coefficient(law, *trim)
-        print(f"trim_coefficient = {coefficient:.5f}")
-        powers, readings = measure(folder, "corner", CORNER_LEVELS_DBM, options.step)
-        errors = detector.errors_db(law, coefficient, powers, readings)
-    except (detector.DetectorError, RawFileError) as error:
+        # Probe the chain, then trim at 10 dBm and step through the targets
+        conditions = list(dict.fromkeys([(TRIM_TEMP, TRIM_VDD), (temp, vdd)]))
+        curves = probe(folder, includes, root, conditions)
+        plan = [("trim", TRIM_TEMP, TRIM_VDD, TRIM_TARGETS_DBM, TRIM_DWELLS),
+                ("corner", temp, vdd, detector.TARGETS_DBM, CORNER_DWELLS)]
+        runs, results = place_and_measure(folder, includes, root, plan, curves)
+        coefficient, errors, changes = report(law, runs, results)
+        error_db, settle_db = detector.worst(errors), detector.worst(changes)
+    except (detector.DetectorError, RawFileError, OSError) as error:
         print(f"detector bench failed: {error}", file=sys.stderr)
         return 1
 
-    for target, error in zip(detector.TARGETS_DBM, errors):
-        print(f"  estimate at {target:g} dBm is off by {error:+.3f} dB")
-    print(f"error_db = {np.max(np.abs(errors)):.4f}")
+    finished = os.times()
+    seconds = sum(finished[:4]) - sum(started[:4])
+    print(f"trim_coefficient = {coefficient:.5f}")
+    print(f"settle_db = {settle_db:.4f}")
+    print(f"error_db = {error_db:.4f}")
+    print(f"bench used {seconds:.1f} CPU seconds")
     return 0
 
 

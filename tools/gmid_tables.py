@@ -131,7 +131,7 @@ def parse_sweep(text, sign, width):
             cdd = ydd / omega
             rows.append({
                 "vgs_v": sign * vgs, "vds_v": sign * vds, "id_a": current,
-                "gm_s": gm * sign * sign, "gds_s": gds,
+                "gm_s": gm, "gds_s": gds,
                 "gm_id": gm / current if current > 0 else float("nan"),
                 "id_w_a_per_um": current / width,
                 "ft_hz": gm / (2 * math.pi * cgg) if cgg > 0 else float("nan"),
@@ -217,8 +217,8 @@ def main():
     # about 20 fingers in one instance, so M2 is swept as one of its 13 cells
     # of 100 um and 10 fingers, exactly as the output stage repeats them.
     points = [
-        ("M2", "nmos", 100.0, 10, 13, 15e-3),
-        ("M1", "nmos", 100.0, 10, 1, 8e-3),
+        ("M2", "nmos", 100.0, 10, 13, 20e-3),
+        ("M1", "nmos", 100.0, 10, 3, 16.4e-3),
     ]
     results = []
     fine = frange(0.3, 2.0, 0.005)

@@ -1,4 +1,33 @@
 # Design notes
 
+Each entry is a failure met while designing, with its cause and the fix. Figures are from the schematic, from `signoff sim signoff/telmar-drive.toml BENCH --corner CORNER` unless another run is named.
+
 ## Gate resistance of a merged output device
-A single sg13_hv_nmos instance of 1.3 mm (130 fingers) showed an input conductance of 11 mS and a transconductance falling to 70% at 1.5 GHz. The kit's model adds its gate resistance (rgo) once for each instance, whatever the finger count, so one large instance carried about 35 ohm in series with 2 pF. The chain reached only 12.4 dB of S21. M2 is now 13 instances of 100 um and M1 three, which is how they are drawn, and S21 rose to 20.8 dB at tt.
+A single sg13_hv_nmos instance of 1.3 mm (130 fingers) showed an input conductance of 11 mS and a transconductance falling to 70% at 1.5 GHz. The kit's model adds its gate resistance (rgo) once for each instance, whatever the finger count, so one large instance carried about 35 ohm in series with 2 pF. The chain reached only 12.4 dB of S21. M2 is now built from cells of 100 um and M1 from three, which is how they will be drawn, and S21 rose to 20.8 dB at tt.
+
+## Negative resistance below the band
+The first chain had K down to -101 at ff_cold and -23 at best near 1 GHz (sparam bench). Two loops caused it. The Cgd of M2 feeds the drain swing back into a high-Q gate network, so the drain shows negative conductance just below gate resonance and |S22| passes 1. The driver's own Cgd gives its gate a negative resistance near 1 GHz. The driver gate is now loaded by 310 ohm through 5 pF, the driver feed coil carries a 450 ohm de-Q resistor, and a coil with a 10 pF block from the M2 drain to its gate neutralises Cgd.
+
+## Neutralisation coil sized for the wrong Cgd
+The first neutralisation coil was 8.5 nH, sized for a Cgd of 1.4 pF. K rose above 1, but S21 fell to 14.3 dB at ss_hot and the output power at ss_hot to 11.3 dBm. The gm/ID tables (`make tables`) give a Cgd of only 0.31 pF for 13 cells at 20 mA (0.36 pF for 15 cells), so the coil gave about 2.5 times the Cgd susceptance with the opposite sign, and the feedback was still there, only inverted. A trial with the match and interstage detuned by hand, and another with the M2 drain damped by 70 ohm through 10 pF, only traded S21 against K. A coil of 22.9 nH now resonates Cgd in the band. With the input match and interstage searched again (a simplex search on the lowest S21 over the four corners, with K held above 1.25), S21 is 22.9 to 26.4 dB and K is 3.5 or more at every corner.
+
+## Split of the gain loss at ss_hot
+Before the neutralisation was corrected, split corners showed where the tt to ss_hot loss of 3.6 dB went: 85 C at constant bias current took 1.7 dB, slow process 0.8 dB, wcs MIM 0.7 dB and the 1.62 V supply 0.45 dB. The replicas hold each stage's current, not its transconductance, so the gain falls with temperature. The gain margin of the corrected chain covers this spread, so the bias stays a plain replica of the bench reference.
+
+## Knee of a 1.3 mm output device
+The knee bench gave 0.277 V at 125 mA at ss_hot with the gate at 2.2 V, over the 0.25 V allowance. A DC sweep at ss_hot gave 0.253 V for 1.4 mm and 0.233 V for 1.5 mm. M2 is now 15 cells of 100 um, M2R is 5.8 um for about 20 mA, and the I_q/500 leg fingers are 10.6 um.
+
+## Second harmonic at the MIM corners
+With the first trap (1.2 nH and 1.7 pF), HD2 at RFOUT reached -34.8 dBc at ss_cold and -33.0 dBc at ff_cold, over the -35 dBc target, because the trap's L/C ratio spread too far with the MIM corner. The trap is now 1.0 nH and 2.09 pF, still resonant near 3.48 GHz, with the pi retuned to hold the fundamental load (19.0 ohm at tt). The network loss rose by 0.035 dB.
+
+## VDD impedance near 200 MHz
+The on-chip VDD impedance peaked at 3.6 ohm near 190 MHz, over the 3 ohm target, with 200 pF in the damped branch. The branch now holds 400 pF with 2 ohm, and the feed coil's local return is 400 pF, which gives 2.4 to 2.7 ohm at the four corners (vddz bench).
+
+## Detector settling with the tester load
+With a 1 kohm filter into 10 pF on chip and the tester's 10 pF, a 2.5 dB power step was still 0.2 dB short after 100 ns, because the follower charges all 22 pF at each step. The filter resistor is now 115 ohm. The follower gate feeds went from 200 kohm to 59 kohm, because the follower's Cgs pumps the gate at each step and left a tail of about 0.01 dB.
+
+## Floating node at the bench's RF input
+The power, idle and testmode benches put a 100 pF DC block in front of the IP's own 5 pF block, so the node between them had no DC path. The operating point failed with a singular matrix and ngspice fell back to a transient start. The benches now drive RFIN straight through 50 ohm, since the IP blocks DC itself.
+
+## Detector settling check at ff_cold
+In the first whole run, every ff_cold sample of the detector bench stopped on its settling check. At the 7.5 dBm point the error moved by -0.0012 dB and then -0.0027 dB in consecutive windows, which no decaying tail explains. Two runs of ff_cold sample 1 with one point held 1 us longer showed why. The reading wobbles by 0.01 to 0.02 dB from window to window even 1 us into a point, while the point's error moved only 0.003 dB (7.5 dBm) and 0.012 dB (15 dBm) against the normal run, well inside the 0.1 dB settling budget. Moves under 0.005 dB a window are now taken as the wobble and reported as they are, and larger moves that do not decay still stop the bench.
