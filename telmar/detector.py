@@ -138,9 +138,15 @@ def read_law(path=LAW_PATH):
     if len(powers) < 2:
         raise DetectorError(f"{path}: the detector law holds {len(powers)} points")
     powers, readings = np.array(powers), np.array(readings)
-    if np.any(np.diff(powers) <= 0) or np.any(readings <= 0) or np.any(np.diff(readings) <= 0):
+    if not law_rises(powers, readings):
         raise DetectorError(f"{path}: the law's power and reading must both rise line by line")
     return powers, readings
+
+
+def law_rises(powers, readings):
+    """True when power and a positive reading both rise point by point."""
+    return not (np.any(np.diff(powers) <= 0) or np.any(np.asarray(readings) <= 0)
+                or np.any(np.diff(readings) <= 0))
 
 
 def law_reading(law, power):

@@ -57,7 +57,7 @@ def main(argv=None):
         for level, power, reading in zip(inputs, powers[:, -1], readings[:, -1]):
             print(f"  input {level:+7.2f} dBm, output {power:6.2f} dBm, reading {reading:.4f} V")
         powers, readings = powers[:, -1], readings[:, -1]
-        if np.any(np.diff(powers) <= 0) or np.any(readings <= 0) or np.any(np.diff(readings) <= 0):
+        if not detector.law_rises(powers, readings):
             raise detector.DetectorError("typical law: power and reading must both rise point by point")
     except (KeyError, OSError, detector.DetectorError, RawFileError) as error:
         print(f"detector law failed: {error}", file=sys.stderr)
