@@ -33,18 +33,33 @@ Rl rfout 0 50
 Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 test det dref atest telmar_drive
 
 .control
-save v(rfin) i(vin) v(rfout) v(vdd) i(vsup) v(xdut.d2) v(xdut.g2)
+* read the M2 gate at idle
+op
+let g2 = v(xdut.g2)
+write power_op.raw g2
+
+save v(rfin) i(vin) v(rfout) v(vdd) i(vsup) v(xdut.d2) v(xdut.g2) v(xdut.d1) v(xdut.g1) v(xdut.vg2) v(xdut.vddd)
 tran 5p 200n 0 5p
 let d2 = v(xdut.d2)
 let g2 = v(xdut.g2)
+let d1 = v(xdut.d1)
+let g1 = v(xdut.g1)
+let m2r = v(xdut.vg2)
+let vddd = v(xdut.vddd)
 let vddc = v(vdd)
-write power_1710.raw v(rfin) i(vin) v(rfout) v(vdd) i(vsup) d2 g2 vddc
+write power_1710.raw v(rfin) i(vin) v(rfout) v(vdd) i(vsup) d2 g2 d1 g1 m2r vddd vddc
+
+* repeat at the upper band edge
 alterparam freq=1.785e9
 reset
 tran 5p 200n 0 5p
 let d2 = v(xdut.d2)
 let g2 = v(xdut.g2)
+let d1 = v(xdut.d1)
+let g1 = v(xdut.g1)
+let m2r = v(xdut.vg2)
+let vddd = v(xdut.vddd)
 let vddc = v(vdd)
-write power_1785.raw v(rfin) i(vin) v(rfout) v(vdd) i(vsup) d2 g2 vddc
+write power_1785.raw v(rfin) i(vin) v(rfout) v(vdd) i(vsup) d2 g2 d1 g1 m2r vddd vddc
 .endc
 .end

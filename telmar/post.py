@@ -19,6 +19,15 @@ WORST = {
     "vgd_peak_v": max,
     "hd2_dbc": max,
     "vdd_ripple_mv": max,
+    "vd_min_v": min,
+    "vg2_peak_v": min,
+    "vg2_dc_v": min,
+    "vd1_peak_v": max,
+    "vgd1_peak_v": max,
+    "vd1_min_v": min,
+    "m2r_carrier_mv": max,
+    "vddd_carrier_mv": max,
+    "vg2_drop_mv": max,
 }
 
 
@@ -46,19 +55,26 @@ def run_folder(given):
 def power(arguments):
     folder = run_folder(arguments.dir)
     results = []
+    lines = []
+    if arguments.idle:
+        idle_gate = float(load(folder / arguments.idle, "operating point")["g2"].real[0])
+        lines.append(("vg2_idle_v", idle_gate))
     for name, frequency in arguments.raw:
         plot = load(folder / name, "transient")
         window = rf.Window(plot, frequency, arguments.start, arguments.periods)
-        results.append((frequency, rf.amplifier_figures(window, arguments.load, arguments.supply)))
+        figures = rf.amplifier_figures(window, arguments.load, arguments.supply)
+        if arguments.idle:
+            figures["vg2_drop_mv"] = (idle_gate - figures["vg2_dc_v"]) * 1e3
+        results.append((frequency, figures))
 
-    lines = []
     for frequency, figures in results:
         label = f"{frequency / 1e6:.0f}"
         for key, value in figures.items():
             stem, _, unit = key.rpartition("_")
             lines.append((f"{stem}_{label}_{unit}", value))
     for key, pick in WORST.items():
-        lines.append((key, pick(figures[key] for _, figures in results)))
+        if key in results[0][1]:
+            lines.append((key, pick(figures[key] for _, figures in results)))
     return lines
 
 
@@ -87,6 +103,7 @@ def parser():
                        metavar="FILE:F0", help="transient raw file and its carrier in Hz")
     bench.add_argument("--start", type=float, required=True, help="window start after settling (s)")
     bench.add_argument("--periods", type=int, required=True, help="carrier periods in the window")
+    bench.add_argument("--idle", metavar="FILE", help="operating-point raw file with the M2 gate at idle (g2)")
     bench.add_argument("--load", type=float, default=50.0, help="load resistance (ohm)")
     bench.add_argument("--supply", type=supply_pair, action="append", metavar="NODE:SOURCE",
                        help="supply node and its source (default vdd:vsup)")

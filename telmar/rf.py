@@ -84,8 +84,21 @@ def supply_power(window, supplies):
     return power, current
 
 
+def carrier_mv(window, node):
+    """Return the carrier amplitude on a node in mV."""
+    return abs(window.harmonics(f"v({node})", 1)[1]) * 1e3
+
+
+def stress(window, drain, gate):
+    """Return the peak and lowest drain voltage and the peak gate-to-drain voltage of a device."""
+    drain_voltage = window.raw(f"v({drain})")
+    gate_drain = np.abs(drain_voltage - window.raw(f"v({gate})"))
+    return np.max(drain_voltage), np.min(drain_voltage), np.max(gate_drain)
+
+
 def amplifier_figures(window, load, supplies, input_node="rfin", input_source="vin",
-                      output_node="rfout", drain="d2", gate="g2", ripple_node="vddc"):
+                      output_node="rfout", drain="d2", gate="g2", ripple_node="vddc",
+                      driver_drain="d1", driver_gate="g1", bias_node="m2r", driver_supply="vddd"):
     """Return the power-bench figures of one transient."""
     output = window.harmonics(f"v({output_node})", 2)
     pout = load_power(output[1], load)
@@ -101,7 +114,8 @@ def amplifier_figures(window, load, supplies, input_node="rfin", input_source="v
     if pout <= 0:
         raise RawFileError(window.plot.path, "no output signal at the carrier")
 
-    drain_voltage = window.raw(f"v({drain})")
+    drain_peak, drain_min, gate_drain_peak = stress(window, drain, gate)
+    driver_peak, driver_min, driver_gate_drain_peak = stress(window, driver_drain, driver_gate)
     return {
         "pout_dbm": dbm(pout),
         "pin_dbm": dbm(pin),
@@ -110,7 +124,15 @@ def amplifier_figures(window, load, supplies, input_node="rfin", input_source="v
         "pae_pct": 100 * (pout - pin) / pdc,
         "gain_db": 10 * np.log10(pout / pin),
         "hd2_dbc": 20 * np.log10(abs(output[2]) / abs(output[1])),
-        "vd_peak_v": np.max(drain_voltage),
-        "vgd_peak_v": np.max(np.abs(drain_voltage - window.raw(f"v({gate})"))),
-        "vdd_ripple_mv": abs(window.harmonics(f"v({ripple_node})", 1)[1]) * 1e3,
+        "vd_peak_v": drain_peak,
+        "vgd_peak_v": gate_drain_peak,
+        "vd_min_v": drain_min,
+        "vg2_peak_v": np.max(window.raw(f"v({gate})")),
+        "vg2_dc_v": window.mean(f"v({gate})"),
+        "vd1_peak_v": driver_peak,
+        "vgd1_peak_v": driver_gate_drain_peak,
+        "vd1_min_v": driver_min,
+        "vdd_ripple_mv": carrier_mv(window, ripple_node),
+        "m2r_carrier_mv": carrier_mv(window, bias_node),
+        "vddd_carrier_mv": carrier_mv(window, driver_supply),
     }

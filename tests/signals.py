@@ -5,7 +5,8 @@ import skrf
 
 from rawgen import write_raw
 
-POWER_NAMES = ["time", "v(rfin)", "i(vin)", "v(rfout)", "v(vdd)", "i(vsup)", "v(d2)", "v(g2)", "v(vddc)"]
+POWER_NAMES = ["time", "v(rfin)", "i(vin)", "v(rfout)", "v(vdd)", "i(vsup)", "v(d2)", "v(g2)", "v(vddc)",
+               "v(d1)", "v(g1)", "v(m2r)", "v(vddd)"]
 
 
 def power_record(path, f0, start, periods, output=2.0, second=0.02, drain=1.5, seed=1):
@@ -28,6 +29,10 @@ def power_record(path, f0, start, periods, output=2.0, second=0.02, drain=1.5, s
         1.8 + drain * np.cos(phase),
         0.6 - 0.3 * np.cos(phase),
         1.75 + 0.005 * np.cos(phase + 1) + 0.002 * np.cos(2 * phase),
+        1.6 - 0.9 * np.cos(phase - 0.2),
+        0.75 + 0.4 * np.cos(phase),
+        0.9 + 0.003 * np.cos(phase - 0.5),
+        1.7 + 0.02 * np.cos(phase + 0.4),
     ]
     write_raw(path, "Transient Analysis", POWER_NAMES, columns)
 
@@ -44,6 +49,14 @@ def power_record(path, f0, start, periods, output=2.0, second=0.02, drain=1.5, s
         "vd_peak_v": 1.8 + drain,
         "vgd_peak_v": 1.2 + drain + 0.3,
         "vdd_ripple_mv": 5.0,
+        "vd_min_v": 1.8 - drain,
+        "vg2_peak_v": 0.9,
+        "vg2_dc_v": 0.6,
+        "vd1_peak_v": 2.5,
+        "vgd1_peak_v": 0.85 + abs(0.9 * np.exp(-0.2j) + 0.4),
+        "vd1_min_v": 0.7,
+        "m2r_carrier_mv": 3.0,
+        "vddd_carrier_mv": 20.0,
     }
 
 

@@ -8,12 +8,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from rawgen import write_raw
 from signals import power_record, two_port, write_network
 
 ROOT = Path(__file__).resolve().parent.parent
 START = 10 / 1710e6
 PERIODS = 40
-POWER = ["power", "--raw", "power_1710.raw:1710e6", "--raw", "power_1785.raw:1785e6",
+POWER = ["power", "--idle", "power_op.raw", "--raw", "power_1710.raw:1710e6", "--raw", "power_1785.raw:1785e6",
          "--start", f"{START!r}", "--periods", str(PERIODS)]
 
 
@@ -29,8 +30,13 @@ def post(folder, *arguments):
     return run, figures
 
 
+def idle_record(path, gate):
+    write_raw(path, "Operating Point", ["g2"], [np.array([gate])])
+
+
 @pytest.fixture
 def power_folder(tmp_path):
+    idle_record(tmp_path / "power_op.raw", 0.65)
     expected = {
         1710: power_record(tmp_path / "power_1710.raw", 1710e6, START, PERIODS,
                            output=2.0, second=0.03, drain=1.4),
@@ -54,6 +60,29 @@ def test_power_takes_the_worst(power_folder):
     assert figures["vdd_ripple_mv"] == pytest.approx(5.0, rel=1e-3)
     assert figures["pout_1710_dbm"] == pytest.approx(expected[1710]["pout_dbm"], abs=0.002)
     assert figures["vd_peak_1710_v"] == pytest.approx(expected[1710]["vd_peak_v"], abs=0.01)
+    assert figures["vd_min_v"] == pytest.approx(expected[1785]["vd_min_v"], abs=0.01)
+    assert figures["vd_min_1710_v"] == pytest.approx(expected[1710]["vd_min_v"], abs=0.01)
+    assert figures["vg2_idle_v"] == pytest.approx(0.65, abs=1e-9)
+    assert figures["vg2_drop_mv"] == pytest.approx(50.0, abs=0.1)
+
+
+def test_power_idle_gate_missing(power_folder):
+    folder, _ = power_folder
+    (folder / "power_op.raw").unlink()
+    run, figures = post(folder, *POWER)
+    assert run.returncode != 0
+    assert "power_op.raw" in run.stderr and "cannot read" in run.stderr
+    assert not figures
+
+
+def test_power_idle_gate_garbled(power_folder):
+    folder, _ = power_folder
+    path = folder / "power_op.raw"
+    path.write_bytes(path.read_bytes().replace(b"Operating Point", b"Transient Analysis"))
+    run, figures = post(folder, *POWER)
+    assert run.returncode != 0
+    assert "power_op.raw" in run.stderr and "operating point" in run.stderr
+    assert not figures
 
 
 def test_power_missing_file(power_folder):
@@ -131,10 +160,16 @@ rsupply vdd 0 30
 edrain d2 0 rfout 0 1.5
 egate g2 0 rfin 0 -1
 eripple vddc 0 rfin 0 0.02
+edriver d1 0 rfin 0 -2
+vdriver_gate g1 0 dc 0.8
+ebias m2r 0 rfin 0 0.01
+edriver_supply vddd 0 rfin 0 0.04
 .control
 set num_threads=1
+op
+write power_op.raw v(g2)
 tran 5p 30n
-write power_{mhz}.raw v(rfin) i(vin) v(rfout) v(vdd) i(vsup) v(d2) v(g2) v(vddc)
+write power_{mhz}.raw v(rfin) i(vin) v(rfout) v(vdd) i(vsup) v(d2) v(g2) v(vddc) v(d1) v(g1) v(m2r) v(vddd)
 .endc
 .end
 """
@@ -160,3 +195,8 @@ def test_power_from_ngspice(tmp_path):
     assert figures["vd_peak_v"] == pytest.approx(1.5, abs=0.01)
     assert figures["vgd_peak_v"] == pytest.approx(1.75, abs=0.01)
     assert figures["vdd_ripple_mv"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["vd1_min_v"] == pytest.approx(-0.5, abs=0.01)
+    assert figures["vgd1_peak_v"] == pytest.approx(1.3, abs=0.01)
+    assert figures["m2r_carrier_mv"] == pytest.approx(2.5, rel=1e-3)
+    assert figures["vddd_carrier_mv"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["vg2_drop_mv"] == pytest.approx(0.0, abs=0.01)
