@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all setup power test unit signoff pending tables detector-law clean
+.PHONY: all setup power test unit signoff pending tables detector-law crossings clean
 
 all: power
 
@@ -39,6 +39,10 @@ tables:
 # Typical detector law, regenerated whenever the chain changes
 detector-law:
 	$(PYTHON) -m telmar.detector_law_table
+
+# Each block's shortest bench at the crossings, outside CI; results go in doc/crossings.md
+crossings: setup
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build
