@@ -73,13 +73,10 @@ Vsup vsrc_n 0 {{vdd}}
 Rbw vsrc_n bw 0.1
 Lbw bw vdd 1n
 
-* stepped carrier from 50 ohm, DC-blocked outside the IP
+* stepped carrier from 50 ohm, DC-blocked in the IP
 {envelopes}
 Bsrc src 0 v = ({drive})*sin(2*pi*{detector.F0:.6g}*time)
-Rs src s1 50
-Cblk s1 rfin 100p
-* DC return for the node between the two DC blocks, so the operating point converges
-Rret rfin 0 100k
+Rs src rfin 50
 
 * reference current, static pins through 1 kohm
 Iref vdd iref 50u
