@@ -200,12 +200,27 @@ def report(law, runs, results):
     return coefficients[-1], errors[:, -1], changes
 
 
+def held_longer(folder, includes, root, law, coefficient, run, errors, extra):
+    """Repeat the corner run with every point held longer, and return each point's change in dB."""
+    longer = Run("held", run.temp, run.vdd, run.inputs, tuple(dwell + extra for dwell in run.dwells))
+    powers, readings = measure(folder, includes, root, [longer], "detector_held")["held"]
+    held_errors = detector.point_errors(law, coefficient, powers[:, -1], readings[:, -1])
+    changes = held_errors - errors
+    for power, change in zip(powers[:, -1], changes):
+        print(f"  at {power:6.2f} dBm, held {extra * 1e9:g} ns longer, the estimate moved {change:+.4f} dB")
+    return changes
+
+
 def parser():
-    return argparse.ArgumentParser(description="Detector error after the one-point trim")
+    main = argparse.ArgumentParser(description="Detector error after the one-point trim")
+    main.add_argument("--longer", type=float, default=0.0, metavar="SECONDS",
+                      help="also hold every corner point this much longer and print the change "
+                           "(a one-off settling check, outside CI)")
+    return main
 
 
 def main(argv=None):
-    parser().parse_args(argv)
+    arguments = parser().parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
@@ -243,6 +258,10 @@ def main(argv=None):
         runs, results = place_and_measure(folder, includes, root, plan, curves)
         coefficient, errors, changes = report(law, runs, results)
         error_db, settle_db = detector.worst(errors), detector.worst(changes)
+        if arguments.longer > 0:
+            corner_run = next(run for run in runs if run.name == "corner")
+            held = held_longer(folder, includes, root, law, coefficient, corner_run, errors, arguments.longer)
+            print(f"settle_direct_db = {detector.worst(held):.4f}")
     except (detector.DetectorError, RawFileError, OSError) as error:
         print(f"detector bench failed: {error}", file=sys.stderr)
         return 1
