@@ -39,11 +39,13 @@ echo "netloss_db = $&netloss_db"
 echo "netloss_1710_db = $&loss_1710"
 echo "netloss_1785_db = $&loss_1785"
 
-* split the loss between feed coil, trap and pi
+* split the loss between feed coil, traps and pi
 * Each coil's loss comes from its voltage and the current of its inductor.
 * The pi takes the rest, its MIMs and the DC block included.
 let feed = real((v(vdd) - v(d))*conj(i(l.xnet.xlf.l1)))/2
-let trap = real((v(d) - v(xnet.t))*conj(i(l.xnet.xlt.l1)))/2
+let trap2 = real((v(d) - v(xnet.t))*conj(i(l.xnet.xlt.l1)))/2
+let trap3 = real((v(d) - v(xnet.t3))*conj(i(l.xnet.xlt3.l1)))/2
+let trap = trap2 + trap3
 let dissipated = entering - delivered
 let feed_share = loss*feed/dissipated
 let trap_share = loss*trap/dissipated
@@ -84,5 +86,11 @@ echo "z2f0_band_ohm = $&z2f0_band_ohm"
 let transfer2 = mag(rline*v(rfout)/(v(src) - v(d)))
 let h2_transfer_db = 20*log10(vecmax(transfer2)) - $zt_f0_db
 echo "h2_transfer_db = $&h2_transfer_db"
+
+* check the whole third-harmonic band
+ac lin 7 5.13g 5.355g
+let z3band = mag(rline*v(d)/(v(src) - v(d)))
+let z3f0_band_ohm = vecmax(z3band)
+echo "z3f0_band_ohm = $&z3f0_band_ohm"
 .endc
 .end
