@@ -5,9 +5,68 @@
 * 3 nH is about 33 ohm at 1.75 GHz, with 2.2 ohm of DC resistance
 XLF vdd d coil l=3n
 
-* return the carrier locally, 500 pF
+* return the carrier locally, 500 pF in 60 MIM units
 * Sized to hold the carrier on VDD under 20 mV at ff_cold and 1.98 V.
-XCR vdd vss cap_cmim w=577u l=577u
+XCR1 vdd vss cap_cmim w=74.4u l=74.4u
+XCR2 vdd vss cap_cmim w=74.4u l=74.4u
+XCR3 vdd vss cap_cmim w=74.4u l=74.4u
+XCR4 vdd vss cap_cmim w=74.4u l=74.4u
+XCR5 vdd vss cap_cmim w=74.4u l=74.4u
+XCR6 vdd vss cap_cmim w=74.4u l=74.4u
+XCR7 vdd vss cap_cmim w=74.4u l=74.4u
+XCR8 vdd vss cap_cmim w=74.4u l=74.4u
+XCR9 vdd vss cap_cmim w=74.4u l=74.4u
+XCR10 vdd vss cap_cmim w=74.4u l=74.4u
+XCR11 vdd vss cap_cmim w=74.4u l=74.4u
+XCR12 vdd vss cap_cmim w=74.4u l=74.4u
+XCR13 vdd vss cap_cmim w=74.4u l=74.4u
+XCR14 vdd vss cap_cmim w=74.4u l=74.4u
+XCR15 vdd vss cap_cmim w=74.4u l=74.4u
+XCR16 vdd vss cap_cmim w=74.4u l=74.4u
+XCR17 vdd vss cap_cmim w=74.4u l=74.4u
+XCR18 vdd vss cap_cmim w=74.4u l=74.4u
+XCR19 vdd vss cap_cmim w=74.4u l=74.4u
+XCR20 vdd vss cap_cmim w=74.4u l=74.4u
+XCR21 vdd vss cap_cmim w=74.4u l=74.4u
+XCR22 vdd vss cap_cmim w=74.4u l=74.4u
+XCR23 vdd vss cap_cmim w=74.4u l=74.4u
+XCR24 vdd vss cap_cmim w=74.4u l=74.4u
+XCR25 vdd vss cap_cmim w=74.4u l=74.4u
+XCR26 vdd vss cap_cmim w=74.4u l=74.4u
+XCR27 vdd vss cap_cmim w=74.4u l=74.4u
+XCR28 vdd vss cap_cmim w=74.4u l=74.4u
+XCR29 vdd vss cap_cmim w=74.4u l=74.4u
+XCR30 vdd vss cap_cmim w=74.4u l=74.4u
+XCR31 vdd vss cap_cmim w=74.4u l=74.4u
+XCR32 vdd vss cap_cmim w=74.4u l=74.4u
+XCR33 vdd vss cap_cmim w=74.4u l=74.4u
+XCR34 vdd vss cap_cmim w=74.4u l=74.4u
+XCR35 vdd vss cap_cmim w=74.4u l=74.4u
+XCR36 vdd vss cap_cmim w=74.4u l=74.4u
+XCR37 vdd vss cap_cmim w=74.4u l=74.4u
+XCR38 vdd vss cap_cmim w=74.4u l=74.4u
+XCR39 vdd vss cap_cmim w=74.4u l=74.4u
+XCR40 vdd vss cap_cmim w=74.4u l=74.4u
+XCR41 vdd vss cap_cmim w=74.4u l=74.4u
+XCR42 vdd vss cap_cmim w=74.4u l=74.4u
+XCR43 vdd vss cap_cmim w=74.4u l=74.4u
+XCR44 vdd vss cap_cmim w=74.4u l=74.4u
+XCR45 vdd vss cap_cmim w=74.4u l=74.4u
+XCR46 vdd vss cap_cmim w=74.4u l=74.4u
+XCR47 vdd vss cap_cmim w=74.4u l=74.4u
+XCR48 vdd vss cap_cmim w=74.4u l=74.4u
+XCR49 vdd vss cap_cmim w=74.4u l=74.4u
+XCR50 vdd vss cap_cmim w=74.4u l=74.4u
+XCR51 vdd vss cap_cmim w=74.4u l=74.4u
+XCR52 vdd vss cap_cmim w=74.4u l=74.4u
+XCR53 vdd vss cap_cmim w=74.4u l=74.4u
+XCR54 vdd vss cap_cmim w=74.4u l=74.4u
+XCR55 vdd vss cap_cmim w=74.4u l=74.4u
+XCR56 vdd vss cap_cmim w=74.4u l=74.4u
+XCR57 vdd vss cap_cmim w=74.4u l=74.4u
+XCR58 vdd vss cap_cmim w=74.4u l=74.4u
+XCR59 vdd vss cap_cmim w=74.4u l=74.4u
+XCR60 vdd vss cap_cmim w=74.4u l=74.4u
 
 * trap the second harmonic at 3.48 GHz
 * Both traps use a low L/C ratio so that a 10% MIM shift still leaves them
@@ -23,7 +82,7 @@ XCT t vss cap_cmim w=34.1u l=34.1u
 XLT3 d t3 coil l=0.86n
 XCT3 t3 vss cap_cmim w=27.3u l=27.3u
 
-* transform to 50 ohm, series coil with the 80 pF DC block
+* transform to 50 ohm, series coil with the 80 pF DC block in ten MIM units
 * The large block keeps its reactance out of the series arm, so the coil and its loss stay small.
 XLS d s coil l=2.7n
 XCB1 s rfout cap_cmim w=73u l=73u
