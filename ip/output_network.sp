@@ -68,17 +68,17 @@ XCR58 vdd vss cap_cmim w=74.4u l=74.4u
 XCR59 vdd vss cap_cmim w=74.4u l=74.4u
 XCR60 vdd vss cap_cmim w=74.4u l=74.4u
 
-* trap the second harmonic at 3.48 GHz
+* trap the second harmonic at 3.50 GHz
 * Both traps use a low L/C ratio so that a 10% MIM shift still leaves them
 * low across their harmonic band.
 XLT d t coil l=1.18n
 XCT t vss cap_cmim w=34.1u l=34.1u
 
-* trap the third harmonic at 5.18 GHz
-* Below 2f0 the two traps look like 3.6 pF at the drain, which is the first
+* trap the third harmonic at 5.12 GHz
+* At 1.75 GHz the two traps look like 3.6 pF at the drain, which is the first
 * shunt capacitor of the match together with the drain and the feed coil.
 * Above 3f0 both are inductive and resonate the drain capacitance near 8 GHz,
-* where the device's own loss holds the drain near 30 ohm.
+* where the device's own output loss holds the drain near 30 ohm.
 XLT3 d t3 coil l=0.86n
 XCT3 t3 vss cap_cmim w=27.3u l=27.3u
 
@@ -96,7 +96,7 @@ XCB8 s rfout cap_cmim w=73u l=73u
 XCB9 s rfout cap_cmim w=73u l=73u
 XCB10 s rfout cap_cmim w=73u l=73u
 
-* add the shunt at the 50 ohm side, loaded Q 1.3
+* add the shunt at the 50 ohm side, loaded Q 1.35
 * Sized for the pad, the wire load and about 0.16 pF of detector attenuator at rfout.
 XC2 rfout vss cap_cmim w=37.5u l=37.5u
 XPAD rfout vss pad
