@@ -31,3 +31,18 @@ The power, idle and testmode benches put a 100 pF DC block in front of the IP's 
 
 ## Detector settling check at ff_cold
 In the first whole run, every ff_cold sample of the detector bench stopped on its settling check. At the 7.5 dBm point the error moved by -0.0012 dB and then -0.0027 dB in consecutive windows, which no decaying tail explains. Two runs of ff_cold sample 1 with one point held 1 us longer showed why. The reading wobbles by 0.01 to 0.02 dB from window to window even 1 us into a point, while the point's error moved only 0.003 dB (7.5 dBm) and 0.012 dB (15 dBm) against the normal run, well inside the 0.1 dB settling budget. Moves under 0.005 dB a window are now taken as the wobble and reported as they are, and larger moves that do not decay still stop the bench.
+
+## Third harmonic on the drain
+The first output network showed the drain 1.4 + j20.8 ohm at 3f0, because the 2f0 trap is inductive above its resonance. At 1785 MHz and 1.98 V the drain carried 0.24 to 0.26 V of 3f0 and 0.37 to 0.52 V of 4f0, which added 0.4 to 0.9 V to its peak. A plain MIM at the drain could not reach a few ohms at 5.2 GHz, because the 2f0 trap still looks like +j18 ohm there and about 12 pF would have been needed, at about 0.6 dB of feed loss. A second series trap (0.86 nH and 1.12 pF, 5.12 GHz) now sits beside the 2f0 trap (1.18 nH and 1.75 pF, 3.50 GHz), and the two together form the pi's first shunt capacitance at f0. The drain sees 2.3 to 4.2 ohm across 5130 to 5355 MHz (netloss bench, every corner), and the drain peak at 1.62 V fell by 0.14 to 0.34 V.
+
+## Output power lost to the first trap retune
+The first retune with the 3f0 trap lowered the output at ss_hot_bcs and 1710 MHz from 13.36 to 13.28 dBm, because the drain's real load with bcs MIM fell from 20.6 to 20.0 ohm, and that point is current-limited. The match now holds the drain's real part at each passive corner and band edge at or above its old value, with a loaded Q of 1.35 at the 50 ohm side and an 80 pF DC block.
+
+## Damping lost to MIM arrays
+Splitting the large supply MIMs into units within MIM.g divided their series resistance, so the bond-wire resonance was damped less and the VDD impedance rose from 2.74 to 2.88 ohm at ss_hot_bcs. The driver feed now holds 500 pF behind 1.43 ohm, which damps the bond wire as well, so the separate 2 ohm and 400 pF branch was dropped. The VDD impedance is 2.2 to 2.65 ohm at every corner (vddz bench).
+
+## Carrier on the driver supply
+The driver feed (1.2 ohm and 50 pF) left 33 to 43 mV of carrier on the driver's supply at 1.62 V. The feed capacitor is now 500 pF, which returns the driver's carrier locally, and the carrier is 5.5 to 8.4 mV at 1.62 V and at most 9.3 mV at 1.98 V (power bench). The DC drop across the feed is 18 to 24 mV.
+
+## Gate-to-drain stress after the harmonic traps
+With the drain nearly sinusoidal, its peak lines up with the gate's trough, so M2's peak gate-to-drain voltage rose at several corners although the drain peak fell (ss_cold, 1.62 V: 3.70 to 3.96 V). The gate reaches -0.86 V there, with 0.36 V of 2f0 and 0.20 V of 3f0 from the driver. The cure lies on the gate side.
