@@ -6,7 +6,7 @@
 XMN0 iref iref vss vss sg13_hv_nmos w=64u l=2u ng=16
 * 12 of 16 fingers: 37.5 uA, four pMOS units of 9.375 uA
 XMN1 vbp iref vss vss sg13_hv_nmos w=48u l=2u ng=12
-* pMOS unit is one 4 um finger at L 1 um, 9.375 uA (12.5% of the M2R current)
+* pMOS unit is one 4 um finger at L 1 um, 9.375 uA
 XMP0 vbp vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=4
 
 * driver replica
@@ -16,18 +16,18 @@ XMP1 vg1 vbp vdd vdd sg13_hv_pmos w=172u l=1u ng=43
 XM1R vg1 vg1 vss vss sg13_hv_nmos w=12u l=0.45u ng=1
 
 * output replica and trim legs
-* base 4 units (50% of nominal), legs 1, 2 and 4 units, code 100 gives 75 uA
-XMPB vg2 vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=4
-XMPT0 leg0 vbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1
-XMPT1 leg1 vbp vdd vdd sg13_hv_pmos w=8u l=1u ng=2
-XMPT2 leg2 vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=4
-* switches wide enough to drop under 20 mV
-XMS0 vg2 trimb0 leg0 vdd sg13_hv_pmos w=4u l=0.45u ng=1
-XMS1 vg2 trimb1 leg1 vdd sg13_hv_pmos w=4u l=0.45u ng=1
-XMS2 vg2 trimb2 leg2 vdd sg13_hv_pmos w=8u l=0.45u ng=2
-* M2R = M2/260 at 75 uA, so M2 idles near 20 mA
-* DIBL of M2 at VDD against M2R near 0.93 V adds about 10%, carried in the quiescent budget
-XM2R vg2 vg2 vss vss sg13_hv_nmos w=5.8u l=0.45u ng=1
+* base 5 units, legs 2, 4 and 8 units, code 100 gives 13 units (121.9 uA)
+XMPB vg2 vbp vdd vdd sg13_hv_pmos w=20u l=1u ng=5
+XMPT0 leg0 vbp vdd vdd sg13_hv_pmos w=8u l=1u ng=2
+XMPT1 leg1 vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=4
+XMPT2 leg2 vbp vdd vdd sg13_hv_pmos w=32u l=1u ng=8
+* switches scaled with their legs, so each drops the same 0.10 to 0.23 V and the legs keep their binary weights
+XMS0 vg2 trimb0 leg0 vdd sg13_hv_pmos w=10u l=0.45u ng=1
+XMS1 vg2 trimb1 leg1 vdd sg13_hv_pmos w=20u l=0.45u ng=2
+XMS2 vg2 trimb2 leg2 vdd sg13_hv_pmos w=40u l=0.45u ng=4
+* M2R is one finger of M2 (M2/150), so M2 idles near 21 mA at code 100
+* DIBL of M2 at VDD against M2R near 0.91 V adds about 14%, carried in the quiescent budget
+XM2R vg2 vg2 vss vss sg13_hv_nmos w=10u l=0.45u ng=1
 
 * trim decode
 XIP0 trimb0 trim0 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
@@ -38,10 +38,15 @@ XIP2 trimb2 trim2 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
 XIN2 trimb2 trim2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * quiescent test leg
-* M2/500 as three 10.6 um fingers in series, because a single 3 um finger reads 30 to 70% high from its narrow-width threshold shift
-XMQ1 iqleg vg2 q1 vss sg13_hv_nmos w=10.6u l=0.45u ng=1
-XMQ2 q1 vg2 q2 vss sg13_hv_nmos w=10.6u l=0.45u ng=1
-XMQ3 q2 vg2 vss vss sg13_hv_nmos w=10.6u l=0.45u ng=1
+* Chain of 1, 1, 2 and 3 fingers of M2 from drain to source, 6/17 of a finger by count (M2/425).
+* The lower fingers sit in triode without the DIBL that M2 has at VDD, so the chain reads M2/500 within +5 and -2% over the corners.
+XMQ1 iqleg vg2 q1 vss sg13_hv_nmos w=10u l=0.45u ng=1
+XMQ2 q1 vg2 q2 vss sg13_hv_nmos w=10u l=0.45u ng=1
+XMQ3A q2 vg2 q3 vss sg13_hv_nmos w=10u l=0.45u ng=1
+XMQ3B q2 vg2 q3 vss sg13_hv_nmos w=10u l=0.45u ng=1
+XMQ4A q3 vg2 vss vss sg13_hv_nmos w=10u l=0.45u ng=1
+XMQ4B q3 vg2 vss vss sg13_hv_nmos w=10u l=0.45u ng=1
+XMQ4C q3 vg2 vss vss sg13_hv_nmos w=10u l=0.45u ng=1
 
 * detector follower gate bias
 * follower replica at 18.75 uA, lifted by 18.6 kohm so the follower sources sit near 0.3 V

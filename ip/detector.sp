@@ -4,11 +4,16 @@
 * attenuator
 * 380 fF over 150 fF plus the follower gate gives about 0.6, so the source stays under 1.2 V at 15 dBm and 1.62 V
 * RFOUT sees about 157 fF in parallel with 127 kohm (small signal, tt, 1.75 GHz), to be absorbed by the output network
-XCA rfout gd cap_cmim w=16u l=16u
-XCB gd vss cap_cmim w=10u l=10u
+* each capacitor is two units, placed common-centroid with the replica's
+XCA1 rfout gd cap_cmim w=11.3u l=11.3u
+XCA2 rfout gd cap_cmim w=11.3u l=11.3u
+XCB1 gd vss cap_cmim w=7.055u l=7.055u
+XCB2 gd vss cap_cmim w=7.055u l=7.055u
 * replica attenuator, top plate on VSS
-XCAR vss gr cap_cmim w=16u l=16u
-XCBR gr vss cap_cmim w=10u l=10u
+XCAR1 vss gr cap_cmim w=11.3u l=11.3u
+XCAR2 vss gr cap_cmim w=11.3u l=11.3u
+XCBR1 gr vss cap_cmim w=7.055u l=7.055u
+XCBR2 gr vss cap_cmim w=7.055u l=7.055u
 
 * gate feeds
 * 59 kohm rhigh, corner near 5 MHz
@@ -28,14 +33,19 @@ XMSR sr vsnk vss vss sg13_hv_nmos w=32u l=1u ng=8
 
 * hold capacitors
 * 2 pF, the sink droops the held peak by about 30 mV a carrier period
-XCHD sd vss cap_cmim w=36.5u l=36.5u
-XCHR sr vss cap_cmim w=36.5u l=36.5u
+XCHD1 sd vss cap_cmim w=25.795u l=25.795u
+XCHD2 sd vss cap_cmim w=25.795u l=25.795u
+XCHR1 sr vss cap_cmim w=25.795u l=25.795u
+XCHR2 sr vss cap_cmim w=25.795u l=25.795u
 
 * output filters
 * 115 ohm into 10 pF here and 10 pF at the tester pin
 * The follower charges all 22 pF at each power step. With 1 kohm a 2.5 dB step was still 0.2 dB short after 100 ns.
 XRFD sd det vss rppd w=4u l=1.5u b=0
 XRFR sr dref vss rppd w=4u l=1.5u b=0
-XCFD det vss cap_cmim w=81.6u l=81.6u
-XCFR dref vss cap_cmim w=81.6u l=81.6u
+* 10 pF as two units each, because one device may cover at most 5625 um2 (MIM.g)
+XCFD1 det vss cap_cmim w=57.685u l=57.685u
+XCFD2 det vss cap_cmim w=57.685u l=57.685u
+XCFR1 dref vss cap_cmim w=57.685u l=57.685u
+XCFR2 dref vss cap_cmim w=57.685u l=57.685u
 .ends detector
