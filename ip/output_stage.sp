@@ -17,7 +17,4 @@ XM2_12 d g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
 XM2_13 d g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
 XM2_14 d g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
 XM2_15 d g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
-* drain and gate bus wire loads, estimated until the core is drawn
-XCWD d vss cparasitic c=150f
-XCWG g vss cparasitic c=80f
 .ends output_stage
