@@ -1,9 +1,10 @@
 # telmar-drive
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all setup power test unit signoff pending tables detector-law clean
+.PHONY: all setup power test unit gds core-picture signoff pending tables detector-law clean
 
 all: power
 
@@ -15,13 +16,20 @@ setup:
 power: setup
 	signoff sim signoff/telmar-drive.toml power --corner tt
 
-# Unit tests, whole sign-off, open items
-test: setup unit
+# Unit tests, core layout, whole sign-off, open items
+test: setup unit gds
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -v tests
+
+# Core layout from the kit's PCells, and its picture
+gds:
+	$(LAYOUT_PYTHON) tools/draw_core.py --out build/gds/core.gds
+
+core-picture: gds
+	$(LAYOUT_PYTHON) tools/plot_core.py --gds build/gds/core.gds --out doc/core.png --size 900
 
 signoff:
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
