@@ -29,7 +29,7 @@ gds:
 	$(LAYOUT_PYTHON) tools/draw_core.py --out build/gds/core.gds
 
 core-picture: gds
-	$(LAYOUT_PYTHON) tools/plot_core.py --gds build/gds/core.gds --out doc/core.png --size 900
+	$(LAYOUT_PYTHON) tools/plot_core.py --gds build/gds/core.gds --out build/gds/core.png --size 900
 
 signoff:
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \

@@ -58,7 +58,7 @@ write {run.name}.raw v(rfout) v(det) v(dref)
 """
 
 
-def chain_deck(includes, root, runs):
+def chain_deck(includes, root, runs, above=PARENTS):
     """Whole chain from a stepped 50 ohm source, one transient for each run."""
     names = [run.name for run in runs]
     envelopes = "\n".join(f"Venv_{run.name} env_{run.name} 0 pwl({pwl(detector.envelope_points(run.inputs, run.dwells))})\n"
@@ -66,7 +66,7 @@ def chain_deck(includes, root, runs):
     drive = " + ".join(f"v(sel_{name})*v(env_{name})" for name in names)
     lines = ["detector bench chain"]
     lines += [f".include {path}" for path in includes]
-    lines += [f".include {Path(root) / parent}" for parent in PARENTS]
+    lines += [f".include {Path(root) / parent}" for parent in above]
     lines.append(f"""
 * bench supply through the bond wire
 Vsup vsrc_n 0 {{vdd}}
@@ -106,17 +106,27 @@ save v(rfout) v(det) v(dref)""")
     return "\n".join(lines) + "\n"
 
 
+def subcircuits(text):
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
+
+
+def parents(netlist, root):
+    """Parent decks to include, leaving out those the netlist already defines (a drawn core comes extracted)."""
+    defined = subcircuits(netlist)
+    return [parent for parent in PARENTS if not subcircuits((Path(root) / parent).read_text()) <= defined]
+
+
 def missing_cells(netlist, root):
     """Blocks that the top level instantiates but the netlist does not define."""
-    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.I | re.M))
-    needed, parents = set(), set()
-    for parent in PARENTS:
+    defined = subcircuits(netlist)
+    needed, above = set(), set()
+    for parent in parents(netlist, root):
         text = (Path(root) / parent).read_text()
-        parents |= set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M))
+        above |= subcircuits(text)
         for line in text.splitlines():
             if re.match(r"\s*x", line, re.I):
-                needed.add([word for word in line.split() if "=" not in word][-1])
-    return sorted({name.lower() for name in needed - parents} - {name.lower() for name in defined})
+                needed.add([word for word in line.split() if "=" not in word][-1].lower())
+    return sorted(needed - above - defined)
 
 
 def simulate(folder, deck_text, name):
@@ -141,7 +151,7 @@ def probe(folder, includes, root, conditions):
     """Output power against input at each (temp, vdd), from short steps."""
     runs = [Run(f"probe{index}", temp, vdd, PROBE_INPUTS_DBM, (PROBE_DWELL,) * len(PROBE_INPUTS_DBM),
                 PROBE_TIME_STEP) for index, (temp, vdd) in enumerate(conditions)]
-    simulate(folder, chain_deck(includes, root, runs), "probe")
+    simulate(folder, chain_deck(includes, root, runs, parents(Path(includes[1]).read_text(), root)), "probe")
     curves = {}
     for run, condition in zip(runs, conditions):
         outputs = detector.probe_powers(load(folder / f"{run.name}.raw", "tran"), run.dwells)
@@ -152,7 +162,7 @@ def probe(folder, includes, root, conditions):
 
 
 def measure(folder, includes, root, runs, deck):
-    simulate(folder, chain_deck(includes, root, runs), deck)
+    simulate(folder, chain_deck(includes, root, runs, parents(Path(includes[1]).read_text(), root)), deck)
     return {run.name: detector.step_points(load(folder / f"{run.name}.raw", "tran"), run.dwells) for run in runs}
 
 
