@@ -331,6 +331,13 @@ class MimRow:
         self.drawing.metal(6, self.inner[0], to_y, self.inner[1], self.y + self.side / 2)
         return (self.inner[0] + self.inner[1]) / 2
 
+    def inner_top_exit_up(self, to_y):
+        """Inner top net led up on TopMetal2 over the outer pair's bus; returns the end of that strip."""
+        draw, top = self.drawing, self.y + self.side
+        draw.vias(6, self.inner[0], top - 4.0, self.inner[1], top - 1.0)
+        draw.metal(7, self.inner[0], top - 4.0, self.inner[1], to_y)
+        return self.inner[0], to_y - 2.0, self.inner[1], to_y
+
     def inner_bottom_exit(self, to_y):
         """Inner bottom net led up on Metal5 from the bridge; returns its middle x."""
         self.drawing.metal(5, self.boxes[1][0] - 0.6, self.y + self.side / 2, self.boxes[2][2] + 0.6, to_y)
@@ -407,11 +414,11 @@ def draw_detector_devices(drawing, x, y):
     dummy_f, dummy_s = Unit("nmosHV", ["vss"] * 3, "vss", **follower), Unit("nmosHV", ["vss"] * 3, "vss", **sink)
     units = [ptap, dummy_f, md, mr, mr, md, ptap, mr, md, md, mr, dummy_f, ptap,
              dummy_s, sd, sr, sr, sd, ptap, sr, sd, sd, sr, dummy_s, ptap]
-    devices = Row(drawing, x, y, units, ["vdd", "sd", "sr", "vss"], ["gd", "gr", "vsnk", "vss"])
+    devices = Row(drawing, x, y, units, ["vdd", "sd", "sr", "vss"], ["gd", "vss", "gr", "vsnk"])
     feeds = Row(drawing, x, devices.top + 1.0,
                 [Unit("rhigh", ["vdb", "gd"], w="0.5u", l="18u"), Unit("rhigh", ["vdb", "gr"], w="0.5u", l="18u"),
                  Unit("rppd", ["sd", "det"], w="4u", l="1.5u"), Unit("rppd", ["sr", "dref"], w="4u", l="1.5u")],
-                ["vdb", "gd", "gr", "sd", "sr", "det", "dref"], [])
+                ["gd", "vdb", "gr", "dref", "sr", "sd", "det"], [])
     return devices, feeds
 
 
@@ -428,30 +435,32 @@ def draw_detector(drawing, x, y):
     devices, feeds = draw_detector_devices(drawing, x, y)
     rows = [devices, feeds]
     right = max(row.x1 for row in rows) + 1.5
-    nets = ["vdd", "vss", "vsnk", "vdb", "gd", "gr", "sd", "sr", "det", "dref"]
+    # the replica gate gr runs only beside quiet nets, away from gd, sd and RFOUT
+    nets = ["vdd", "gd", "vss", "gr", "vdb", "sd", "vsnk", "sr", "det", "dref"]
     columns = {net: right + index * TRACK_PITCH for index, net in enumerate(nets)}
     reach = {}
 
-    # attenuator: A B B A of the series and shunt units, replica beside its detector
+    # attenuator: A B B A of the series and shunt units, the replica's series units outside
     shunt = MimRow(drawing, x, feeds.top + 6.0, 7.055)
     shunt.shared_bottoms()
     series = MimRow(drawing, x, shunt.top_bus + 12.0, 11.3)
     series.split_bottoms()
-    hold = MimRow(drawing, x, series.top_bus + 11.0, 25.795)
+    rfout = series.inner_top_exit_up(series.top_bus + 4.0)
+    hold = MimRow(drawing, x, series.top_bus + 13.0, 25.795)
     hold.shared_bottoms()
 
     # plate nets down to the columns
     reach["gr"] = [connect(drawing, columns["gr"], shunt.inner_top_exit(shunt.y - 3.4), shunt.y - 2.6, 6)]
     reach["gd"] = [connect(drawing, columns["gd"], shunt.x0 + 1.2, shunt.top_bus + 1.0, 6)]
     reach["vss"] = [connect(drawing, columns["vss"], shunt.x1 + 1.2, shunt.y + 1.0, 5)]
-    reach["gd"].append(connect(drawing, columns["gd"], series.x0 - 1.0, series.bottom_bus, 5))
-    middle = series.inner_bottom_exit(series.top_bus + 5.5)
-    reach["gr"].append(connect(drawing, columns["gr"], middle, series.top_bus + 4.7, 5))
-    reach["vss"].append(connect(drawing, columns["vss"], series.inner_top_exit(series.bottom_bus - 3.4), series.bottom_bus - 2.6, 6))
+    reach["gr"].append(connect(drawing, columns["gr"], series.x0 - 1.0, series.bottom_bus, 5))
+    middle = series.inner_bottom_exit(series.top_bus + 7.5)
+    reach["gd"].append(connect(drawing, columns["gd"], middle, series.top_bus + 6.7, 5))
+    reach["vss"].append(connect(drawing, columns["vss"], series.x0 + 1.2, series.top_bus + 1.0, 6))
     reach["sr"] = [connect(drawing, columns["sr"], hold.inner_top_exit(hold.y - 3.4), hold.y - 2.6, 6)]
     reach["sd"] = [connect(drawing, columns["sd"], hold.x0 + 1.2, hold.top_bus + 1.0, 6)]
     reach["vss"].append(connect(drawing, columns["vss"], hold.x1 + 1.2, hold.y + 1.0, 5))
-    return rows, columns, reach, (shunt, series, hold)
+    return rows, columns, reach, (shunt, series, hold), rfout
 
 
 PORTS = ["d2", "g2", "vg2", "vg1", "iqleg", "rfout", "det", "dref", "vdd", "vss", "iref", "trim2", "trim1", "trim0"]
@@ -471,7 +480,7 @@ def draw_core(drawing):
     top, bottom, resistors = draw_bias(drawing, 0.0, stage.drain_bus[1] + 1.0 + below_depth(8))
     spine = max(top.x1, bottom.x1, resistors.x1, stage.x1) + 1.5
     spine_x = {net: spine + index * TRACK_PITCH for index, net in enumerate(SPINE)}
-    detector_rows, columns, reach, caps = draw_detector(drawing, spine_x[SPINE[-1]] + 3.0, base - 9.0)
+    detector_rows, columns, reach, caps, rfout = draw_detector(drawing, spine_x[SPINE[-1]] + 3.0, base - 9.0)
 
     # spine joins the bias rows, the replica row's upper tracks and the detector rows
     spans = {}
@@ -505,7 +514,7 @@ def draw_core(drawing):
     drawing.label(7, "d2", stage.x1 - 3.0, stage.drain_bus[0], stage.x1 - 1.0, stage.drain_bus[1])
     drawing.label(2, "g2", stage.x1 - 3.0, base - 2.8, stage.x1 - 1.0, base - 1.0)
     drawing.label(6, "vss", stage.x0 + 1.0, stage.source_bus[0], stage.x0 + 3.0, stage.source_bus[1])
-    drawing.label(6, "rfout", series.x0 + 1.0, series.top_bus, series.x0 + 3.0, series.top_bus + 2.0)
+    drawing.label(7, "rfout", *rfout)
     drawing.label(6, "det", filter_row.x0 + 1.0, filter_row.top_bus, filter_row.x0 + 3.0, filter_row.top_bus + 2.0)
     drawing.label(6, "dref", filter_row.inner[0], filter_row.y - 3.4, filter_row.inner[1], filter_row.y - 1.4)
     for net in ("vdd", "vg2", "iqleg", "vg1", "iref", "trim0", "trim1", "trim2"):
