@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all setup power test unit gds core-picture signoff pending tables detector-law crossings clean
+.PHONY: all setup power test unit gds extract core-picture signoff pending tables detector-law crossings clean
 
 all: power
 
@@ -17,7 +17,7 @@ power: setup
 	signoff sim signoff/telmar-drive.toml power --corner tt
 
 # Unit tests, core layout, whole sign-off, open items
-test: setup unit gds
+test: setup unit extract
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -27,6 +27,11 @@ unit:
 # Core layout from the kit's PCells, and its picture
 gds:
 	$(LAYOUT_PYTHON) tools/draw_core.py --out build/gds/core.gds
+
+# Extracted core with each PCell's fingers regrouped, simulated by every chain bench
+extract: gds
+	signoff extract signoff/core.toml core
+	$(PYTHON) tools/merge_fingers.py build/extracted/core.spice --out build/extracted/core_merged.spice
 
 core-picture: gds
 	$(LAYOUT_PYTHON) tools/plot_core.py --gds build/gds/core.gds --out build/gds/core.png --size 900
