@@ -46,3 +46,24 @@ The driver feed (1.2 ohm and 50 pF) left 33 to 43 mV of carrier on the driver's 
 
 ## Gate-to-drain stress after the harmonic traps
 With the drain nearly sinusoidal, its peak lines up with the gate's trough, so M2's peak gate-to-drain voltage rose at several corners although the drain peak fell (ss_cold, 1.62 V: 3.70 to 3.96 V). The gate reaches -0.86 V there, with 0.36 V of 2f0 and 0.20 V of 3f0 from the driver. The cure lies on the gate side.
+
+## ATEST leg built from unit fingers
+With M2R and the I_q/500 leg rebuilt from M2's own 10 um finger, every chain of unit fingers whose count ratio was 500 read about 14% low, and longer chains read 14 to 24% low, because the lower fingers of a chain sit in triode without the DIBL that M2 has at VDD. The leg is now a chain of 1, 1, 2 and 3 fingers (a count ratio of 425), which reads M2/500 within -1.4 to +4.7% over the corners (testmode bench) and -0.8 to +4.9% over 8 mismatch samples at tt.
+
+## Shorted supplies in the first drawing
+The first drawing of the core shorted VDD to VSS, because the replica row's VSS track and the detector's VDD track ran at the same height where both met the spine. The detector was moved down 9 um.
+
+## TopMetal1 notches in the MIM rows
+The cmim PCell insets its top plate unevenly (0.49 and 0.495 um on opposite sides), so bridges drawn from the nominal plate edges left notches that DRC flagged. The bridges are now drawn from the plate's real edges.
+
+## RF coupling into the replica detector
+In the first drawing RFOUT coupled 5.2 fF into the replica follower's gate, and the two follower gates shared 28 fF, so the detector's zero moved with output power. The replica's series capacitors now sit in the outer places of their row and the gate wiring is separated, which cuts these to under 0.5 fF and 5 fF (extracted core).
+
+## Simulation time of the extracted core
+Magic extracts each finger of a PCell as its own device, so M2 came out as 150 single-finger devices. The detector bench went from about 105 to 517 CPU seconds a sample, the testmode bench at ff_cold did not finish within its 30 minute limit, and the model's per-instance gate resistance gave M2 a tenth of its drawn value (S21 rose by 1.2 dB at tt). tools/merge_fingers.py now regroups parallel fingers into devices of at most the PCells' 10 fingers, and the chain benches simulate that netlist, which keeps all of Magic's capacitance. The detector bench takes 110 CPU seconds a sample at tt on it.
+
+## Neutralisation against the extracted core
+The extracted M2 carries no fringe term of its own (pre_layout=0) but adds 45 fF of drain-to-gate wiring. A sweep of the neutralisation coil on the sparam bench at tt gave the lowest in-band S12 at 25.5 to 26 nH (-58.5 dB), against -54.4 dB with the schematic's 22.9 nH, so the coil is now 25.5 nH.
+
+## Replica fault on a drawn block
+Once the core was drawn, the planted fault that halved M2R in the bias schematic stopped reaching the simulated netlist, since the benches simulate the extracted core and signoff refuses an extraction that differs from its schematic. The same slip is now planted in the drawing script, where LVS catches it, and the circuit fault moved to the test mux, outside the core.
