@@ -67,3 +67,17 @@ The extracted M2 carries no fringe term of its own (pre_layout=0) but adds 45 fF
 
 ## Replica fault on a drawn block
 Once the core was drawn, the planted fault that halved M2R in the bias schematic stopped reaching the simulated netlist, since the benches simulate the extracted core and signoff refuses an extraction that differs from its schematic. The same slip is now planted in the drawing script, where LVS catches it, and the circuit fault moved to the test mux, outside the core.
+
+## SWSOA check of M1 and M2
+The power bench was run once with the kit's safe-operating check switched on (`.param SWSOA=1` after the model library, in copies of the signoff run decks) at tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold, each at 1.62, 1.8 and 1.98 V, on the output network with both harmonic traps and before the drive rework. Warnings from the operating-point solves were dropped, since gmin stepping passes through absurd iterates (up to 1.2 kV on M2). VDB_MAX (1.6 V) flags every drain at VDD at DC and was set aside. VGS_MAX, VGB_MAX and VSB_MAX were never exceeded by M1 or M2. The counts below are model evaluations over both transients, Newton iterates included, so they measure how widely a limit is crossed, not for how long.
+
+| Limit | Supply | M1 count, worst | M2 count, worst |
+|---|---|---|---|
+| VDS_MAX 3.0 V | 1.62 V | 193,470, 3.45 V (ff_cold) | 1,135,185, 3.65 V (ss_cold) |
+| VDS_MAX 3.0 V | 1.8 V | 493,932, 3.65 V (ff_cold) | 3,429,045, 4.00 V (ss_cold) |
+| VDS_MAX 3.0 V | 1.98 V | 817,401, 3.84 V (ff_cold) | 5,688,480, 4.34 V (ss_cold) |
+| VGD_MAX 3.0 V | 1.62 V | none | 2,376,300, 4.00 V (ss_cold) |
+| VGD_MAX 3.0 V | 1.8 V | none | 3,829,725, 4.41 V (ss_cold) |
+| VGD_MAX 3.0 V | 1.98 V | 28,671, 3.10 V (ff_cold) | 5,348,550, 4.80 V (ss_cold) |
+
+Both devices exceed the model's 3.0 V limits at every supply, M2 by up to 1.8 V at 1.98 V. The detector follower MD also exceeds VSB_MAX (1.69 V at ss_cold, 1.98 V). The self-biased cascode of later work is the cure for the output stage.
