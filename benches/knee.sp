@@ -1,7 +1,8 @@
-telmar-drive output stage knee at the design gate peak
-.param vgpeak=2.2
+telmar-drive output stage knee at the delivered gate peak
+.param vgpeak=2.23
 
-* hold the gate at its design peak
+* hold the gate at the lowest peak that the chain delivers at ss_hot and ss_hot_bcs, 1.62 V
+* Taken from vg2_peak_v of the power bench, and lowered with it whenever the chain changes.
 Vd d 0 {vdd}
 Vg g 0 {vgpeak}
 Xout d g 0 output_stage

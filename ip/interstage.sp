@@ -1,13 +1,23 @@
 * Interstage
 .subckt interstage d1 vddd g2 vb2 vss
 
-* driver feed coil with its de-Q resistor, 450 ohm
-XLF vddd d1 coil l=3.1n
-XRQ vddd d1 vss rppd w=1u l=1.47u b=0
-* series MIM, 1.06 pF
-XCS d1 g2 cap_cmim w=26.6u l=26.6u
-* shunt coil from the M2 gate to the bias node
-XLSH g2 vb2 coil l=2.4n
-* bias node bypass, 20 pF is -j4.5 ohm at 1.75 GHz
-XCB vb2 vss cap_cmim w=115u l=115u
+* feed the driver drain, 3.65 nH
+XLF vddd d1 coil l=3.65n
+
+* pass the carrier to the M2 gate through a series coil and a 7.9 pF DC block
+* The low-pass arm keeps the driver's second harmonic off the gate. The MIM only
+* blocks DC (-j11.5 ohm), so its corner spread hardly moves the band.
+XCS d1 s cap_cmim w=72.5u l=72.5u
+XLS s g2 coil l=4.1n
+
+* return the M2 gate to its bias through the shunt coil, bypassed by 6 pF at its far end
+XLSH g2 vc coil l=11.5n
+XCC vc vss cap_cmim w=63.2u l=63.2u
+
+* feed the bias from the replica M2R through 1 kohm, with 4 pF on the replica side
+* The filter holds the carrier on M2R to a few millivolts, so M2R no longer
+* rectifies it. Its time constant with M2R (about 2.3 kohm) and the gate node is
+* under 100 ns, which the power bench's window and the recovery row allow.
+XRF vc vb2 vss rppd w=1u l=3.58u b=0
+XCM vb2 vss cap_cmim w=51.6u l=51.6u
 .ends interstage
