@@ -1,11 +1,22 @@
 telmar-drive output stage knee at the delivered gate peak
-.param vgpeak=2.23
+.param vgpeak=1.94
 
 * hold the gate at the lowest peak that the chain delivers at ss_hot and ss_hot_bcs, 1.62 V
 * Taken from vg2_peak_v of the power bench, and lowered with it whenever the chain changes.
 Vd d 0 {vdd}
 Vg g 0 {vgpeak}
-Xout d g 0 output_stage
+
+* core at its own supply and reference, M2 alone on the drain
+Vsup vdd 0 {vdd}
+Iref vdd iref 50u
+Vt2 trim2 0 {vdd}
+Vt1 trim1 0 0
+Vt0 trim0 0 0
+Rdet det 0 10meg
+Rdref dref 0 10meg
+Rq vdd iqleg 1k
+Rout rfout 0 50
+Xcore d g vg2 vg1 iqleg rfout det dref vdd 0 iref trim2 trim1 trim0 core
 
 .control
 * sweep the drain
