@@ -50,7 +50,7 @@ tables:
 	$(PYTHON) tools/gmid_tables.py --out build/gmid
 
 # Typical detector law, regenerated whenever the chain changes
-detector-law:
+detector-law: extract
 	$(PYTHON) -m telmar.detector_law_table
 
 # Each block's shortest bench at the crossings, outside CI; results go in doc/crossings.md

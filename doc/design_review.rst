@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the kit's process specification and model parameters, and no simulation was run for the review itself. The cases S1 and S2 came from a second reading of the plan. The table keeps each finding with its failing case, its fix and the bench or run that now covers it. Bench names are those of ``signoff/telmar-drive.toml``, and every figure quoted is from the schematic.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the kit's process specification and model parameters, and no simulation was run for the review itself. The cases S1 and S2 came from a second reading of the plan, and F1 to F9 from a review of the first whole chain, which ran it at the crossings of the specification's ranges as well as at its corners. The table keeps each finding with its failing case, its fix and the bench or run that now covers it. Bench names are those of ``signoff/telmar-drive.toml``, and every figure quoted is from the schematic.
 
 Findings that are open are listed in ``signoff/pending`` and printed by CI.
 
@@ -53,12 +53,12 @@ Findings that are open are listed in ``signoff/pending`` and printed by CI.
      - serious, reported
      - At ff_cold and 1.98 V the drain peaks near 3.7 V while the gate is near -0.8 V, so VGD exceeds the model's 3.0 V limit and the 3.3 V rating.
      - VDS and VGD are reported at 1.62, 1.8 and 1.98 V. The exceedance goes into the datasheet. A self-biased cascode is later work.
-     - ``power`` bench prints ``vd_peak_v`` and ``vgd_peak_v`` at every corner and supply (row ``drain_peak``). The kit's SWSOA check is not switched on yet and is listed as pending.
+     - ``power`` bench prints ``vd_peak_v`` and ``vgd_peak_v`` at every corner and supply (row ``drain_peak``). The kit's SWSOA check was run once at every corner and supply and is recorded in ``doc/design-notes.md``.
    * - R9
      - serious
      - Planted faults aimed at the idle and sparam benches cannot move a figure of the model, and the model's rerun was not in the CI budget.
      - The fault that moves the model comes with the model. The first circuit fault comes with the circuits.
-     - Circuit fault ``m2_replica_half_width`` (idle current). The model fault is listed as pending.
+     - Circuit fault ``driver_power_down_inverted`` (S21), and layout faults ``m2_source_vias_missing`` and ``m2_replica_half_width_drawn`` (LVS of the core). The model fault is listed as pending.
    * - R10
      - minor
      - DIBL makes M2 at VDD draw 8 to 24% more than its replica near 0.75 V, and the I_q/500 leg read into a 1.0 V pin under-reads M2.
@@ -74,3 +74,48 @@ Findings that are open are listed in ``signoff/pending`` and printed by CI.
      - Output power and PAE were checked at one unstated frequency. At ss_hot the networks detune, and 1785 MHz can lose 0.8 dB more than mid-band.
      - The power bench runs at 1710 and 1785 MHz and prints the lower ``pout_dbm`` and ``pae_pct`` and the higher peak voltages.
      - ``power`` bench at every corner.
+   * - F1
+     - serious
+     - Slow devices at 85 C and 1.62 V with bcs passives tune every network high while the devices are weakest. The first chain gave 13.36 dBm and 25.09% PAE at 1710 MHz there.
+     - The interstage is a low-pass arm (series coil and a 7.9 pF block that only blocks DC), so the MIM corner hardly moves the band. The output match runs at a loaded Q of 1.35. On the extracted core the chain gives 15.95 dBm and 35.0% PAE at ss_hot_bcs and 1.62 V.
+     - Locked corner ``ss_hot_bcs`` in every row that runs at every corner (``power``, ``sparam``, ``detector``); crossings in ``doc/crossings.md``.
+   * - F2
+     - serious
+     - M2's drain saw 1.4 + j20.8 ohm at 3f0, and its 3f0 and 4f0 added 0.4 to 0.9 V to the drain peak, over the model's 3.0 V limits at every supply. M1's stress was not reported.
+     - A series 3f0 trap beside the 2f0 trap, both part of the pi's first shunt capacitance. The power bench prints M1's and M2's drain and gate-drain peaks. The SWSOA run is recorded in ``doc/design-notes.md``. Both devices still exceed 3.0 V at every supply, which the datasheet must state; the self-biased cascode of later work is the cure.
+     - ``netloss`` rows ``drain_2f0`` and ``drain_3f0``; ``power`` rows ``m2_stress_drain``, ``m2_stress_gate_drain``, ``m1_stress_drain`` and ``m1_stress_gate_drain`` at 1.62, 1.8 and 1.98 V; SWSOA run in the design notes.
+   * - F3
+     - serious
+     - M2's gate peaked at only 1.75 to 1.79 V in the chain at ss_hot while the knee row held it at 2.2 V DC, and M1 fell into triode.
+     - The knee row holds the gate at the lowest peak that the chain delivers at ss_hot and ss_hot_bcs (1.94 V). With five driver cells the gate reached 2.2 V, but at ff_cold and 1.62 V M2 then clipped hard (HD2 -27 dBc, drain peak 4.4 V), so the driver stays at three cells and the knee row is missed (0.293 V). The gain spread over corners is the open cause, listed in ``signoff/pending``.
+     - ``power`` prints ``vg2_peak_v``, ``vd_min_v`` and ``vd1_min_v`` at every corner; ``knee`` row at the delivered gate peak.
+   * - F4
+     - moderate
+     - M2R, the bias node itself, carried 0.15 to 0.21 V of carrier and rectified it, so M2's gate DC fell by up to 68 mV under drive.
+     - M2R feeds the shunt coil through 1 kohm with its own MIM at each end. The carrier on M2R is 5 to 9 mV and the gate DC falls by 5 to 9 mV under drive (power bench, extracted core, 1.62 V).
+     - ``power`` row ``m2r_carrier`` and figure ``vg2_drop_mv``.
+   * - F5
+     - moderate
+     - The driver feed (1.2 ohm, 50 pF) left 23 to 47 mV of carrier on the driver supply.
+     - The driver feed holds 500 pF behind 1.43 ohm, which returns the driver's carrier locally and damps the bond wire. The carrier is under 10 mV at every corner.
+     - ``power`` figure ``vddd_carrier_mv`` (row ``driver_supply_carrier``).
+   * - F6
+     - moderate
+     - The detector's filter MIMs were over the kit's single-device limit (MIM.g) inside the drawn core.
+     - Every MIM in the IP is an array of repeated units within MIM.g.
+     - ``signoff run signoff/core.toml`` (KLayout DRC of the drawn core).
+   * - F7
+     - moderate
+     - The neutralisation coil was tuned to the schematic's Cgd, with no drain-to-gate wiring term.
+     - The drawn core has 45 fF of drain-to-gate wiring. The coil was retuned on the extracted core to 25.5 nH, where the in-band S12 is lowest.
+     - ``sparam`` rows ``s21``, ``stability_k`` and ``stability_delta`` on the extracted core at every corner.
+   * - F8
+     - minor
+     - M2R and the I_q/500 leg rested on widths that M2 does not share, and no run showed the quiescent current or the ATEST ratio under mismatch.
+     - M2R is one of M2's 10 um fingers and the I_q/500 leg a chain of 1, 1, 2 and 3 such fingers, drawn beside M2 between dummies.
+     - ``idle`` row ``idle_current_mismatch`` (16 samples at tt); ``atest`` row ``atest_ratio_mismatch`` (8 samples at every corner).
+   * - F9
+     - minor
+     - Rollett delta peaked at 0.9925 at ss_cold, because both ports were nearly lossless near 10 GHz.
+     - 100 ohm through 0.2 pF loads the input pad above the band. Delta is at most 0.84 on the extracted core.
+     - ``sparam`` row ``stability_delta`` at every corner.
