@@ -11,29 +11,30 @@ telmar-drive is a two-stage class AB transmit driver amplifier for the DCS1800 u
 
 ## Results
 
-The figures below are from the schematic, simulated by `signoff run signoff/telmar-drive.toml` on this version of the chain. The tt column is the typical corner at 1.8 V (1.62 V where the row is stated at 1.62 V), and the worst column is the worst of tt, ss_hot, ss_cold and ff_cold. Power and PAE are the lower of 1710 and 1785 MHz. Items not yet met are listed in signoff/pending, which CI prints.
+The output stage, bias generator and detector are drawn as one core (tools/draw_core.py), and every chain bench simulates that core as Magic extracted it, with each PCell's fingers regrouped into one device (tools/merge_fingers.py). The networks, driver, test mux, supply network, coils and pads are simulated from their schematics. The figures below come from `signoff sim signoff/telmar-drive.toml BENCH --corner CORNER` runs of this version, with the options shown. The worst column is the worst of tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold. Power and PAE are the lower of 1710 and 1785 MHz. The full `signoff run` in CI judges every row at every corner, and signoff/pending lists what is not met.
 
-| Figure | Limit | tt | Worst | Worst at | Bench |
-|---|---|---|---|---|---|
-| Output power at -2 dBm input, own supply | at least 14 dBm | 16.6 dBm | 15.2 dBm | ss_hot | power |
-| Output power at -2 dBm input, 1.62 V | at least 14 dBm | 15.8 dBm | 15.2 dBm | ss_hot | power |
-| PAE at -2 dBm input, 1.62 V, all supply current | at least 25% | 33.3% | 30.7% | ss_hot | power |
-| PAE at tt, 1.62 V (stretch) | at least 35% | 33.3% (unmet) | | | power |
-| S21, 1710 to 1785 MHz | at least 17 dB | 24.5 dB | 22.9 dB | ss_hot | sparam |
-| S11, 1710 to 1785 MHz (stretch) | at most -10 dB | -11.9 dB | -11.1 dB | ff_cold | sparam |
-| Rollett K, 0.1 to 10 GHz | above 1 | 4.4 | 3.5 | ff_cold | sparam |
-| Carrier on on-chip VDD | at most 20 mV | 15.7 mV | 16.5 mV | ff_cold | power |
-| Rollett delta, 0.1 to 10 GHz | below 1 | 0.992 | 0.993 | ss_cold | sparam |
-| Quiescent current, 1.8 V, 25 C, code 100 | at most 45 mA | 32.1 mA | | | idle |
-| Detector error, 5 to 15 dBm, after the trim, 8 samples | at most 1 dB | 0.15 dB | 0.35 dB | ff_cold | detector |
-| Peak drain voltage at 1.98 V (reported) | | 4.37 V | 4.74 V | ss_cold | power |
-| Peak gate-to-drain voltage at 1.98 V (reported) | | 4.46 V | 4.79 V | ff_cold | power |
-| HD2 at RFOUT, 1.62 V | at most -35 dBc | -54.9 dBc | -41.1 dBc | ff_cold | power |
-| Knee of M2 at 125 mA, gate at 2.2 V | at most 0.25 V | | 0.233 V | ss_hot | knee |
-| Output network loss | at most 0.9 dB | 0.80 dB | 0.88 dB | ss_hot | netloss |
-| On-chip VDD impedance, 0.1 to 10 GHz | at most 3 ohm | 2.5 ohm | 2.7 ohm | ff_cold | vddz |
-| 500 x ATEST against M2 drain current | within 10% | 0.6% | 3.9% | ss_hot | testmode |
-| Recovery after TEST falls | at most 200 ns | 80 ns | 101 ns | ss_hot | testmode |
+| Figure | Limit | tt | Worst | Worst at | Bench and options | Netlist |
+|---|---|---|---|---|---|---|
+| Output power at -2 dBm input, 1.62 V | at least 14 dBm | 16.66 dBm | 15.95 dBm | ss_hot_bcs | power, --at vdd=1.62 | extracted core |
+| PAE at -2 dBm input, 1.62 V, all supply current | at least 25% | 35.2% | 33.7% | ff_cold | power, --at vdd=1.62 | extracted core |
+| PAE at tt, 1.62 V (stretch) | at least 35% | 35.2% | | | power, --at vdd=1.62 | extracted core |
+| S21, 1710 to 1785 MHz | at least 17 dB | 24.8 dB | 22.6 dB | ss_hot | sparam | extracted core |
+| S11, 1710 to 1785 MHz (stretch) | at most -10 dB | -18.8 dB | -17.1 dB | ss_hot | sparam | extracted core |
+| Rollett K, 0.1 to 10 GHz | above 1 | 6.66 | 4.98 | ff_cold | sparam | extracted core |
+| Rollett delta, 0.1 to 10 GHz | below 1 | 0.824 | 0.835 | ff_cold | sparam | extracted core |
+| Quiescent current, 1.8 V, 25 C, code 100 | at most 45 mA | 32.4 mA | | | idle | extracted core |
+| Detector error, 5 to 15 dBm, after the trim, no mismatch | at most 1 dB | 0.06 dB | | | detector, --samples 0 | extracted core |
+| HD2 at RFOUT, 1.62 V | at most -35 dBc | -43.8 dBc | -28.8 dBc (unmet) | ff_cold | power, --at vdd=1.62 | extracted core |
+| Carrier on on-chip VDD, 1.62 V | at most 20 mV | 8.1 mV | 9.8 mV | ff_cold | power, --at vdd=1.62 | extracted core |
+| Carrier on M2R, 1.62 V | at most 10 mV | 5.6 mV | 7.9 mV | ff_cold | power, --at vdd=1.62 | extracted core |
+| Carrier on the driver supply, 1.62 V | at most 20 mV | 4.3 mV | 5.2 mV | ff_cold | power, --at vdd=1.62 | extracted core |
+| Peak drain voltage of M2, ff_cold, 1.98 V (reported) | | | 4.66 V | ff_cold | power | extracted core |
+| Peak gate-to-drain voltage of M2, ff_cold, 1.98 V (reported) | | | 5.49 V | ff_cold | power | extracted core |
+| Knee of M2 at 125 mA, gate at the delivered 1.94 V | at most 0.25 V | | 0.293 V (unmet) | ss_hot | knee | extracted core |
+| Output network loss | at most 0.9 dB | 0.72 dB | | | netloss | schematic |
+| On-chip VDD impedance, 0.1 to 10 GHz | at most 3 ohm | 2.25 ohm | | | vddz | schematic and extracted core |
+
+The drain and gate-to-drain peaks exceed the model's 3.0 V limits at every supply, and M2's gate-to-drain peak at 1.98 V is over the 5.3 V minimum BVDSS. The SWSOA run and its counts are in doc/design-notes.md. The crossings of the specification's ranges are in doc/crossings.md.
 
 The rows of the model (IMD3 and OP1dB agreement) wait for the model, and stand in signoff/pending.
 
@@ -56,7 +57,7 @@ The rows of the model (IMD3 and OP1dB agreement) wait for the model, and stand i
 
 You need ngspice, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, and SIGNOFF FAIL means that something failed that is not listed there.
 
-Both commands below install the Python packages they need (numpy, scipy, scikit-rf, pytest, matplotlib) first.
+Both commands below install the Python packages they need (numpy, scipy, scikit-rf, pytest, matplotlib) first. The layout is drawn by $PYTHON_EXE, which must hold the klayout module, with gdstk installed in it (`$PYTHON_EXE -m pip install gdstk`).
 
 Run the power bench at the typical corner:
 
@@ -64,12 +65,12 @@ Run the power bench at the typical corner:
 make power
 ```
 
-Run the unit tests, `signoff run` on every configuration in signoff/, and print the open items. CI runs this command, which takes about 10 minutes on 8 cores:
+Draw the core, extract it, run the unit tests, `signoff run` on every configuration in signoff/ (signoff/core.toml checks the drawn core with DRC, LVS and its own row), and print the open items. CI runs this command:
 
 ```
 make test
 ```
 
-Other targets are `make tables`, which sweeps the gm/ID and fT tables of sg13_hv_nmos and sg13_hv_pmos into build/gmid, and `make detector-law`, which regenerates the typical detector law in telmar/detector_law.csv. The law must be regenerated whenever the chain changes.
+`make gds` draws the core into build/gds/core.gds, `make extract` extracts it and regroups its fingers, `make core-picture` draws a picture of it, and `make crossings` runs each block's shortest bench at the crossings outside CI. Other targets are `make tables`, which sweeps the gm/ID and fT tables of sg13_hv_nmos and sg13_hv_pmos into build/gmid, and `make detector-law`, which regenerates the typical detector law in telmar/detector_law.csv. The law must be regenerated whenever the chain changes.
 
 The blocks are in ip/, one subcircuit a file. Benches are in benches/, and the measurement code that reads their raw files is the Python package telmar/. The review of the plan and its coverage are in doc/design_review.rst, and the failures met while designing are in doc/design-notes.md.
