@@ -63,7 +63,7 @@ let m2_test_ma = im2*1e3
 echo "m2_test_ma = $&m2_test_ma"
 
 * read the driver supply current while powered down
-* Read from the feed coil, which carries all but about 0.6% of it past the 455 ohm de-Q resistor.
+* Read from the feed coil, which carries all of it now that the feed has no de-Q resistor.
 let driver_off_na = idrv*1e9
 echo "driver_off_na = $&driver_off_na"
 
