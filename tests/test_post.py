@@ -66,15 +66,6 @@ def test_power_takes_the_worst(power_folder):
     assert figures["vg2_drop_mv"] == pytest.approx(50.0, abs=0.1)
 
 
-def test_power_idle_gate_missing(power_folder):
-    folder, _ = power_folder
-    (folder / "power_op.raw").unlink()
-    run, figures = post(folder, *POWER)
-    assert run.returncode != 0
-    assert "power_op.raw" in run.stderr and "cannot read" in run.stderr
-    assert not figures
-
-
 def test_power_idle_gate_garbled(power_folder):
     folder, _ = power_folder
     path = folder / "power_op.raw"
@@ -85,12 +76,13 @@ def test_power_idle_gate_garbled(power_folder):
     assert not figures
 
 
-def test_power_missing_file(power_folder):
+@pytest.mark.parametrize("name", ["power_1785.raw", "power_op.raw"])
+def test_power_missing_file(power_folder, name):
     folder, _ = power_folder
-    (folder / "power_1785.raw").unlink()
+    (folder / name).unlink()
     run, figures = post(folder, *POWER)
     assert run.returncode != 0
-    assert "power_1785.raw" in run.stderr and "cannot read" in run.stderr
+    assert name in run.stderr and "cannot read" in run.stderr
     assert not figures
 
 
