@@ -81,3 +81,18 @@ The power bench was run once with the kit's safe-operating check switched on (`.
 | VGD_MAX 3.0 V | 1.98 V | 28,671, 3.10 V (ff_cold) | 5,348,550, 4.80 V (ss_cold) |
 
 Both devices exceed the model's 3.0 V limits at every supply, M2 by up to 1.8 V at 1.98 V. The detector follower MD also exceeds VSB_MAX (1.69 V at ss_cold, 1.98 V). The self-biased cascode of later work is the cure for the output stage.
+
+## Interstage that stepped the gate down
+In the first chain the M2 gate swung only 0.58 to 0.85 times the driver's drain at ss_hot_bcs, and the driver saw 28 to 63 ohm with about +j50 ohm. The 1.06 pF series MIM and the 2.4 nH shunt coil put the arm's resonance near 1.95 GHz, the bcs MIM moved it higher still, and the 450 ohm de-Q resistor took driver current. The interstage is now a low-pass arm (series coil and a 7.9 pF MIM that only blocks DC), which steps the swing up 1.5 to 2 times, and the driver sees 40 to 65 ohm.
+
+## Stability lost below the band in a trial
+A trial with four driver cells had K of 0.32 at 1.58 GHz, because the gain peaked at 35 dB below the band, where the neutralisation over-compensates Cgd. The networks were retuned so the gain peaks in the band, with 130 ohm of gate damping.
+
+## Rollett delta near 10 GHz
+Delta peaked at 0.9925 at 10 GHz, where both ports are lossless reactances (|S11| and |S22| near 0.996). 100 ohm through 0.2 pF at the input pad loads it above the band, and delta is at most 0.84 at every corner (sparam bench, extracted core).
+
+## Bias recovery of the M2 gate
+A first bias-node filter of 5 kohm and 20 pF left M2's gate 45 mV low under drive, recovering over about 240 ns. The drain's DC falls under drive through the feed coil's resistance, the neutralisation's 10 pF couples that step to the gate, and the gate recovers through M2R and the filter. The filter is now 1 kohm with 6 pF and 4 pF, a time constant near 120 ns, and the carrier on M2R is under 10 mV.
+
+## Overdrive at ff_cold with five driver cells
+Five driver cells (18 mA) gave M2 a 2.2 V gate peak at ss_hot and met the knee row, but on the extracted core with the trapped output network they drove M2 into hard clipping at ff_cold and 1.62 V. The drain bottomed at 0.002 V, its 2f0 rose from 0.01 to 0.18 V, HD2 at RFOUT was -26.9 dBc, and the drain peaked at 4.4 V with 5.2 V gate-to-drain at 1.62 V. Four cells gave -27.5 dBc, three -28.8 dBc and two -32.3 dBc, while the output at ss_hot_bcs fell from 16.5 to 15.2 dBm, so the drive level alone cannot meet both rows. The driver stays at three cells (15.95 dBm and 35.0% at ss_hot_bcs). The knee row at the delivered 1.94 V gate peak (0.293 V) and HD2 at ff_cold (-28.8 dBc) stay open, because the chain's gain spreads too far over corners.
