@@ -26,3 +26,29 @@ Commands: `signoff sim build/crossings.toml BENCH --corner CROSSING --samples 0`
 | x_ff_cold_wcs | 0.134 | 0.782 | 3.92 | 4.17 | 2.06 | 34.9 |
 
 Every one of these rows holds at every crossing.
+
+## Chain
+
+Command: `signoff sim build/crossings.toml testmode sparam power detector --corner x_ss_cold_hv,x_ss_cold_bcs,x_ff_hot_wcs,x_ff_hot_bcs,x_ff_cold_wcs --samples 0 --out build/xrun`. Power, PAE and HD2 are at 1.62 V and the worse of 1710 and 1785 MHz. The stress columns are at 1.98 V.
+
+| Crossing | Pout (dBm) | PAE (%) | HD2 (dBc) | S21 (dB) | S11 (dB) | K | Delta | M2 drain, gate-drain peak (V) | M1 drain, gate-drain peak (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| Limit | 14 | 25 | -35 | 17 | -10 (stretch) | 1 | 1 | reported | reported |
+| x_ss_cold_hv | 17.30 | 37.1 | -36.1 | 26.5 | -17.5 | 4.49 | 0.815 | 4.73, 5.34 | 2.70, 1.91 |
+| x_ss_cold_bcs | 16.76 | 34.9 | -31.0 (unmet) | 26.1 | -19.5 | 7.04 | 0.834 | 4.56, 5.18 | 2.75, 1.88 |
+| x_ff_hot_wcs | 16.26 | 34.8 | -44.5 | 22.0 | -18.7 | 8.80 | 0.814 | 4.06, 4.68 | 2.55, 1.90 |
+| x_ff_hot_bcs | 15.98 | 34.4 | -37.1 | 22.7 | -20.6 | 9.48 | 0.833 | 4.03, 4.67 | 2.55, 1.88 |
+| x_ff_cold_wcs | 17.42 | 36.0 | -35.1 | 26.5 | -19.1 | 4.32 | 0.816 | 4.91, 5.65 | 2.65, 2.03 |
+
+The carrier on VDD is at most 11.7 mV, on M2R at most 8.5 mV and on the driver supply at most 6.0 mV at every crossing and supply.
+
+| Crossing | ATEST ratio error (%) | Driver current in test mode (nA) | Recovery (ns) |
+|---|---|---|---|
+| Limit | within 10 | 1000 | 200 |
+| x_ss_cold_hv | +0.10 | 0.00003 | 71.5 |
+| x_ss_cold_bcs | +2.60 | 0.00003 | 45.2 |
+| x_ff_hot_wcs | +3.79 | 8.8 | 73.2 |
+| x_ff_hot_bcs | +3.79 | 8.8 | 48.6 |
+| x_ff_cold_wcs | -1.47 | 0.0008 | 64.7 |
+
+Output power, PAE, S21 and stability hold with margin at every crossing, the lowest output being 15.98 dBm with fast devices at 85 C, 1.62 V and bcs passives. Two findings stay open in signoff/pending. HD2 at RFOUT misses its -35 dBc row with slow devices at -40 C, 1.62 V and bcs passives (-31.0 dBc), where the bcs MIM tunes the 2f0 trap high as at ff_cold. M2's drain and gate-to-drain peaks at 1.98 V reach 4.91 V and 5.65 V with fast devices at -40 C and wcs passives, where the first chain's drain reached 5.00 V, so the drain peak fell but the gate-to-drain peak is now over the 5.3 V minimum BVDSS.
