@@ -51,4 +51,15 @@ The carrier on VDD is at most 11.7 mV, on M2R at most 8.5 mV and on the driver s
 | x_ff_hot_bcs | +3.79 | 8.8 | 48.6 |
 | x_ff_cold_wcs | -1.47 | 0.0008 | 64.7 |
 
-Output power, PAE, S21 and stability hold with margin at every crossing, the lowest output being 15.98 dBm with fast devices at 85 C, 1.62 V and bcs passives. Two findings stay open in signoff/pending. HD2 at RFOUT misses its -35 dBc row with slow devices at -40 C, 1.62 V and bcs passives (-31.0 dBc), where the bcs MIM tunes the 2f0 trap high as at ff_cold. M2's drain and gate-to-drain peaks at 1.98 V reach 4.91 V and 5.65 V with fast devices at -40 C and wcs passives, where the first chain's drain reached 5.00 V, so the drain peak fell but the gate-to-drain peak is now over the 5.3 V minimum BVDSS.
+The detector was trimmed at tt, 25 C and 1.8 V and read at each crossing, without mismatch.
+
+| Crossing | Detector error, 5 to 15 dBm (dB) | Settling still expected (dB) |
+|---|---|---|
+| Limit | 1 | 0.1 (budget) |
+| x_ss_cold_hv | 0.166 | 0.038 |
+| x_ss_cold_bcs | 0.242 | 0.037 |
+| x_ff_hot_wcs | 0.239 | 0.076 |
+| x_ff_hot_bcs | 0.245 | 0.066 |
+| x_ff_cold_wcs | 0.147 | 0.030 |
+
+Output power, PAE, S21, stability and the detector hold with margin at every crossing, the lowest output being 15.98 dBm with fast devices at 85 C, 1.62 V and bcs passives. Two findings stay open in signoff/pending. HD2 at RFOUT misses its -35 dBc row with slow devices at -40 C, 1.62 V and bcs passives (-31.0 dBc), where the bcs MIM tunes the 2f0 trap high as at ff_cold. M2's drain and gate-to-drain peaks at 1.98 V reach 4.91 V and 5.65 V with fast devices at -40 C and wcs passives, where the first chain's drain reached 5.00 V, so the drain peak fell but the gate-to-drain peak is now over the 5.3 V minimum BVDSS.
