@@ -23,7 +23,7 @@ The output stage, bias generator and detector are drawn as one core (tools/draw_
 | Rollett K, 0.1 to 10 GHz | above 1 | 6.66 | 4.98 | ff_cold | sparam | extracted core |
 | Rollett delta, 0.1 to 10 GHz | below 1 | 0.824 | 0.835 | ff_cold | sparam | extracted core |
 | Quiescent current, 1.8 V, 25 C, code 100 | at most 45 mA | 32.4 mA | | | idle | extracted core |
-| Detector error, 5 to 15 dBm, after the trim, no mismatch | at most 1 dB | 0.06 dB | | | detector, --samples 0 | extracted core |
+| Detector error, 5 to 15 dBm, after the trim, no mismatch | at most 1 dB | | 0.24 dB | ss_hot | detector, --corner ss_cold,ss_hot --samples 0 | extracted core |
 | HD2 at RFOUT, 1.62 V | at most -35 dBc | -43.8 dBc | -28.8 dBc (unmet) | ff_cold | power, --at vdd=1.62 | extracted core |
 | Carrier on on-chip VDD, 1.62 V | at most 20 mV | 8.1 mV | 9.8 mV | ff_cold | power, --at vdd=1.62 | extracted core |
 | Carrier on M2R, 1.62 V | at most 10 mV | 5.6 mV | 7.9 mV | ff_cold | power, --at vdd=1.62 | extracted core |
