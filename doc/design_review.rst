@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the kit's process specification and model parameters, and no simulation was run for the review itself. The cases S1 and S2 came from a second reading of the plan, and F1 to F9 from a review of the first whole chain, which ran it at the crossings of the specification's ranges as well as at its corners. The table keeps each finding with its failing case, its fix and the bench or run that now covers it. Bench names are those of ``signoff/telmar-drive.toml``, and every figure quoted is from the schematic.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the kit's process specification and model parameters, and no simulation was run for the review itself. The cases S1 and S2 came from a second reading of the plan, and F1 to F9 from a review of the first whole chain, which ran it at the crossings of the specification's ranges as well as at its corners. The table keeps each finding with its failing case, its fix and the bench or run that now covers it. Bench names are those of ``signoff/telmar-drive.toml``. Figures of the first chain are from its schematic; figures of this version are from the power, sparam and other benches with the core extracted, as each row says.
 
 Findings that are open are listed in ``signoff/pending`` and printed by CI.
 
@@ -17,7 +17,7 @@ Findings that are open are listed in ``signoff/pending`` and printed by CI.
    * - R1
      - serious
      - At ss_hot, 1.62 V and -2 dBm the pi leaves the second harmonic unshorted, so 0.4 to 0.6 V of 2f0 lowers the drain minimum, the output stays near 13 dBm, and HD2 at RFOUT moves a peak detector by up to 1 dB.
-     - Series LC trap from the drain to VSS (1.0 nH and 2.09 pF), resonant near 3.48 GHz and absorbed into the pi's first shunt capacitor at f0.
+     - Series LC trap from the drain to VSS, first 1.0 nH and 2.09 pF, now 1.18 nH and 1.75 pF beside a 3f0 trap, resonant near 3.5 GHz and absorbed into the pi's first shunt capacitor at f0. A second trap at M2's gate (1.38 nH and 1.5 pF) keeps the 2f0 that M2's nonlinear input capacitance makes off the gate. HD2 at RFOUT is -37.4 dBc or lower at 1.62 V at every corner (extracted core).
      - ``netloss`` bench, drain impedance across 3.42 to 3.57 GHz at every corner (wcs and bcs MIM); ``power`` bench prints ``hd2_dbc``, ``vd_peak_v`` and ``pout_dbm`` at every corner.
    * - R2
      - serious
@@ -38,7 +38,7 @@ Findings that are open are listed in ``signoff/pending`` and printed by CI.
      - serious
      - A detector follower whose sink is fixed by IREF loses overdrive with temperature, so the 25 C law reads 0.6 dB high at -40 C and 0.6 dB low at 85 C.
      - The follower sinks come from a replica held at constant overdrive.
-     - ``detector`` bench, trim at 25 C and 1.8 V, reading at the corner's own temperature and supply with 8 mismatch samples at every corner (row ``detector_error``). Run without mismatch on the extracted core, outside CI (``signoff sim signoff/telmar-drive.toml detector --corner ss_cold,ss_hot --samples 0``), the temperature term alone is 0.199 dB at ss_cold and 0.241 dB at ss_hot, inside the 0.4 dB budget.
+     - ``detector`` bench, trim at 25 C and 1.8 V, reading at the corner's own temperature and supply with 8 mismatch samples at every corner (row ``detector_error``). Run without mismatch on the extracted core of this version, outside CI (``signoff sim signoff/telmar-drive.toml detector --corner ss_cold,ss_hot --samples 0``), the temperature term alone is 0.203 dB at ss_cold and 0.236 dB at ss_hot, inside the 0.4 dB budget.
    * - R6
      - serious
      - The bond wire and 30 pF resonate at 919 MHz, and the feed coil returns 26 to 47 mA of carrier into VDD, which closes a loop around both stages.
@@ -48,7 +48,7 @@ Findings that are open are listed in ``signoff/pending`` and printed by CI.
      - serious
      - At tt an RC filter of 10 kohm and 2 pF sees about 120 ns with the tester's 10 pF, so a 100 ns point keeps 43% of its step and the trim is read 1 dB off.
      - RC filter of 115 ohm into 10 pF on chip plus the 10 pF pin, points taken rising, trim point not the first after RF turns on.
-     - ``detector`` bench prints ``settle_db``, the change still expected at each point, extrapolated from the last three windows of that point. The direct comparison with a run 1 us longer was run once on the first chain, at ff_cold for two points (0.003 and 0.012 dB). On the extracted core it was run at tt without mismatch, outside CI (``signoff sim build/crossings.toml detector_held --corner tt --samples 0``, 960 CPU s): holding every point 1 us longer moved the five points by -0.022, +0.014, +0.019, +0.025 and +0.035 dB, inside the 0.1 dB settling budget and in line with the bench's extrapolated 0.035 dB.
+     - ``detector`` bench prints ``settle_db``, the change still expected at each point, extrapolated from the last three windows of that point. The direct comparison with a run 1 us longer was run once on the first chain, at ff_cold for two points (0.003 and 0.012 dB). On the extracted core of this version it was run at tt without mismatch, outside CI (``signoff sim build/crossings.toml detector_held --corner tt --samples 0``, 1342 CPU s): holding every point 1 us longer moved the five points by -0.021, +0.016, +0.024, +0.032 and +0.037 dB, inside the 0.1 dB settling budget and in line with the bench's extrapolated 0.040 dB.
    * - R8
      - serious, reported
      - At ff_cold and 1.98 V the drain peaks near 3.7 V while the gate is near -0.8 V, so VGD exceeds the model's 3.0 V limit and the 3.3 V rating.
@@ -77,27 +77,27 @@ Findings that are open are listed in ``signoff/pending`` and printed by CI.
    * - F1
      - serious
      - Slow devices at 85 C and 1.62 V with bcs passives tune every network high while the devices are weakest. The first chain gave 13.36 dBm and 25.09% PAE at 1710 MHz there.
-     - The interstage is a low-pass arm (series coil and a 7.9 pF block that only blocks DC), so the MIM corner hardly moves the band. The output match runs at a loaded Q of 1.35. On the extracted core the chain gives 15.95 dBm and 35.0% PAE at ss_hot_bcs and 1.62 V.
+     - The interstage is a low-pass arm (series coil and a 7.9 pF block that only blocks DC), so the MIM corner hardly moves the band. The output match runs at a loaded Q of 1.35. On the extracted core the chain gives 15.43 dBm and 34.3% PAE at ss_hot_bcs and 1.62 V.
      - Locked corner ``ss_hot_bcs`` in every row that runs at every corner (``power``, ``sparam``, ``detector``); crossings in ``doc/crossings.md``.
    * - F2
      - serious
      - M2's drain saw 1.4 + j20.8 ohm at 3f0, and its 3f0 and 4f0 added 0.4 to 0.9 V to the drain peak, over the model's 3.0 V limits at every supply. M1's stress was not reported.
-     - A series 3f0 trap beside the 2f0 trap, both part of the pi's first shunt capacitance. The power bench prints M1's and M2's drain and gate-drain peaks. The SWSOA run is recorded in ``doc/design-notes.md``. Both devices still exceed 3.0 V at every supply, which the datasheet must state; the self-biased cascode of later work is the cure.
+     - A series 3f0 trap beside the 2f0 trap, both part of the pi's first shunt capacitance. The power bench prints M1's and M2's drain and gate-drain peaks. The SWSOA run is recorded in ``doc/design-notes.md``. M2 still exceeds 3.0 V at every supply and M1 reaches 3.02 V at ff_cold and 1.98 V (power bench, extracted core), which the datasheet must state; the self-biased cascode of later work is the cure.
      - ``netloss`` rows ``drain_2f0`` and ``drain_3f0``; ``power`` rows ``m2_stress_drain``, ``m2_stress_gate_drain``, ``m1_stress_drain`` and ``m1_stress_gate_drain`` at 1.62, 1.8 and 1.98 V; SWSOA run in the design notes.
    * - F3
      - serious
      - M2's gate peaked at only 1.75 to 1.79 V in the chain at ss_hot while the knee row held it at 2.2 V DC, and M1 fell into triode.
-     - The knee row holds the gate at the lowest peak that the chain delivers at ss_hot and ss_hot_bcs (1.94 V). With five driver cells the gate reached 2.2 V, but at ff_cold and 1.62 V M2 then clipped hard (HD2 -27 dBc, drain peak 4.4 V), so the driver stays at three cells and the knee row is missed (0.293 V). The gain spread over corners is the open cause, listed in ``signoff/pending``.
+     - The knee row holds the gate at the lowest peak that the chain delivers at ss_hot and ss_hot_bcs, now 1.83 V with four driver cells and the gate's 2f0 trap. Three attempts are recorded in ``doc/design-notes.md``: every drive level that gives the 2.1 V the row needs overdrives M2 at ff_cold and 1.62 V, where HD2 then misses. The row is missed (0.340 V) and listed in ``signoff/pending``; a wider M2 is the cure named there.
      - ``power`` prints ``vg2_peak_v``, ``vd_min_v`` and ``vd1_min_v`` at every corner; ``knee`` row at the delivered gate peak.
    * - F4
      - moderate
      - M2R, the bias node itself, carried 0.15 to 0.21 V of carrier and rectified it, so M2's gate DC fell by up to 68 mV under drive.
-     - M2R feeds the shunt coil through 1 kohm with its own MIM at each end. The carrier on M2R is 5 to 9 mV and the gate DC falls by 5 to 9 mV under drive (power bench, extracted core, 1.62 V).
+     - M2R feeds the shunt coil through 1 kohm with its own MIM at each end. The carrier on M2R is 2.5 to 4.3 mV and the gate DC falls by 5 to 9 mV under drive (power bench, extracted core, 1.62 V).
      - ``power`` row ``m2r_carrier`` and figure ``vg2_drop_mv``.
    * - F5
      - moderate
      - The driver feed (1.2 ohm, 50 pF) left 23 to 47 mV of carrier on the driver supply.
-     - The driver feed holds 500 pF behind 1.43 ohm, which returns the driver's carrier locally and damps the bond wire. The carrier is under 10 mV at every corner.
+     - The driver feed holds 500 pF behind 1.43 ohm, which returns the driver's carrier locally and damps the bond wire. The carrier is under 7 mV at every corner and supply (power bench, extracted core).
      - ``power`` figure ``vddd_carrier_mv`` (row ``driver_supply_carrier``).
    * - F6
      - moderate

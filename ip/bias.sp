@@ -10,9 +10,9 @@ XMN1 vbp iref vss vss sg13_hv_nmos w=48u l=2u ng=12
 XMP0 vbp vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=4
 
 * driver replica
-* 43 units: 0.40 mA, M1 near 11 mA
+* 43 units: 0.40 mA, M1 near 14 mA (four driver cells)
 XMP1 vg1 vbp vdd vdd sg13_hv_pmos w=172u l=1u ng=43
-* M1R = M1/25, one 12 um finger
+* M1R is one 12 um finger, M1/33 for the driver's four 100 um cells
 XM1R vg1 vg1 vss vss sg13_hv_nmos w=12u l=0.45u ng=1
 
 * output replica and trim legs

@@ -11,15 +11,28 @@ XLF vddd d1 coil l=3.65n
 XCS d1 s cap_cmim w=72.5u l=72.5u
 XLS s g2 coil l=4.1n
 
-* return the M2 gate to its bias through the shunt coil, bypassed by 6 pF at its far end
-XLSH g2 vc coil l=11.5n
-XCC vc vss cap_cmim w=63.2u l=63.2u
+* trap the second harmonic at the M2 gate, 1.38 nH and 1.5 pF, resonant near 3.5 GHz
+* M2's input capacitance changes several-fold over the swing and made 0.33 V of 2f0 on
+* the gate, which gave -28.8 dBc of HD2 at ff_cold and 1.62 V. With the trap the gate
+* carries 0.02 to 0.05 V of 2f0 (power bench, ss_hot and ff_cold). Its 31 ohm L/C ratio keeps it low across 3.42 to 3.57 GHz
+* with either MIM corner, and at 1.75 GHz it adds 3.5 pF across the gate.
+XLTG g2 tg coil l=1.38n
+XCTG tg vss cap_cmim w=31.6u l=31.6u
 
-* feed the bias from the replica M2R through 1 kohm, with 4 pF on the replica side
-* The filter holds the carrier on M2R to a few millivolts, so M2R no longer rectifies it.
-* The drain's DC fall under drive reaches the gate through the neutralisation block,
-* and the gate node recovers through M2R (about 2.3 kohm) and this resistor in about
+* return the M2 gate to its bias through the shunt coil, bypassed by 16.6 pF at its far end
+* The coil cancels the trap's 3.5 pF at 1.75 GHz as well as tuning the gate, so it is
+* 3.25 nH. The bypass is two MIM units (5.5 ohm at 1.75 GHz), so that the carrier that
+* the shunt coil now carries stays off the bias feed.
+XLSH g2 vc coil l=3.25n
+XCC1 vc vss cap_cmim w=74.4u l=74.4u
+XCC2 vc vss cap_cmim w=74.4u l=74.4u
+
+* feed the bias from the replica M2R through 1 kohm, with 8.3 pF on the replica side
+* The filter holds the carrier on M2R under 5 mV, so M2R does not rectify it.
+* The drain's DC fall under drive reaches the gate through the neutralisation block.
+* The gate's DC node (about 36 pF: bypass, trap, interstage and neutralisation blocks)
+* recovers through M2R (about 2.3 kohm) and this resistor with a time constant near
 * 120 ns. A larger resistor slows that recovery, so it is kept at 1 kohm.
 XRF vc vb2 vss rppd w=1u l=3.58u b=0
-XCM vb2 vss cap_cmim w=51.6u l=51.6u
+XCM vb2 vss cap_cmim w=74.4u l=74.4u
 .ends interstage

@@ -13,13 +13,24 @@ import numpy as np
 from telmar import detector
 from telmar.rawfile import RawFileError, load
 
-PROBE_INPUTS_DBM = tuple(float(level) for level in np.arange(-33.0, 9.5, 3.0))
+# Probe levels: every corner's 5 dBm point lies above -27 dBm and its 15 dBm point below +3 dBm.
+# The chain works at -2 dBm; at +9 dBm, 11 dB beyond, M2's gate swung from -2.2 to 3.1 V and
+# ngspice stopped with "Timestep too small" in 3 of 8 mismatch samples at tt.
+PROBE_INPUTS_DBM = tuple(float(level) for level in np.arange(-27.0, 3.5, 3.0))
+# The trim's 7.5 and 10 dBm points lie between -24 and -9 dBm at 25 C and 1.8 V at every corner.
+TRIM_PROBE_INPUTS_DBM = tuple(float(level) for level in np.arange(-24.0, -8.5, 3.0))
 PROBE_DWELL = 8e-9
-PROBE_TIME_STEP = 20e-12
 TRIM_TARGETS_DBM = (7.5, detector.TRIM_DBM)
 TRIM_DWELLS = (60e-9, 100e-9)
 CORNER_DWELLS = (120e-9, 90e-9, 90e-9, 90e-9, 90e-9)
 TIME_STEP = 10e-12
+# The probe takes the bench's own step: at 20 ps it read the small-signal output 0.35 dB below
+# the 10 ps bench, so nearly every sample missed its points and ran a second time.
+PROBE_TIME_STEP = TIME_STEP
+# Trapezoidal integration for the carrier runs. Gear's damping at the 10 ps step read the
+# small-signal output 0.17 dB below Gear at 5 ps; the trapezoidal rule at 10 ps agrees with
+# Gear at 5 ps within 0.01 dB, at 12% less CPU (tt, mismatch sample 2).
+METHOD = "trap"
 TRIM_TEMP, TRIM_VDD = 25.0, 1.8
 PARENTS = ("ip/core.sp", "ip/telmar_drive.sp")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
@@ -68,6 +79,7 @@ def chain_deck(includes, root, runs, above=PARENTS):
     lines += [f".include {path}" for path in includes]
     lines += [f".include {Path(root) / parent}" for parent in above]
     lines.append(f"""
+.option method={METHOD}
 * bench supply through the bond wire
 Vsup vsrc_n 0 {{vdd}}
 Rbw vsrc_n bw 0.1
@@ -144,10 +156,16 @@ def simulate(folder, deck_text, name):
     return seconds
 
 
-def probe(folder, includes, root, conditions):
-    """Output power against input at each (temp, vdd), from short steps."""
-    runs = [Run(f"probe{index}", temp, vdd, PROBE_INPUTS_DBM, (PROBE_DWELL,) * len(PROBE_INPUTS_DBM),
-                PROBE_TIME_STEP) for index, (temp, vdd) in enumerate(conditions)]
+def probe(folder, includes, root, conditions, levels=None):
+    """Output power against input at each (temp, vdd), from short steps.
+
+    levels maps a condition to its own input levels; the others take PROBE_INPUTS_DBM.
+    """
+    levels = levels or {}
+    runs = []
+    for index, (temp, vdd) in enumerate(conditions):
+        inputs = levels.get((temp, vdd), PROBE_INPUTS_DBM)
+        runs.append(Run(f"probe{index}", temp, vdd, inputs, (PROBE_DWELL,) * len(inputs), PROBE_TIME_STEP))
     simulate(folder, chain_deck(includes, root, runs, parents(Path(includes[1]).read_text(), root)), "probe")
     curves = {}
     for run, condition in zip(runs, conditions):
@@ -261,11 +279,18 @@ def main(argv=None):
         law = detector.read_law()
 
         # Probe the chain, then trim at 10 dBm and step through the targets
-        conditions = list(dict.fromkeys([(TRIM_TEMP, TRIM_VDD), (temp, vdd)]))
-        curves = probe(folder, includes, root, conditions)
-        plan = [("trim", TRIM_TEMP, TRIM_VDD, TRIM_TARGETS_DBM, TRIM_DWELLS),
-                ("corner", temp, vdd, detector.TARGETS_DBM, CORNER_DWELLS)]
+        # Where the corner is the trim's own condition (tt), its 10 dBm point is the trim.
+        trim, reading = (TRIM_TEMP, TRIM_VDD), (temp, vdd)
+        plan = [("corner", temp, vdd, detector.TARGETS_DBM, CORNER_DWELLS)]
+        if reading == trim:
+            curves = probe(folder, includes, root, [reading])
+        else:
+            curves = probe(folder, includes, root, [trim, reading], {trim: TRIM_PROBE_INPUTS_DBM})
+            plan.insert(0, ("trim", TRIM_TEMP, TRIM_VDD, TRIM_TARGETS_DBM, TRIM_DWELLS))
         runs, results = place_and_measure(folder, includes, root, plan, curves)
+        if reading == trim:
+            last = detector.TARGETS_DBM.index(detector.TRIM_DBM) + 1
+            results["trim"] = tuple(values[:last] for values in results["corner"])
         coefficient, errors, changes = report(law, runs, results)
         error_db, settle_db = detector.worst(errors), detector.worst(changes)
         if arguments.longer > 0:

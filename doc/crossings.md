@@ -14,52 +14,52 @@ The locked corners pair slow devices with slow passives and the high temperature
 
 ## Output stage, networks, supply and bias
 
-Commands: `signoff sim build/crossings.toml BENCH --corner CROSSING --samples 0`, for BENCH in knee, netloss, vddz and idle. The knee is taken with the gate at 1.94 V, and the idle current at each crossing's own supply and temperature.
+Commands: `signoff sim build/crossings.toml BENCH --corner CROSSING --samples 0`, for BENCH in knee, netloss, vddz and idle (run together with the chain's benches below, in build/xrun). The knee is taken with the gate at 1.83 V, the lowest peak that the chain delivers at ss_hot and ss_hot_bcs, and the idle current at each crossing's own supply and temperature.
 
 | Crossing | Knee (V) | Network loss (dB) | Drain at 2f0 (ohm) | Drain at 3f0 (ohm) | VDD impedance (ohm) | Idle current (mA) |
 |---|---|---|---|---|---|---|
 | Limit | 0.25 | 0.9 | 5 | 5 | 3 | 45 |
-| x_ss_cold_hv | 0.166 | 0.782 | 3.92 | 4.17 | 2.08 | 33.2 |
-| x_ss_cold_bcs | 0.166 | 0.672 | 4.03 | 3.62 | 2.40 | 30.6 |
-| x_ff_hot_wcs | 0.227 | 0.783 | 3.94 | 4.17 | 2.14 | 31.7 |
-| x_ff_hot_bcs | 0.227 | 0.672 | 4.02 | 3.60 | 2.48 | 31.7 |
-| x_ff_cold_wcs | 0.134 | 0.782 | 3.92 | 4.17 | 2.06 | 34.9 |
+| x_ss_cold_hv | 0.186 | 0.782 | 3.92 | 4.17 | 2.15 | 36.9 |
+| x_ss_cold_bcs | 0.186 | 0.672 | 4.03 | 3.62 | 2.50 | 34.0 |
+| x_ff_hot_wcs | 0.250 (unmet by 0.4 mV) | 0.783 | 3.94 | 4.17 | 2.20 | 35.3 |
+| x_ff_hot_bcs | 0.250 (unmet by 0.4 mV) | 0.672 | 4.02 | 3.60 | 2.56 | 35.2 |
+| x_ff_cold_wcs | 0.145 | 0.782 | 3.92 | 4.17 | 2.13 | 38.7 |
 
-Every one of these rows holds at every crossing.
+The knee row is unmet at its own corner, ss_hot (0.340 V, listed in signoff/pending), and fast devices at 85 C come to 0.2504 V at the same gate. Every other row here holds at every crossing.
 
 ## Chain
 
-Command: `signoff sim build/crossings.toml testmode sparam power detector --corner x_ss_cold_hv,x_ss_cold_bcs,x_ff_hot_wcs,x_ff_hot_bcs,x_ff_cold_wcs --samples 0 --out build/xrun`. Power, PAE and HD2 are at 1.62 V and the worse of 1710 and 1785 MHz. The stress columns are at 1.98 V.
+Command: `signoff sim build/crossings.toml testmode sparam power detector knee netloss vddz idle --corner x_ss_cold_hv,x_ss_cold_bcs,x_ff_hot_wcs,x_ff_hot_bcs,x_ff_cold_wcs --samples 0 -j 4 --out build/xrun`. Power, PAE and HD2 are at 1.62 V and the worse of 1710 and 1785 MHz. The stress columns are the higher of the two frequencies at 1.98 V.
 
 | Crossing | Pout (dBm) | PAE (%) | HD2 (dBc) | S21 (dB) | S11 (dB) | K | Delta | M2 drain, gate-drain peak (V) | M1 drain, gate-drain peak (V) |
 |---|---|---|---|---|---|---|---|---|---|
 | Limit | 14 | 25 | -35 | 17 | -10 (stretch) | 1 | 1 | reported | reported |
-| x_ss_cold_hv | 17.30 | 37.1 | -36.1 | 26.5 | -17.5 | 4.49 | 0.815 | 4.73, 5.34 | 2.70, 1.91 |
-| x_ss_cold_bcs | 16.76 | 34.9 | -31.0 (unmet) | 26.1 | -19.5 | 7.04 | 0.834 | 4.56, 5.18 | 2.75, 1.88 |
-| x_ff_hot_wcs | 16.26 | 34.8 | -44.5 | 22.0 | -18.7 | 8.80 | 0.814 | 4.06, 4.68 | 2.55, 1.90 |
-| x_ff_hot_bcs | 15.98 | 34.4 | -37.1 | 22.7 | -20.6 | 9.48 | 0.833 | 4.03, 4.67 | 2.55, 1.88 |
-| x_ff_cold_wcs | 17.42 | 36.0 | -35.1 | 26.5 | -19.1 | 4.32 | 0.816 | 4.91, 5.65 | 2.65, 2.03 |
+| x_ss_cold_hv | 16.97 | 39.1 | -41.0 | 24.8 | -16.0 | 6.31 | 0.814 | 4.65, 4.48 | 2.75, 1.96 |
+| x_ss_cold_bcs | 16.58 | 37.7 | -46.9 | 25.6 | -14.1 | 10.68 | 0.833 | 4.75, 4.66 | 2.90, 1.88 |
+| x_ff_hot_wcs | 15.80 | 34.6 | -37.6 | 20.7 | -17.3 | 10.78 | 0.814 | 4.06, 4.04 | 2.59, 1.91 |
+| x_ff_hot_bcs | 15.98 | 35.6 | -48.5 | 23.0 | -15.2 | 12.77 | 0.833 | 4.24, 4.26 | 2.75, 1.88 |
+| x_ff_cold_wcs | 17.07 | 38.3 | -41.6 | 25.4 | -15.9 | 5.88 | 0.815 | 4.91, 4.84 | 2.74, 2.08 |
 
-The carrier on VDD is at most 11.7 mV, on M2R at most 8.5 mV and on the driver supply at most 6.0 mV at every crossing and supply.
+At every crossing and supply the carrier on VDD is at most 11.1 mV, on M2R at most 4.0 mV and on the driver supply at most 5.7 mV.
 
 | Crossing | ATEST ratio error (%) | Driver current in test mode (nA) | Recovery (ns) |
 |---|---|---|---|
 | Limit | within 10 | 1000 | 200 |
-| x_ss_cold_hv | +0.10 | 0.00003 | 71.5 |
-| x_ss_cold_bcs | +2.60 | 0.00003 | 45.2 |
-| x_ff_hot_wcs | +3.79 | 8.8 | 73.2 |
-| x_ff_hot_bcs | +3.79 | 8.8 | 48.6 |
-| x_ff_cold_wcs | -1.47 | 0.0008 | 64.7 |
+| x_ss_cold_hv | +0.10 | 0.00003 | 75.5 |
+| x_ss_cold_bcs | +2.60 | 0.00004 | 49.8 |
+| x_ff_hot_wcs | +3.79 | 11.8 | 79.5 |
+| x_ff_hot_bcs | +3.79 | 11.8 | 53.2 |
+| x_ff_cold_wcs | -1.47 | 0.001 | 70.4 |
 
-The detector was trimmed at tt, 25 C and 1.8 V and read at each crossing, without mismatch.
+The detector was trimmed at 25 C and 1.8 V with each crossing's devices and passives, and read at the crossing, without mismatch. Command: `signoff sim build/crossings.toml detector --corner x_ss_cold_hv,x_ss_cold_bcs,x_ff_hot_wcs,x_ff_hot_bcs,x_ff_cold_wcs --samples 0 -j 2 --out build/xdet`, with the bench's probe stopping at +3 dBm input (in the run in build/xrun, the probe still went to +9 dBm and stopped with "Timestep too small" at x_ff_hot_bcs and x_ff_cold_wcs; doc/design-notes.md has the cause).
 
 | Crossing | Detector error, 5 to 15 dBm (dB) | Settling still expected (dB) |
 |---|---|---|
 | Limit | 1 | 0.1 (budget) |
-| x_ss_cold_hv | 0.166 | 0.038 |
-| x_ss_cold_bcs | 0.242 | 0.037 |
-| x_ff_hot_wcs | 0.239 | 0.076 |
-| x_ff_hot_bcs | 0.245 | 0.066 |
-| x_ff_cold_wcs | 0.147 | 0.030 |
+| x_ss_cold_hv | 0.170 | 0.039 |
+| x_ss_cold_bcs | 0.243 | 0.040 |
+| x_ff_hot_wcs | 0.235 | 0.074 |
+| x_ff_hot_bcs | 0.246 | 0.066 |
+| x_ff_cold_wcs | 0.148 | 0.030 |
 
-Output power, PAE, S21, stability and the detector hold with margin at every crossing, the lowest output being 15.98 dBm with fast devices at 85 C, 1.62 V and bcs passives. Two findings stay open in signoff/pending. HD2 at RFOUT misses its -35 dBc row with slow devices at -40 C, 1.62 V and bcs passives (-31.0 dBc), where the bcs MIM tunes the 2f0 trap high as at ff_cold. M2's drain and gate-to-drain peaks at 1.98 V reach 4.91 V and 5.65 V with fast devices at -40 C and wcs passives, where the first chain's drain reached 5.00 V, so the drain peak fell but the gate-to-drain peak is now over the 5.3 V minimum BVDSS.
+Output power, PAE, HD2, S21, stability and the detector hold with margin at every crossing. The lowest output is 15.80 dBm, with fast devices at 85 C, 1.62 V and wcs passives, and the highest HD2 -37.6 dBc at the same crossing. The second harmonic that the first versions showed with slow devices at -40 C, 1.62 V and bcs passives (-31.0 dBc) is gone with the trap at M2's gate (-46.9 dBc there). Two findings stay open in signoff/pending. The knee row, unmet at ss_hot, comes to 0.2504 V with fast devices at 85 C. M2's drain and gate-to-drain peaks at 1.98 V reach 4.91 V and 4.84 V with fast devices at -40 C and wcs passives, over the model's 3.0 V limits and under the 5.3 V minimum BVDSS; ff_cold at 1.98 V is higher (5.05 V and 5.07 V).
