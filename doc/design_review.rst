@@ -48,7 +48,7 @@ Findings that are open are listed in ``signoff/pending`` and printed by CI.
      - serious
      - At tt an RC filter of 10 kohm and 2 pF sees about 120 ns with the tester's 10 pF, so a 100 ns point keeps 43% of its step and the trim is read 1 dB off.
      - RC filter of 115 ohm into 10 pF on chip plus the 10 pF pin, points taken rising, trim point not the first after RF turns on.
-     - ``detector`` bench prints ``settle_db``, the change still expected at each point, extrapolated from the last three windows of that point. The direct comparison with a run 1 us longer was run once on the first chain, at ff_cold for two points (0.003 and 0.012 dB). On the extracted core of this version it was run at tt without mismatch, outside CI (``signoff sim build/crossings.toml detector_held --corner tt --samples 0``, 1342 CPU s): holding every point 1 us longer moved the five points by -0.021, +0.016, +0.024, +0.032 and +0.037 dB, inside the 0.1 dB settling budget and in line with the bench's extrapolated 0.040 dB.
+     - ``detector`` bench prints ``settle_db``, the change still expected at each point, extrapolated from the last three windows of that point. The direct comparison with a run 1 us longer was run once on the first chain, at ff_cold for two points (0.003 and 0.012 dB). On the extracted core of this version it was run at tt without mismatch, outside CI (``signoff sim build/crossings.toml detector_held --corner tt --samples 0``, 1342 CPU s): holding every point 1 us longer moved the five points by -0.021, +0.016, +0.024, +0.032 and +0.037 dB, inside the 0.1 dB settling budget and in line with the bench's extrapolated 0.040 dB. At ss_hot, where the extrapolation is largest, the same run (``--corner ss_hot``, 1403 CPU s) moved the points by -0.001, +0.053, +0.064, +0.072 and +0.075 dB against an extrapolated 0.088 dB; with mismatch the extrapolation reaches 0.1001 dB at ss_hot (listed in ``signoff/pending``).
    * - R8
      - serious, reported
      - At ff_cold and 1.98 V the drain peaks near 3.7 V while the gate is near -0.8 V, so VGD exceeds the model's 3.0 V limit and the 3.3 V rating.
