@@ -77,7 +77,7 @@ Findings that are open are listed in ``signoff/pending`` and printed by CI.
    * - F1
      - serious
      - Slow devices at 85 C and 1.62 V with bcs passives tune every network high while the devices are weakest. The first chain gave 13.36 dBm and 25.09% PAE at 1710 MHz there.
-     - The interstage is a low-pass arm (series coil and a 7.9 pF block that only blocks DC), so the MIM corner hardly moves the band. The output match runs at a loaded Q of 1.35. On the extracted core the chain gives 15.43 dBm and 34.3% PAE at ss_hot_bcs and 1.62 V.
+     - The interstage is a low-pass arm (series coil and a 7.9 pF block that only blocks DC), so the MIM corner hardly moves the band. The output match runs at a loaded Q of 1.35. On the extracted core the chain gives 15.42 dBm and 34.3% PAE at ss_hot_bcs and 1.62 V.
      - Locked corner ``ss_hot_bcs`` in every row that runs at every corner (``power``, ``sparam``, ``detector``); crossings in ``doc/crossings.md``.
    * - F2
      - serious

@@ -69,7 +69,7 @@ The extracted M2 carries no fringe term of its own (pre_layout=0) but adds 45 fF
 Once the core was drawn, the planted fault that halved M2R in the bias schematic stopped reaching the simulated netlist, since the benches simulate the extracted core and signoff refuses an extraction that differs from its schematic. The same slip is now planted in the drawing script, where LVS catches it, and the circuit fault moved to the test mux, outside the core.
 
 ## SWSOA check of M1 and M2
-The power bench was run once with the kit's safe-operating check switched on (`.param SWSOA=1` after the model library, in copies of the signoff run decks) at tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold, each at 1.62, 1.8 and 1.98 V, on the output network with both harmonic traps and before the drive rework and the gate trap. It was not rerun on the present chain, whose peaks are lower (M2 at most 5.05 V drain and 5.07 V gate-to-drain, against 5.49 V before; power bench, extracted core). Warnings from the operating-point solves were dropped, since gmin stepping passes through absurd iterates (up to 1.2 kV on M2). VDB_MAX (1.6 V) flags every drain at VDD at DC and was set aside. VGS_MAX, VGB_MAX and VSB_MAX were never exceeded by M1 or M2. The counts below are model evaluations over both transients, Newton iterates included, so they measure how widely a limit is crossed, not for how long.
+The power bench was run once with the kit's safe-operating check switched on (`.param SWSOA=1` after the model library, in copies of the signoff run decks) at tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold, each at 1.62, 1.8 and 1.98 V, on the output network with both harmonic traps and before the drive rework and the gate trap. It was not rerun on the present chain, whose peaks are lower (M2 at most 5.07 V drain and 5.08 V gate-to-drain, against 5.49 V before; power bench, extracted core, CI run). Warnings from the operating-point solves were dropped, since gmin stepping passes through absurd iterates (up to 1.2 kV on M2). VDB_MAX (1.6 V) flags every drain at VDD at DC and was set aside. VGS_MAX, VGB_MAX and VSB_MAX were never exceeded by M1 or M2. The counts below are model evaluations over both transients, Newton iterates included, so they measure how widely a limit is crossed, not for how long.
 
 | Limit | Supply | M1 count, worst | M2 count, worst |
 |---|---|---|---|
@@ -101,10 +101,10 @@ Five driver cells (18 mA) gave M2 a 2.2 V gate peak at ss_hot and met the knee r
 With three driver cells, HD2 at ff_cold, 1.62 V and 1710 MHz was -28.8 dBc, and the same at slow devices, -40 C and bcs passives gave -31.0 dBc. The power bench's harmonics showed why: the M2 gate carried 0.33 V of 2f0 at 1.42 V of carrier, more than the driver's drain (0.23 V), so it did not come through the interstage. M2's input capacitance changes several-fold as the gate swings from accumulation to strong inversion, and the gate node, fed through a series coil, let that nonlinear charge build a 2f0 voltage, which M2's transconductance turned into drain current at 2f0. The fix is a series trap at the gate (1.38 nH and 1.5 pF, near 3.5 GHz), with the shunt coil cut to 3.25 nH to cancel the trap's 3.5 pF at 1.75 GHz and its bypass grown to 16.6 pF to keep the larger carrier in the shunt arm off M2R. The trap's loss cost drive, which a fourth driver cell restores. Gate 2f0 fell to 0.02 to 0.05 V and HD2 at 1.62 V to -37.4 dBc or lower at every corner and crossing (power bench, extracted core, runs build/run_all and build/xrun). A 2 pF trap with an 11.5 nH arm left at the old value had collapsed the gate swing, since the 6 pF bypass then resonated the shorter arm; a 1 pF trap and a 6 pF bypass gave -37.4 dBc but 18.5 mV of carrier on M2R.
 
 ## Knee row against the delivered gate peak
-The knee row holds M2's gate at the lowest peak that the chain delivers at ss_hot and ss_hot_bcs, and needs a 2.1 V peak to meet 0.25 V at 125 mA (0.251 V at 2.1 V, knee bench at ss_hot). Three attempts are recorded. Five driver cells without the gate trap gave 2.2 V and 0.228 V, but HD2 of -26.9 dBc at ff_cold. Four cells with the gate trap give 1.84 V and 0.340 V, with HD2 met. Five cells with the gate trap give 2.03 V and 0.266 V, with HD2 of -35.0 dBc at ff_cold and 1.62 V, no margin. The drive level cannot serve both rows, because fast cold devices at 1.62 V take the same gate swing into deep clipping. The output at ss_hot and ss_hot_bcs still meets its row with 1.4 dB to spare (15.43 dBm), so the knee budget of the load line is conservative there; the row stays printed as unmet. A wider M2 (about 2 mm for 0.25 V at 1.84 V, from the knee's inverse scaling with width in triode) would meet it, at the cost of redrawing the core, retuning the neutralisation and the interstage, and a third more gate capacitance for the driver.
+The knee row holds M2's gate at the lowest peak that the chain delivers at ss_hot and ss_hot_bcs, and needs a 2.1 V peak to meet 0.25 V at 125 mA (0.251 V at 2.1 V, knee bench at ss_hot). Three attempts are recorded. Five driver cells without the gate trap gave 2.2 V and 0.228 V, but HD2 of -26.9 dBc at ff_cold. Four cells with the gate trap give 1.84 V and 0.340 V, with HD2 met. Five cells with the gate trap give 2.03 V and 0.266 V, with HD2 of -35.0 dBc at ff_cold and 1.62 V, no margin. The drive level cannot serve both rows, because fast cold devices at 1.62 V take the same gate swing into deep clipping. The output at ss_hot and ss_hot_bcs still meets its row with 1.4 dB to spare (15.42 dBm), so the knee budget of the load line is conservative there; the row stays printed as unmet. A wider M2 (about 2 mm for 0.25 V at 1.84 V, from the knee's inverse scaling with width in triode) would meet it, at the cost of redrawing the core, retuning the neutralisation and the interstage, and a third more gate capacitance for the driver.
 
 ## Detector bench: an overdriven probe, and a probe at another step
 With the fourth driver cell and the gate trap, the detector bench stopped with "Timestep too small" in 3 of 8 mismatch samples at tt and at two crossings (fast devices at 85 C with bcs passives, and at -40 C with wcs passives), always in the probe's last level, +9 dBm at the input. There M2's gate swung from -2.2 to 3.1 V and the ATEST leg, which couples 9.4 fF to M2's drain in the drawing, swung from 1.34 to 2.22 V, above VDD, so the parked ATEST switch conducted a few microamperes into the tester's source. That level is 11 dB beyond the chain's -2 dBm drive, and the probe now stops at +3 dBm, which still lies above 15 dBm of output at every corner. The ATEST leg's swing was seen only in that probe; it was not measured at the operating drive. The same runs took 280 to 490 CPU seconds a sample, because nearly every sample missed its points and ran a second time: the probe stepped at 20 ps and the bench at 10 ps, and Gear integration's damping read the small-signal output 0.35 dB lower at 20 ps than at 10 ps (and 10 ps 0.17 dB lower than 5 ps). The probe now takes the bench's step, the carrier runs use trapezoidal integration (at 10 ps within 0.01 dB of Gear at 5 ps, with 12% less CPU), the trim's probe covers only -24 to -9 dBm, and at tt the corner run's 10 dBm point is the trim. Reading against power is the same at every step to 0.01 dB, and the law regenerated with trapezoidal integration reads within 0.012 dB of the one before (make detector-law). In the full detector run (`signoff sim signoff/telmar-drive.toml detector -j 6`, 40 samples, build/run_det) a sample took 149 CPU seconds on average at tt and 177 to 200 at the other corners, 213 s at most, against 280 to 490 s before, which is still over the aim of 2 CPU minutes a sample. KLU did not shorten the run (144 against 148 s): the PSP devices' evaluation sets the cost, about 0.2 CPU seconds per simulated nanosecond of the chain, and the dwells are held by the detector's 0.1 dB settling budget.
 
 ## CI time
-The first whole CI run of this version took 2112 s, over the aim of 30 minutes on 8 cores: the detector bench took 7321 CPU seconds over its 40 samples, the power bench 6987 over its 20 runs and the testmode bench 1291 over 5, out of about 15,750 in all. Five of the power runs repeat another at the same supply, since the locked function_corners row runs the bench at each corner's own supply and the stress rows sweep 1.62, 1.8 and 1.98 V. The power bench now integrates by the trapezoidal rule at a 10 ps step, which gave the same output power within 0.006 dB, PAE within 0.14 points and HD2 within 0.5 dB against Gear at 5 ps, at about a quarter less CPU (tt, ss_hot_bcs and ff_cold at 1.62, 1.8 and 1.98 V, worktree run). A 50 ps step cap in the testmode bench's DC part cut its time points by 18% but not its CPU time, since the carrier part sets it, and was not kept.
+The first whole CI run of this version took 2112 s, over the aim of 30 minutes on 8 cores: the detector bench took 7321 CPU seconds over its 40 samples, the power bench 6987 over its 20 runs and the testmode bench 1291 over 5, out of about 15,750 in all. Five of the power runs repeat another at the same supply, since the locked function_corners row runs the bench at each corner's own supply and the stress rows sweep 1.62, 1.8 and 1.98 V. The power bench now integrates by the trapezoidal rule at a 10 ps step, which gave the same output power within 0.006 dB, PAE within 0.14 points and HD2 within 0.5 dB against Gear at 5 ps, at about a quarter less CPU (tt, ss_hot_bcs and ff_cold at 1.62, 1.8 and 1.98 V, worktree run). A 50 ps step cap in the testmode bench's DC part cut its time points by 18% but not its CPU time, since the carrier part sets it, and was not kept. The CI run after the change took 2078 s, still over the aim: the power bench fell to 5165 CPU seconds, but with eight runs at a time each detector sample took 172 to 223 CPU seconds on average (255 s at most) against 149 to 200 with six at a time, so the detector bench came to 8278, out of about 14,870 in all. The next levers are the detector's dwells, which its gate feed's time constant (about 32 ns) and the chain's bias recovery set, and a coarser step for the detector's carrier runs, whose reading against power held within about 0.01 dB at 20 ps (5 dBm point, tt, mismatch sample 2).
