@@ -14,8 +14,9 @@ XLS s g2 coil l=4.1n
 * trap the second harmonic at the M2 gate, 1.38 nH and 1.5 pF, resonant near 3.5 GHz
 * M2's input capacitance changes several-fold over the swing and made 0.33 V of 2f0 on
 * the gate, which gave -28.8 dBc of HD2 at ff_cold and 1.62 V. With the trap the gate
-* carries 0.02 to 0.05 V of 2f0 (power bench, ss_hot and ff_cold). Its 31 ohm L/C ratio keeps it low across 3.42 to 3.57 GHz
-* with either MIM corner, and at 1.75 GHz it adds 3.5 pF across the gate.
+* carries 0.02 to 0.05 V of 2f0 (power bench, ss_hot and ff_cold). Its 31 ohm L/C ratio
+* keeps it low across 3.42 to 3.57 GHz with either MIM corner, and at 1.75 GHz it adds
+* 3.5 pF across the gate.
 XLTG g2 tg coil l=1.38n
 XCTG tg vss cap_cmim w=31.6u l=31.6u
 

@@ -24,9 +24,6 @@ TRIM_TARGETS_DBM = (7.5, detector.TRIM_DBM)
 TRIM_DWELLS = (60e-9, 100e-9)
 CORNER_DWELLS = (120e-9, 90e-9, 90e-9, 90e-9, 90e-9)
 TIME_STEP = 10e-12
-# The probe takes the bench's own step: at 20 ps it read the small-signal output 0.35 dB below
-# the 10 ps bench, so nearly every sample missed its points and ran a second time.
-PROBE_TIME_STEP = TIME_STEP
 # Trapezoidal integration for the carrier runs. Gear's damping at the 10 ps step read the
 # small-signal output 0.17 dB below Gear at 5 ps; the trapezoidal rule at 10 ps agrees with
 # Gear at 5 ps within 0.01 dB, at 12% less CPU (tt, mismatch sample 2).
@@ -160,12 +157,14 @@ def probe(folder, includes, root, conditions, levels=None):
     """Output power against input at each (temp, vdd), from short steps.
 
     levels maps a condition to its own input levels; the others take PROBE_INPUTS_DBM.
+    The probe takes the bench's own step: at 20 ps it read the small-signal output 0.35 dB below
+    the 10 ps bench, so nearly every sample missed its points and ran a second time.
     """
     levels = levels or {}
     runs = []
     for index, (temp, vdd) in enumerate(conditions):
         inputs = levels.get((temp, vdd), PROBE_INPUTS_DBM)
-        runs.append(Run(f"probe{index}", temp, vdd, inputs, (PROBE_DWELL,) * len(inputs), PROBE_TIME_STEP))
+        runs.append(Run(f"probe{index}", temp, vdd, inputs, (PROBE_DWELL,) * len(inputs)))
     simulate(folder, chain_deck(includes, root, runs, parents(Path(includes[1]).read_text(), root)), "probe")
     curves = {}
     for run, condition in zip(runs, conditions):
