@@ -8,6 +8,12 @@ telmar-drive power at -2 dBm
 * and HD2 within 0.5 dB (tt, ss_hot_bcs and ff_cold at 1.62, 1.8 and 1.98 V), at a quarter less CPU.
 .option method=trap
 
+* 150 ns runs, read from 100 ns
+* M2's gate DC recovers from the drive's onset with a time constant near 120 ns. Read from
+* 100 ns, the output power was at most 0.024 dB lower, PAE within 0.08 points and HD2
+* within 0.7 dB against a read from 150 ns of a 200 ns run (tt, ss_hot, ss_cold, ss_hot_bcs
+* and ff_cold), at a quarter less CPU.
+
 * bench supply through the bond wire
 Vsup vsrc_n 0 {vdd}
 Rbw vsrc_n bw 0.1
@@ -44,7 +50,7 @@ let g2 = v(xdut.g2)
 write power_op.raw g2
 
 save v(rfin) i(vin) v(rfout) v(vdd) i(vsup) v(xdut.d2) v(xdut.g2) v(xdut.d1) v(xdut.g1) v(xdut.vg2) v(xdut.vddd)
-tran 10p 200n 0 10p
+tran 10p 150n 0 10p
 let d2 = v(xdut.d2)
 let g2 = v(xdut.g2)
 let d1 = v(xdut.d1)
@@ -57,7 +63,7 @@ write power_1710.raw v(rfin) i(vin) v(rfout) v(vdd) i(vsup) d2 g2 d1 g1 m2r vddd
 * repeat at the upper band edge
 alterparam freq=1.785e9
 reset
-tran 10p 200n 0 10p
+tran 10p 150n 0 10p
 let d2 = v(xdut.d2)
 let g2 = v(xdut.g2)
 let d1 = v(xdut.d1)
