@@ -1,0 +1,206 @@
+# Tester bench: quiescent check and one-point trim
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from telmar import detector
+from telmar.detector_bench import (TRIM_PROBE_INPUTS_DBM, TRIM_TEMP, TRIM_VDD, missing_cells, parents,
+                                   place_and_measure, probe, simulate)
+from telmar.rawfile import RawFileError, load
+
+# Pass bands of the quiescent check in mA (Tester procedure, section Quiescent check)
+BANDS_MA = {"iq_atest_ma": (18.0, 24.3), "idd_test_ma": (18.1, 25.6)}
+ATEST_RATIO = 500
+QUIESCENT_STOP = 200e-9
+QUIESCENT_STEP = 100e-12
+EARLY_WINDOW = (100e-9, 150e-9)
+LATE_WINDOW = (150e-9, 200e-9)
+SETTLED = 1e-3
+# One 10 dBm point from no RF, read after 120 ns. At tt the coefficient read then is within
+# 0.0016 (0.01 dB) of the one read after 250 ns, at half the CPU time.
+TRIM_DWELL = 120e-9
+
+
+class TesterError(Exception):
+    pass
+
+
+def quiescent_deck(includes, above):
+    """Whole chain with TEST high and no RF, ATEST held at VDD - 0.2 V through a current sense."""
+    lines = ["tester bench quiescent check"]
+    lines += [f".include {path}" for path in includes]
+    lines += [f".include {path}" for path in above]
+    lines.append(f"""
+* bench supply through the bond wire
+Vsup vsrc_n 0 {{vdd}}
+Rbw vsrc_n bw 0.1
+Lbw bw vdd 1n
+
+* 50 ohm source with no drive
+Rs rfin 0 50
+
+* reference current, static pins through 1 kohm
+Iref vdd iref 50u
+Vt2 t2 0 {{vdd}}
+Rt2 t2 trim2 1k
+Rt1 trim1 0 1k
+Rt0 trim0 0 1k
+Vtest tst 0 {{vdd}}
+Rtest tst test 1k
+
+* tester loads, ATEST held at VDD - 0.2 V
+Rdet det 0 10meg
+Cdet det 0 10p
+Rdref dref 0 10meg
+Cdref dref 0 10p
+Vat at 0 {{vdd-0.2}}
+Vatest at atest 0
+
+Rl rfout 0 50
+Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 test det dref atest telmar_drive
+
+.control
+save i(vatest) i(vsup)
+tran {QUIESCENT_STEP:.6g} {QUIESCENT_STOP:.6g} 0 {QUIESCENT_STEP:.6g}
+write quiescent.raw i(vatest) i(vsup)
+.endc
+.end
+""")
+    return "\n".join(lines)
+
+
+def window_mean(plot, name, start, stop):
+    """Time average of one vector from start to stop, by the trapezoidal rule."""
+    time = plot.scale.real
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise RawFileError(plot.path, f"record {time[0]:.4g} to {time[-1]:.4g} s does not cover "
+                                      f"the window {start:.4g} to {stop:.4g} s")
+    values = plot[name].real
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, values)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def settled_mean(plot, name, what):
+    """Late window's mean, after checking that it agrees with the early one."""
+    early = window_mean(plot, name, *EARLY_WINDOW)
+    late = window_mean(plot, name, *LATE_WINDOW)
+    if late == 0 or abs(early / late - 1) > SETTLED:
+        raise TesterError(f"{what} still moving with TEST high ({early:.5g} then {late:.5g} A), "
+                          f"so the bias did not settle")
+    return late
+
+
+def quiescent_readings(plot):
+    """Return (500 times the ATEST current, VDD current), both in mA."""
+    atest = settled_mean(plot, "i(vatest)", "ATEST current")
+    supply = -settled_mean(plot, "i(vsup)", "VDD current")
+    return ATEST_RATIO * atest * 1e3, supply * 1e3
+
+
+def band_margins(readings, bands=BANDS_MA):
+    """Each reading's distance inside its band in mA, negative outside, with the nearer edge."""
+    margins = {}
+    for name, (low, high) in bands.items():
+        if name not in readings:
+            raise TesterError(f"no reading of {name}")
+        value = readings[name]
+        if not np.isfinite(value):
+            raise TesterError(f"{name} reading is not finite ({value})")
+        margins[name] = min((value - low, "low"), (high - value, "high"))
+    return margins
+
+
+def worst_margin(readings, bands=BANDS_MA):
+    """(reading, margin in mA, edge) of the reading nearest to or furthest outside its band."""
+    margins = band_margins(readings, bands)
+    name = min(margins, key=lambda key: margins[key][0])
+    return name, *margins[name]
+
+
+def quiescent_pass(readings, bands=BANDS_MA):
+    return worst_margin(readings, bands)[1] >= 0
+
+
+def trim_from_points(law, powers, readings):
+    """Coefficient from the settled window of the trim point."""
+    return detector.trim_coefficient(law, float(powers[-1, -1]), float(readings[-1, -1]))
+
+
+def output_power(law, coefficient, reading):
+    """Output power that a later reading gives after the trim."""
+    return detector.law_inverse(law, reading / coefficient)
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"tester bench: environment variable {missing} is not set", file=sys.stderr)
+        return 2
+    except ValueError as error:
+        print(f"tester bench: bad corner setting ({error})", file=sys.stderr)
+        return 2
+    root = Path.cwd()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    print(f"tester bench at {corner}: quiescent check at {temp:g} C and {vdd:g} V, "
+          f"trim at {TRIM_TEMP:g} C and {TRIM_VDD:g} V", flush=True)
+    started = os.times()
+
+    try:
+        # Check that the netlist holds every block of the chain
+        try:
+            netlist = Path(includes[1]).read_text()
+        except OSError as error:
+            raise TesterError(f"cannot read the netlist {includes[1]} ({error.strerror})") from None
+        missing = missing_cells(netlist, root)
+        if missing:
+            raise TesterError(f"the netlist lacks {', '.join(missing)}; list every block of the chain in the bench's cell")
+        above = [root / parent for parent in parents(netlist, root)]
+        law = detector.read_law()
+
+        # Read ATEST and VDD with TEST high and no RF
+        simulate(folder, quiescent_deck(includes, above), "quiescent")
+        iq, idd = quiescent_readings(load(folder / "quiescent.raw", "tran"))
+        readings = {"iq_atest_ma": iq, "idd_test_ma": idd}
+        name, margin, edge = worst_margin(readings)
+        passed = margin >= 0
+        print(f"  quiescent: 500 x ATEST {iq:.3f} mA, VDD {idd:.3f} mA; "
+              f"{name} {abs(margin):.3f} mA {'inside' if passed else 'outside'} its {edge} edge")
+
+        # Level the output to 10 dBm at the trim condition and read the detector
+        trim = (TRIM_TEMP, TRIM_VDD)
+        curves = probe(folder, includes, root, [trim], {trim: TRIM_PROBE_INPUTS_DBM})
+        plan = [("trim", TRIM_TEMP, TRIM_VDD, (detector.TRIM_DBM,), (TRIM_DWELL,))]
+        runs, results = place_and_measure(folder, includes, root, plan, curves)
+        powers, trim_readings = results["trim"]
+        coefficient = trim_from_points(law, powers, trim_readings)
+        windows = [detector.trim_coefficient(law, power, reading)
+                   for power, reading in zip(powers[-1], trim_readings[-1])]
+        change = detector.settle_change(windows)
+        print(f"  trim: input {runs[0].inputs[0]:+.2f} dBm, output {powers[-1, -1]:.3f} dBm, "
+              f"reading {trim_readings[-1, -1]:.4f} V; coefficient by window " +
+              ", ".join(f"{value:.5f}" for value in windows) + f", still to move {change:+.5f}")
+    except (TesterError, detector.DetectorError, RawFileError, OSError) as error:
+        print(f"tester bench failed: {error}", file=sys.stderr)
+        return 1
+
+    finished = os.times()
+    seconds = sum(finished[:4]) - sum(started[:4])
+    print(f"iq_atest_ma = {iq:.4f}")
+    print(f"idd_test_ma = {idd:.4f}")
+    print(f"trim_coefficient = {coefficient:.5f}")
+    print(f"quiescent_pass = {int(passed)}")
+    print(f"bench used {seconds:.1f} CPU seconds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
