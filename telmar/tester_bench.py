@@ -170,8 +170,8 @@ def main():
         simulate(folder, quiescent_deck(includes, above), "quiescent")
         iq, idd = quiescent_readings(load(folder / "quiescent.raw", "tran"))
         readings = {"iq_atest_ma": iq, "idd_test_ma": idd}
+        passed = quiescent_pass(readings)
         name, margin, edge = worst_margin(readings)
-        passed = margin >= 0
         print(f"  quiescent: 500 x ATEST {iq:.3f} mA, VDD {idd:.3f} mA; "
               f"{name} {abs(margin):.3f} mA {'inside' if passed else 'outside'} its {edge} edge")
 
@@ -182,7 +182,7 @@ def main():
         runs, results = place_and_measure(folder, includes, root, plan, curves)
         powers, trim_readings = results["trim"]
         coefficient = trim_from_points(law, powers, trim_readings)
-        windows = [detector.trim_coefficient(law, power, reading)
+        windows = [reading / detector.law_reading(law, power)
                    for power, reading in zip(powers[-1], trim_readings[-1])]
         change = detector.settle_change(windows)
         print(f"  trim: input {runs[0].inputs[0]:+.2f} dBm, output {powers[-1, -1]:.3f} dBm, "
