@@ -27,12 +27,15 @@ XMD vdd gd sd vss sg13_hv_nmos w=80u l=0.45u ng=8
 XMR vdd gr sr vss sg13_hv_nmos w=80u l=0.45u ng=8
 
 * sinks
-* about 100 uA at the constant overdrive from vsnk
-XMSD sd vsnk vss vss sg13_hv_nmos w=32u l=1u ng=8
-XMSR sr vsnk vss vss sg13_hv_nmos w=32u l=1u ng=8
+* about 300 uA at the constant overdrive from vsnk
+* The sink current sets how fast the held peak follows a power step into the 22 pF of the
+* filter and the tester. At 100 uA a step took about 24 ns a time constant, at 300 uA about
+* 11 ns (ss_hot, extracted core), so the detector bench's points settle in half the time.
+XMSD sd vsnk vss vss sg13_hv_nmos w=96u l=1u ng=24
+XMSR sr vsnk vss vss sg13_hv_nmos w=96u l=1u ng=24
 
 * hold capacitors
-* 2 pF, the sink droops the held peak by about 30 mV a carrier period
+* 2 pF, the sink droops the held peak by about 90 mV a carrier period
 XCHD1 sd vss cap_cmim w=25.795u l=25.795u
 XCHD2 sd vss cap_cmim w=25.795u l=25.795u
 XCHR1 sr vss cap_cmim w=25.795u l=25.795u

@@ -21,8 +21,10 @@ PROBE_INPUTS_DBM = tuple(float(level) for level in np.arange(-27.0, 3.5, 3.0))
 TRIM_PROBE_INPUTS_DBM = tuple(float(level) for level in np.arange(-24.0, -8.5, 3.0))
 PROBE_DWELL = 8e-9
 TRIM_TARGETS_DBM = (7.5, detector.TRIM_DBM)
-TRIM_DWELLS = (60e-9, 100e-9)
-CORNER_DWELLS = (120e-9, 90e-9, 90e-9, 90e-9, 90e-9)
+# The held peak follows a step with a time constant near 11 ns; the first point of a run also
+# carries the chain's start, whose gate bias recovers more slowly.
+TRIM_DWELLS = (45e-9, 65e-9)
+CORNER_DWELLS = (80e-9, 60e-9, 60e-9, 60e-9, 60e-9)
 TIME_STEP = 10e-12
 # Trapezoidal integration for the carrier runs. Gear's damping at the 10 ps step read the
 # small-signal output 0.17 dB below Gear at 5 ps; the trapezoidal rule at 10 ps agrees with

@@ -408,12 +408,14 @@ def draw_detector_devices(drawing, x, y):
     """Followers and sinks interdigitated between dummies, then the gate feeds and output filters."""
     ptap = Unit("ptap1", ["vss"])
     follower = {"w": "20u", "l": "0.45u", "ng": 2}
-    sink = {"w": "8u", "l": "1u", "ng": 2}
+    sink = {"w": "24u", "l": "1u", "ng": 6}
     md, mr = Unit("nmosHV", ["vdd", "sd", "vdd"], "gd", **follower), Unit("nmosHV", ["vdd", "sr", "vdd"], "gr", **follower)
-    sd, sr = Unit("nmosHV", ["vss", "sd", "vss"], "vsnk", **sink), Unit("nmosHV", ["vss", "sr", "vss"], "vsnk", **sink)
-    dummy_f, dummy_s = Unit("nmosHV", ["vss"] * 3, "vss", **follower), Unit("nmosHV", ["vss"] * 3, "vss", **sink)
+    sd = Unit("nmosHV", ["vss", "sd"] * 3 + ["vss"], "vsnk", **sink)
+    sr = Unit("nmosHV", ["vss", "sr"] * 3 + ["vss"], "vsnk", **sink)
+    dummy_f, dummy_s = Unit("nmosHV", ["vss"] * 3, "vss", **follower), Unit("nmosHV", ["vss"] * 7, "vss", **sink)
+    # a tap after every second sink, which is six fingers long, to keep within LU.b
     units = [ptap, dummy_f, md, mr, mr, md, ptap, mr, md, md, mr, dummy_f, ptap,
-             dummy_s, sd, sr, sr, sd, ptap, sr, sd, sd, sr, dummy_s, ptap]
+             dummy_s, sd, sr, ptap, sr, sd, ptap, sr, sd, ptap, sd, sr, dummy_s, ptap]
     devices = Row(drawing, x, y, units, ["vdd", "sd", "sr", "vss"], ["gd", "vss", "gr", "vsnk"])
     feeds = Row(drawing, x, devices.top + 1.0,
                 [Unit("rhigh", ["vdb", "gd"], w="0.5u", l="18u"), Unit("rhigh", ["vdb", "gr"], w="0.5u", l="18u"),
