@@ -13,10 +13,10 @@ import numpy as np
 from telmar import detector
 from telmar.rawfile import RawFileError, load
 
-# Probe levels: every corner's 5 dBm point lies above -27 dBm and its 15 dBm point below +3 dBm.
+# Probe levels: every corner's 5 dBm point lies above -27 dBm and its 15 dBm point below -3 dBm.
 # The chain works at -2 dBm; at +9 dBm, 11 dB beyond, M2's gate swung from -2.2 to 3.1 V and
 # ngspice stopped with "Timestep too small" in 3 of 8 mismatch samples at tt.
-PROBE_INPUTS_DBM = tuple(float(level) for level in np.arange(-27.0, 3.5, 3.0))
+PROBE_INPUTS_DBM = tuple(float(level) for level in np.arange(-27.0, 0.5, 3.0))
 # The trim's 7.5 and 10 dBm points lie between -24 and -9 dBm at 25 C and 1.8 V at every corner.
 TRIM_PROBE_INPUTS_DBM = tuple(float(level) for level in np.arange(-24.0, -8.5, 3.0))
 PROBE_DWELL = 8e-9
