@@ -229,6 +229,16 @@ def report(law, runs, results):
     return coefficients[-1], errors[:, -1], changes
 
 
+def write_points(path, results, errors, changes):
+    """Write the corner run's points, for the datasheet."""
+    powers, readings = results["corner"]
+    lines = ["# Detector bench points after the one-point trim, written by python3 -m telmar.detector_bench",
+             "pout_dbm,reading_v,error_db,settle_db"]
+    lines += [f"{power:.4f},{reading:.6f},{error:.4f},{change:.4f}"
+              for power, reading, error, change in zip(powers[:, -1], readings[:, -1], errors, changes)]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def held_longer(folder, includes, root, law, coefficient, run, errors, extra):
     """Repeat the corner run with every point held longer, and return each point's change in dB."""
     longer = Run("held", run.temp, run.vdd, run.inputs, tuple(dwell + extra for dwell in run.dwells))
@@ -293,6 +303,7 @@ def main(argv=None):
             last = detector.TARGETS_DBM.index(detector.TRIM_DBM) + 1
             results["trim"] = tuple(values[:last] for values in results["corner"])
         coefficient, errors, changes = report(law, runs, results)
+        write_points(folder / "points.csv", results, errors, changes)
         error_db, settle_db = detector.worst(errors), detector.worst(changes)
         if arguments.longer > 0:
             corner_run = next(run for run in runs if run.name == "corner")
