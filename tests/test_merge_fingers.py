@@ -22,7 +22,7 @@ def parameters(words):
 
 
 def test_parallel_fingers_regrouped():
-    merged, fingers, count = merge_fingers.merge(CASE.read_text())
+    merged, fingers, count, _ = merge_fingers.merge(CASE.read_text())
     assert (fingers, count) == (4, 2)
     nmos, pmos = devices(merged)
     assert nmos[1:6] == ["d", "g", "s", "s", "sg13_hv_nmos"]
@@ -40,7 +40,7 @@ def test_parallel_fingers_regrouped():
 
 def test_chunks_of_ten():
     lines = [f"X{index} d g s s sg13_hv_nmos ad=1p pd=1u as=1p ps=1u w=10u l=0.45u" for index in range(23)]
-    merged, fingers, count = merge_fingers.merge("\n".join(lines))
+    merged, fingers, count, _ = merge_fingers.merge("\n".join(lines))
     assert (fingers, count) == (23, 3)
     assert [parameters(words)["ng"] for words in devices(merged)] == ["10", "10", "3"]
 
@@ -65,3 +65,12 @@ def test_command_fails_on_missing_or_empty_netlist(tmp_path):
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0 and "no sg13_hv device" in run.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_shorted_dummies_dropped():
+    lines = ["X0 vss vss vss vss sg13_hv_nmos ad=1p pd=1u as=1p ps=1u w=10u l=0.45u",
+             "X1 d vss vss vss sg13_hv_nmos ad=1p pd=1u as=1p ps=1u w=10u l=0.45u",
+             "X2 vdd vdd vdd vdd sg13_hv_pmos ad=1p pd=1u as=1p ps=1u w=10u l=0.45u"]
+    merged, fingers, count, dropped = merge_fingers.merge("\n".join(lines))
+    assert (fingers, count, dropped) == (1, 1, 2)
+    assert [words[1:5] for words in devices(merged)] == [["d", "vss", "vss", "vss"]]
