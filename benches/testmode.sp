@@ -1,7 +1,7 @@
 telmar-drive test mode, TEST high then low
 .include $ROOT/ip/core.sp
 .include $ROOT/ip/telmar_drive.sp
-.param freq=1.7475e9 vsrc=0.502 trf=200n tfall=300n tend=600n
+.param freq=1.7475e9 vsrc=0.502 trf=100n tfall=200n tend=450n
 .csparam freq={freq} tfall={tfall} tend={tend}
 
 * bench supply through the bond wire
@@ -40,11 +40,11 @@ save v(rfout) i(vatest) l.xdut.xon.xlf.l1#branch l.xdut.xis.xlf.l1#branch
 tran 10p $&tend 0 10p
 
 * read ATEST, M2 and the driver in two windows before RF starts
-meas tran iatest_early avg i(vatest) from=100n to=150n
-meas tran iatest avg i(vatest) from=150n to=200n
-meas tran im2_early avg l.xdut.xon.xlf.l1#branch from=100n to=150n
-meas tran im2 avg l.xdut.xon.xlf.l1#branch from=150n to=200n
-meas tran idrv avg l.xdut.xis.xlf.l1#branch from=150n to=200n
+meas tran iatest_early avg i(vatest) from=50n to=75n
+meas tran iatest avg i(vatest) from=75n to=100n
+meas tran im2_early avg l.xdut.xon.xlf.l1#branch from=50n to=75n
+meas tran im2 avg l.xdut.xon.xlf.l1#branch from=75n to=100n
+meas tran idrv avg l.xdut.xis.xlf.l1#branch from=75n to=100n
 
 * stop if the bias is still moving, because a failed operating point starts from a transient
 if abs(iatest/iatest_early - 1) > 1e-3
