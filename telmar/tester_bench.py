@@ -12,7 +12,7 @@ from telmar.detector_bench import (TRIM_PROBE_INPUTS_DBM, TRIM_TEMP, TRIM_VDD, m
 from telmar.rawfile import RawFileError, load
 
 # Pass bands of the quiescent check in mA (Tester procedure, section Quiescent check)
-BANDS_MA = {"iq_atest_ma": (18.0, 24.3), "idd_test_ma": (18.1, 25.6)}
+BANDS_MA = {"iq_atest_ma": (16.8, 25.5), "idd_test_ma": (17.2, 27.3)}
 ATEST_RATIO = 500
 QUIESCENT_STOP = 200e-9
 QUIESCENT_STEP = 100e-12

@@ -30,29 +30,27 @@ The reference current is drawn from VDD, so the VDD reading includes its 50 uA. 
 
 | Reading | Low edge | High edge |
 |---|---|---|
-| I_q = 500 x I_ATEST | 18.0 mA | 24.3 mA |
-| I_VDD with TEST high | 18.1 mA | 25.6 mA |
+| I_q = 500 x I_ATEST | 16.8 mA | 25.5 mA |
+| I_VDD with TEST high | 17.2 mA | 27.3 mA |
 
 The band screens the quiescent operating point of the whole part. It is not a measure of the ATEST ratio, which the specification holds within 10% of M2's drain current (testmode and atest benches). No faulted part was simulated against the band.
 
 ### Derivation of the band
 
-Each edge lies 10% beyond the extreme reading of the five locked corners. The 10% is four times the mismatch spread of I_q, whose relative standard deviation is 2.5% pooled over 16 samples (8 at tt, and 4 each at ss_cold and ff_cold, each about its own corner's mean). I_VDD spreads less, 1.8% over the 8 samples at ss_cold and ff_cold, and the idle current with both stages on spreads by 2.0% over 16 samples at tt, so I_VDD takes the same guard. The edges are rounded outward to 0.1 mA.
+Each edge lies four mismatch standard deviations beyond the extreme reading of the five locked corners, rounded outward to 0.1 mA. The standard deviation is 3.9% of I_q, pooled over the atest bench's 40 mismatch samples (8 at every corner, each about its own corner's mean). I_VDD is mostly M2's own current, so it takes the same guard of 15.5%. The tester bench's own samples spread less (2.4 to 2.7% in I_VDD over 4 samples each at ss_cold and ff_cold), so the guard does not rest on them.
 
 | Corner | VDD | Temperature | I_q | I_VDD, TEST high |
 |---|---|---|---|---|
-| tt | 1.8 V | 25 C | 21.10 mA | 21.57 mA |
-| ss_hot | 1.62 V | 85 C | 20.29 mA | 20.21 mA |
-| ss_cold | 1.62 V | -40 C | 20.01 mA | 20.36 mA |
-| ss_hot_bcs | 1.62 V | 85 C | 20.29 mA | 20.17 mA |
-| ff_cold | 1.98 V | -40 C | 22.07 mA | 23.26 mA |
-| Band | | | 18.0 to 24.3 mA | 18.1 to 25.6 mA |
+| tt | 1.8 V | 25 C | 21.09 mA | 21.91 mA |
+| ss_hot | 1.62 V | 85 C | 20.27 mA | 20.51 mA |
+| ss_cold | 1.62 V | -40 C | 19.99 mA | 20.77 mA |
+| ss_hot_bcs | 1.62 V | 85 C | 20.28 mA | 20.40 mA |
+| ff_cold | 1.98 V | -40 C | 22.06 mA | 23.63 mA |
+| Band | | | 16.8 to 25.5 mA | 17.2 to 27.3 mA |
 
-The low edges come from ss_cold for I_q (20.01 x 0.9) and ss_hot_bcs for I_VDD (20.17 x 0.9), and the high edges from ff_cold (22.07 x 1.1 and 23.26 x 1.1). Over the mismatch samples I_q lies between 20.39 and 21.94 mA at tt, 19.78 and 20.92 mA at ss_cold, and 21.77 and 23.06 mA at ff_cold, and I_VDD between 20.11 and 20.87 mA at ss_cold and 22.79 and 23.84 mA at ff_cold. The nearest a sample comes to an edge is 1.24 mA (I_q at ff_cold sample 4, 2.3 standard deviations of I_q from the high edge).
+The low edges come from ss_cold for I_q (19.99 x 0.845) and ss_hot_bcs for I_VDD (20.40 x 0.845), and the high edges from ff_cold (22.06 x 1.155 and 23.63 x 1.155). Over the atest bench's samples I_q lies between 18.05 and 20.61 mA at ss_cold and between 19.76 and 23.11 mA at ff_cold, and over the tester bench's samples I_VDD lies between 20.37 and 21.45 mA at ss_cold and between 23.17 and 24.57 mA at ff_cold. The nearest a sample comes to an edge is 1.25 mA (I_q at ss_cold, atest sample with 18.05 mA).
 
-The corner figures of I_q and the 8 samples at tt come from the CI run of version 3a8c1ed (`make test`, which runs `signoff run signoff/telmar-drive.toml`): the testmode bench at every corner gives M2's drain current and the ATEST ratio error, whose product is I_q, and the atest bench gives the same at 8 mismatch samples at tt. The idle spread comes from the idle bench's 16 samples at tt in the same run. No bench of that run prints I_VDD in test mode, so I_VDD and the samples at ss_cold and ff_cold come from the tester bench (`signoff sim signoff/telmar-drive.toml tester -j 2`, every row's corners and samples), whose I_q agrees with the CI run's at every corner within 0.1 uA. Every figure here is simulated on the extracted core, with the other blocks from their schematics.
-
-At 25 C and 1.8 V the tester bench reads I_q and I_VDD of 20.76 and 21.12 mA with slow devices and wcs passives, 20.77 and 21.08 mA with slow devices and bcs passives, and 21.50 and 22.05 mA with fast devices and bcs passives (`--at vdd=1.8 --at temp=25` at ss_cold, ss_hot_bcs and ff_cold, without mismatch), all inside the band.
+The corner readings and the tester samples come from the tester bench (`signoff sim signoff/telmar-drive.toml tester -j 2`, every row's corners and samples), and the 40 samples of I_q from the atest bench (`signoff sim signoff/telmar-drive.toml atest -j 2`, 500 times the ATEST current from its M2 current and ratio error), both on this version's chain. Every figure here is simulated on the extracted core, with the other blocks from their schematics. No faulted part was simulated against the band.
 
 ## One-point detector trim
 
@@ -68,19 +66,19 @@ To turn a later reading V into output power, divide it by the part's own k and l
 
 P = P_i + (P_(i+1) - P_i) x (log10(V / k) - log10 V_i) / (log10 V_(i+1) - log10 V_i)
 
-where P_i and V_i are the power and reading of row i. A reading outside the law's range (0.127 to 0.773 V after division by k, 4.07 to 16.11 dBm) is refused. After the trim the estimate lies within 1 dB of the true output power from 5 to 15 dBm at every corner's own supply and temperature (detector bench, row detector_error, at most 0.41 dB over 8 mismatch samples at every corner in the CI run of version 3a8c1ed, extracted core).
+where P_i and V_i are the power and reading of row i. A reading outside the law's range (0.087 to 0.666 V after division by k, 4.07 to 16.11 dBm) is refused. After the trim the estimate lies within 1 dB of the true output power from 5 to 15 dBm at every corner's own supply and temperature (detector bench, row detector_error, at most 0.28 dB over 8 mismatch samples at every corner, `signoff sim signoff/telmar-drive.toml detector -j 5` on this version's chain, extracted core).
 
-The tester bench reads the trim point as the mean over 16 carrier periods ending 120 ns after the carrier is applied. At tt the coefficient read there is 0.16% (0.01 dB) above the one read after 250 ns. At samples 1 to 4 of ss_cold and ff_cold it reads 0.16 to 0.25% above the detector bench's coefficient at the same sample numbers (CI run of version 3a8c1ed), which takes its 10 dBm point 160 ns after the carrier starts, after 60 ns at 7.5 dBm. At tt, where the detector bench takes the trim from the third point of its corner run, 300 ns after the carrier starts, the tester bench reads 0.52 to 0.55% (0.03 dB) above it at samples 1 to 4 (`signoff sim signoff/telmar-drive.toml tester --corner tt`, outside the rows).
+The tester bench reads the trim point as the mean over 16 carrier periods ending 120 ns after the carrier is applied, and prints how much the coefficient would still move from the last three such windows.
 
 | Corner or sample | k |
 |---|---|
-| tt | 1.0016 |
-| ss_hot | 1.0188 |
-| ss_cold | 1.0188 |
-| ss_hot_bcs | 0.9825 |
+| tt | 1.0042 |
+| ss_hot | 1.0220 |
+| ss_cold | 1.0220 |
+| ss_hot_bcs | 0.9847 |
 | ff_cold | 0.9810 |
-| ss_cold, samples 1 to 4 | 1.0258, 1.0115, 1.0444, 1.0163 |
-| ff_cold, samples 1 to 4 | 0.9871, 0.9706, 1.0121, 0.9783 |
+| ss_cold, samples 1 to 4 | 1.0264, 1.0223, 1.0138, 1.0272 |
+| ff_cold, samples 1 to 4 | 0.9831, 0.9824, 0.9730, 0.9847 |
 
 ss_hot and ss_cold give the same k, because the trim is taken at 25 C and 1.8 V and the two corners share their devices and passives.
 
@@ -95,4 +93,4 @@ The tester bench (bench `tester`, `python3 -m telmar.tester_bench`) runs both st
 | trim_coefficient | k of the one-point trim |
 | quiescent_pass | 1 when both readings lie inside the band, else 0 |
 
-Row tester_quiescent holds quiescent_pass at 1 at every corner, and row tester_quiescent_mismatch at 4 mismatch samples at ss_cold and at ff_cold, where I_q comes nearest the band's low and high edges. Rows tester_iq, tester_idd and tester_trim_coefficient report the figures. In the run above a corner or sample took 33 to 45 CPU seconds (3 to 5 in the quiescent transient, 8 to 15 in the probe and 20 to 26 at the trim point), and the 13 runs of the rows took 472 CPU seconds in all.
+Row tester_quiescent holds quiescent_pass at 1 at every corner, and row tester_quiescent_mismatch at 4 mismatch samples at ss_cold and at ff_cold, where I_q comes nearest the band's low and high edges. Rows tester_iq, tester_idd and tester_trim_coefficient report the figures. In the run above, with six other simulations sharing the machine, a corner or sample took 37 to 57 CPU seconds, and the 13 runs of the rows took 600 CPU seconds in all.
