@@ -106,5 +106,8 @@ The knee row holds M2's gate at the lowest peak that the chain delivers at ss_ho
 ## Detector bench: an overdriven probe, and a probe at another step
 With the fourth driver cell and the gate trap, the detector bench stopped with "Timestep too small" in 3 of 8 mismatch samples at tt and at two crossings (fast devices at 85 C with bcs passives, and at -40 C with wcs passives), always in the probe's last level, +9 dBm at the input. There M2's gate swung from -2.2 to 3.1 V and the ATEST leg, which couples 9.4 fF to M2's drain in the drawing, swung from 1.34 to 2.22 V, above VDD, so the parked ATEST switch conducted a few microamperes into the tester's source. That level is 11 dB beyond the chain's -2 dBm drive, and the probe now stops at +3 dBm, which still lies above 15 dBm of output at every corner. The ATEST leg's swing was seen only in that probe; it was not measured at the operating drive. The same runs took 280 to 490 CPU seconds a sample, because nearly every sample missed its points and ran a second time: the probe stepped at 20 ps and the bench at 10 ps, and Gear integration's damping read the small-signal output 0.35 dB lower at 20 ps than at 10 ps (and 10 ps 0.17 dB lower than 5 ps). The probe now takes the bench's step, the carrier runs use trapezoidal integration (at 10 ps within 0.01 dB of Gear at 5 ps, with 12% less CPU), the trim's probe covers only -24 to -9 dBm, and at tt the corner run's 10 dBm point is the trim. Reading against power is the same at every step to 0.01 dB, and the law regenerated with trapezoidal integration reads within 0.012 dB of the one before (make detector-law). In the full detector run (`signoff sim signoff/telmar-drive.toml detector -j 6`, 40 samples, build/run_det) a sample took 149 CPU seconds on average at tt and 177 to 200 at the other corners, 213 s at most, against 280 to 490 s before, which is still over the aim of 2 CPU minutes a sample. KLU did not shorten the run (144 against 148 s): the PSP devices' evaluation sets the cost, about 0.2 CPU seconds per simulated nanosecond of the chain, and the dwells are held by the detector's 0.1 dB settling budget.
 
+## Detector settling set by the sink current
+The detector bench's dwells were set by the held peak, not by the gate feeds. With every point of ss_hot mismatch sample 1 held 240 ns, the error approached its final value with a time constant near 24 ns, and a run with the gate feeds cut from 59 to 15 kohm settled exactly as before (extracted core, scratch copies of the CI run's deck). The follower conducts only near the carrier's peaks, so it charges the 2 pF hold capacitor and, through the 115 ohm filter, the 10 pF on chip and the tester's 10 pF through an output resistance near 1 kohm at a 100 uA sink. Halving the on-chip filter capacitor gave 17 ns, but would leave less than the 20 pF that design review R7 asks for at the pin. Doubling the sink current gave 16 ns, tripling it 11 ns and quadrupling it about 10 ns, with the first point of a run then overshooting by 0.04 dB. The sinks are now three times as wide (300 uA each), so the hold capacitor droops by about 90 mV a period and the reading is about 30% lower (0.107 V against 0.151 V at 5 dBm on the typical law, regenerated). The dwells went from 60 and 100 ns to 45 and 65 ns for the trim and from 120 and 90 ns to 80 and 60 ns at the corner. Over the 40 mismatch samples (`signoff sim signoff/telmar-drive.toml detector -j 5`, build/det_new) the error is at most 0.080 dB at tt and 0.276 dB in all (ss_hot_bcs), against 0.219 and 0.411 dB before, and the settling still expected is at most 0.079 dB (ss_hot), inside the 0.1 dB budget. A 20 ps step saved only 6% of the CPU time and read the small-signal output 0.2 dB low, so the carrier runs keep the 10 ps step.
+
 ## CI time
 The first whole CI run of this version took 2112 s, over the aim of 30 minutes on 8 cores: the detector bench took 7321 CPU seconds over its 40 samples, the power bench 6987 over its 20 runs and the testmode bench 1291 over 5, out of about 15,750 in all. Five of the power runs repeat another at the same supply, since the locked function_corners row runs the bench at each corner's own supply and the stress rows sweep 1.62, 1.8 and 1.98 V. The power bench now integrates by the trapezoidal rule at a 10 ps step, which gave the same output power within 0.006 dB, PAE within 0.14 points and HD2 within 0.5 dB against Gear at 5 ps, at about a quarter less CPU (tt, ss_hot_bcs and ff_cold at 1.62, 1.8 and 1.98 V, worktree run). A 50 ps step cap in the testmode bench's DC part cut its time points by 18% but not its CPU time, since the carrier part sets it, and was not kept. The CI run after the change took 2078 s, still over the aim: the power bench fell to 5165 CPU seconds, but with eight runs at a time each detector sample took 172 to 223 CPU seconds on average (255 s at most) against 149 to 200 with six at a time, so the detector bench came to 8278, out of about 14,870 in all. A third run of the same benches, after a change that left every deck as it was, took 1780 s (detector 7312, power 4352, about 13,100 in all), so the aim holds by 20 s at best. The next levers are the detector's dwells, which its gate feed's time constant (about 32 ns) and the chain's bias recovery set, and a coarser step for the detector's carrier runs, whose reading against power held within about 0.01 dB at 20 ps (5 dBm point, tt, mismatch sample 2).
