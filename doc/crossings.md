@@ -1,6 +1,6 @@
 # Crossings
 
-The locked corners pair slow devices with slow passives and the high temperature with the low supply. Each block's shortest bench was run once, outside CI, at the crossings below, which the specification's ranges allow (1.62 to 1.98 V, -40 to 85 C, ss and ff devices with wcs and bcs passives). All runs are of this version of the chain, with the core extracted and regrouped as in every chain bench, and without mismatch.
+The locked corners pair slow devices with slow passives and the high temperature with the low supply. Each block's shortest bench was run once, outside CI, at the crossings below, which the specification's ranges allow (1.62 to 1.98 V, -40 to 85 C, ss and ff devices with wcs and bcs passives). Every run simulates the core extracted and regrouped as in every chain bench, without mismatch. The chain tables below are of the chain of version 6654750, whose power bench then integrated by Gear's method at a 5 ps step over 200 ns (within 0.006 dB of the present bench's trapezoidal rule at 10 ps), with the detector's former 100 uA sinks. Tripling them moved the output power by under 0.02 dB and PAE by under 0.2 points (ss_hot_bcs and tt at 1.62 V). The detector table is of the present detector.
 
 | Crossing | Devices | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -51,15 +51,15 @@ At every crossing and supply the carrier on VDD is at most 11.1 mV, on M2R at mo
 | x_ff_hot_bcs | +3.79 | 11.8 | 53.2 |
 | x_ff_cold_wcs | -1.47 | 0.001 | 70.4 |
 
-The detector was trimmed at 25 C and 1.8 V with each crossing's devices and passives, and read at the crossing, without mismatch. Command: `signoff sim build/crossings.toml detector --corner x_ss_cold_hv,x_ss_cold_bcs,x_ff_hot_wcs,x_ff_hot_bcs,x_ff_cold_wcs --samples 0 -j 2 --out build/xdet`, with the bench's probe stopping at +3 dBm input (in the run in build/xrun, the probe still went to +9 dBm and stopped with "Timestep too small" at x_ff_hot_bcs and x_ff_cold_wcs; doc/design-notes.md has the cause).
+The detector was trimmed at 25 C and 1.8 V with each crossing's devices and passives, and read at the crossing, without mismatch. These runs are of the detector with its 300 uA sinks and the bench's shorter dwells and probe to 0 dBm. Command: `signoff sim build/crossings.toml detector --corner x_ss_cold_hv,x_ss_cold_bcs,x_ff_hot_wcs,x_ff_hot_bcs,x_ff_cold_wcs --samples 0 -j 2 --out build/xdet_new`. In the run in build/xrun the probe still went to +9 dBm and stopped with "Timestep too small" at x_ff_hot_bcs and x_ff_cold_wcs; doc/design-notes.md has the cause.
 
 | Crossing | Detector error, 5 to 15 dBm (dB) | Settling still expected (dB) |
 |---|---|---|
 | Limit | 1 | 0.1 (budget) |
-| x_ss_cold_hv | 0.170 | 0.039 |
-| x_ss_cold_bcs | 0.243 | 0.040 |
-| x_ff_hot_wcs | 0.235 | 0.074 |
-| x_ff_hot_bcs | 0.246 | 0.066 |
-| x_ff_cold_wcs | 0.148 | 0.030 |
+| x_ss_cold_hv | 0.143 | 0.029 |
+| x_ss_cold_bcs | 0.261 | 0.030 |
+| x_ff_hot_wcs | 0.217 | 0.062 |
+| x_ff_hot_bcs | 0.223 | 0.056 |
+| x_ff_cold_wcs | 0.125 | 0.020 |
 
 Output power, PAE, HD2, S21, stability and the detector hold with margin at every crossing. The lowest output is 15.80 dBm, with fast devices at 85 C, 1.62 V and wcs passives, and the highest HD2 -37.6 dBc at the same crossing. The second harmonic that the first versions showed with slow devices at -40 C, 1.62 V and bcs passives (-31.0 dBc) is gone with the trap at M2's gate (-46.9 dBc there). Two findings stay open in signoff/pending. The knee row, unmet at ss_hot, comes to 0.2504 V with fast devices at 85 C. M2's drain and gate-to-drain peaks at 1.98 V reach 4.91 V and 4.84 V with fast devices at -40 C and wcs passives, over the model's 3.0 V limits and under the 5.3 V minimum BVDSS; ff_cold at 1.98 V is higher (5.05 V and 5.07 V).
