@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all setup power test unit gds extract core-picture signoff pending tables detector-law crossings clean
+.PHONY: all setup power test unit gds extract core-picture signoff pending tables detector-law crossings datasheet clean
 
 all: power
 
@@ -56,6 +56,15 @@ detector-law: extract
 # Each block's shortest bench at the crossings, outside CI; results go in doc/crossings.md
 crossings: setup
 	$(PYTHON) tools/crossings.py
+
+# Datasheet tables and plots from one signoff run, named in every caption
+RUN ?= build/signoff/telmar-drive
+LABEL ?=
+WITHOUT ?=
+datasheet:
+	@test -n "$(LABEL)" || { echo 'make datasheet needs LABEL, for example LABEL="CI run of version abc1234"'; exit 1; }
+	$(PYTHON) tools/datasheet.py --run "$(RUN)" --label "$(LABEL)" $(foreach part,$(WITHOUT),--without $(part))
+	$(LAYOUT_PYTHON) tools/plot_core.py --gds "$(RUN)/../../gds/core.gds" --out doc/datasheet/core.png --size 500
 
 clean:
 	rm -rf build
