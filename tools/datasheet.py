@@ -478,7 +478,7 @@ def stress(run):
 
 
 def stress_table(found, netlist, label):
-    lines = [f"Table: peak device voltages at -2 dBm input, worst of the five corners at each supply, "
+    lines = [f"Table: peak device voltages at -2 dBm input, least and worst of the five corners at each supply, "
              f"power bench, {netlist}, {label}.", "",
              "| Peak | Supply | Least | Worst | Worst at | Over the model's 3.0 V limit | Over the 3.3 V rating "
              "| Below the 5.3 V BVDSS by |",
