@@ -712,12 +712,12 @@ def figures_section(run, label):
             ("am_am_pm.png", f"AM-AM and AM-PM against output power, model (lines) and transistors "
                              f"(dots, model bench, {netlist['model']})"),
         ]
-    items.append(("gain_corner.png", f"Gain against corner: S21 at 1747.5 MHz (sparam bench, {netlist['sparam']})"
+    items.append(("gain_corner.png", f"Gain against corner, S21 at 1747.5 MHz (sparam bench, {netlist['sparam']})"
                   + (" and the model's small-signal gain" if run.has("model") else "")))
     if run.has("detector-points"):
-        items.append(("detector.png", f"Detector reading and error after the one-point trim against output power, "
-                                      f"every corner and mismatch sample, with the project's stored typical law, detector bench, "
-                                      f"{netlist['detector']}"))
+        items.append(("detector.png", f"Detector reading and error after the one-point trim against output power "
+                                      f"at every corner and mismatch sample, with the project's stored typical "
+                                      f"law, detector bench, {netlist['detector']}"))
     if run.has("model"):
         items.append(("noise.png", f"Output noise estimate from .noise at the quiescent point, model bench, "
                                    f"{netlist['model']}"))
