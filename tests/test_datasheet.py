@@ -322,7 +322,7 @@ def test_generator_marks_parts_left_out(tmp_path):
     assert generate(tmp_path, run, doc, pending, "--without", "model", "--without", "detector-points") == 0
     text = doc.read_text()
     assert table_row(text, "characteristics", "IMD3")[2] == datasheet.ABSENT
-    assert "This run holds no model and detector-points results" in text
+    assert "This run holds no model bench results and no detector points (points.csv)" in text
     assert not (tmp_path / "plots" / "detector.png").exists()
     assert "detector.png" not in text
 

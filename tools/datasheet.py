@@ -46,7 +46,7 @@ STRESS_ROWS = (
 )
 
 # Optional parts a run may lack, named on the command line so that the tables say so
-PARTS = ("model", "detector-points")
+PARTS = {"model": "model bench results", "detector-points": "detector points (points.csv)"}
 ABSENT = "not in this run"
 PLOTS = ("s21.png", "s11_s22.png", "stability.png", "gain_corner.png", "power_sweep.png", "am_am_pm.png",
          "noise.png", "detector.png")
@@ -724,10 +724,10 @@ def figures_section(run, label):
     lines = []
     for number, (name, caption) in enumerate(items, 1):
         lines += [f"![Figure {number}](datasheet/{name})", "", f"Figure {number}. {caption}. {label}.", ""]
-    missing = [part for part in PARTS if not run.has(part)]
+    missing = [f"no {words}" for part, words in PARTS.items() if not run.has(part)]
     if missing:
-        lines.append(f"This run holds no {join(missing)} results, so their figures and table entries are "
-                     f"marked \"{ABSENT}\".")
+        lines.append(f"This run holds {join(missing)}, so their figures are left out and their table entries "
+                     f"are marked \"{ABSENT}\".")
     return "\n".join(lines).rstrip()
 
 
@@ -769,7 +769,7 @@ def parser():
     main.add_argument("--doc", default="doc/datasheet.md")
     main.add_argument("--out", default="doc/datasheet", help="folder for the plots")
     main.add_argument("--gds", help="drawn core, checked against the run's (default RUN/../../gds/core.gds)")
-    main.add_argument("--without", action="append", choices=PARTS, default=[],
+    main.add_argument("--without", action="append", choices=list(PARTS), default=[],
                       help="a part that this run does not hold; its entries are marked as absent")
     return main
 
