@@ -101,7 +101,7 @@ def make_run(base, model=True, points=True, reverse=False):
             shutil.copy(CASES / "datasheet_model_curve.csv", path / "chain_curve.csv")
             (path / "command.log").write_text(
                 "model bench at corner\n  model: small-signal gain 25.2 dB\nop1db_model_dbm = 21.40\n"
-                "op1db_chain_dbm = 21.10\ngain_db = 25.200\nnoise_band_dbm_hz = -160.5\n"
+                "op1db_chain_dbm = 21.10\ngain_db = 25.200\ngain_chain_db = 25.050\nnoise_band_dbm_hz = -160.5\n"
                 "noise_receive_dbm_hz = -163.2\nbench used 100.0 CPU seconds\n")
             band = np.linspace(1710e6, 1785e6, 4)
             write_raw(path / "noise_band.raw", "Noise Spectral Density Curves", ["frequency", "onoise_spectrum"],

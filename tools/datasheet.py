@@ -625,14 +625,14 @@ def plot_power(curves, folder, footer):
     axes[0].set_title("lines: model, dots: transistors", fontsize=7)
     save(figure, folder / "power_sweep.png", footer)
 
+    # Plot the phase as written, since the bench refers each curve to its own lowest level
     figure, axes = new_figure(2)
     for corner, (model, chain) in curves.items():
         for axis, column in zip(axes, ("gain_db", "phase_deg")):
-            reference = model[column][0]
-            axis.plot(model["pout_dbm"], model[column] - reference, color=COLOURS[corner], lw=1, label=corner)
-            axis.plot(chain["pout_dbm"], chain[column] - chain[column][0], "o", color=COLOURS[corner], ms=3)
-    axes[0].set(xlabel="Output power (dBm)", ylabel="Gain change (dB)", title="AM-AM")
-    axes[1].set(xlabel="Output power (dBm)", ylabel="Phase change (deg)", title="AM-PM")
+            axis.plot(model["pout_dbm"], model[column], color=COLOURS[corner], lw=1, label=corner)
+            axis.plot(chain["pout_dbm"], chain[column], "o", color=COLOURS[corner], ms=3)
+    axes[0].set(xlabel="Output power (dBm)", ylabel="Gain (dB)", title="AM-AM")
+    axes[1].set(xlabel="Output power (dBm)", ylabel="Phase from the lowest level (deg)", title="AM-PM")
     for axis in axes:
         axis.grid(True, lw=0.3)
     axes[0].legend(fontsize=7)
@@ -645,11 +645,14 @@ def plot_gain(run, folder, footer):
     figure, (axis,) = new_figure()
     axis.plot(positions, s21, "s", color="tab:blue", label="S21 at 1747.5 MHz, transistors")
     if run.has("model"):
-        model = []
+        model, chain = [], []
         for corner in CORNERS:
             figures, path = run.model_figures(corner)
             model.append(figure_of(figures, "gain_db", path))
+            chain.append(figure_of(figures, "gain_chain_db", path))
         axis.plot(positions, model, "o", mfc="none", color="tab:red", label="small-signal gain, model")
+        axis.plot(positions, chain, "^", mfc="none", color="tab:green",
+                  label="gain at the lowest level of the chain sweep, transistors")
     axis.set_xticks(positions, CORNERS)
     axis.set(ylabel="Gain (dB)", title="Gain against corner")
     axis.grid(True, lw=0.3)
@@ -713,7 +716,8 @@ def figures_section(run, label):
                              f"(dots, model bench, {netlist['model']})"),
         ]
     items.append(("gain_corner.png", f"Gain against corner, S21 at 1747.5 MHz (sparam bench, {netlist['sparam']})"
-                  + (" and the model's small-signal gain" if run.has("model") else "")))
+                  + (f", the model's small-signal gain, and the gain at the lowest level of the chain's power "
+                     f"sweep (model bench, {netlist['model']})" if run.has("model") else "")))
     if run.has("detector-points"):
         items.append(("detector.png", f"Detector reading and error after the one-point trim against output power "
                                       f"at every corner and mismatch sample, with the project's stored typical "
