@@ -52,7 +52,7 @@ def value_lines(model=True):
             for name, _, _ in datasheet.STRESS_ROWS:
                 peak = (5.07 if extreme else 3.5 + index / 10) * vdd / 1.98
                 if name.startswith("m1"):
-                    peak *= 0.55
+                    peak *= 0.6
                 lines.append(f"{name},{corner} vdd={vdd:g},{peak:.4f},V,schematic")
     lines += ["idle_current,tt,36.0,mA,schematic"]
     lines += [f"idle_current_mismatch,tt sample {sample},{value},mA,schematic"
@@ -305,7 +305,8 @@ def test_generator(tmp_path, reverse):
     assert table_row(text, "characteristics", "S21 at 1747.5 MHz")[2] == "18.16"
     stress = [line for line in section(text, "stress").splitlines() if line.startswith("| M2 drain | 1.98 V")]
     assert stress == ["| M2 drain | 1.98 V | 3.50 V | 5.07 V | ff_cold | 2.07 V (VDS_MAX) | 1.77 V | 0.23 V |"]
-    assert "M2 drain peak exceeds the model's 3.0 V VDS_MAX at every supply" in text
+    assert "M2 drain peak exceeds the model's 3.0 V VDS_MAX and the 3.3 V rating at every supply." in text
+    assert "M1 drain peak exceeds the model's 3.0 V VDS_MAX at 1.98 V, and stays within the 3.3 V rating." in text
     assert "| telmar-drive:spec:knee | 0.340102 V (at most 0.25) at ss_hot |" in text
     assert "| ci_time | project item |" in text
     assert text.count(LABEL) >= 10

@@ -502,10 +502,15 @@ def stress_summary(found):
         rated = [f"{item['vdd']:g} V" for item in mine if item["worst"] > RATING_V]
         if not over:
             sentences.append(f"The {label} peak stays within the model's 3.0 V {limit} at every supply.")
-            continue
-        text = f"The {label} peak exceeds the model's 3.0 V {limit} at {supplies(over)}"
-        text += f" and the 3.3 V rating at {supplies(rated)}." if rated else ", and stays within the 3.3 V rating."
-        sentences.append(text)
+        elif over == rated:
+            sentences.append(f"The {label} peak exceeds the model's 3.0 V {limit} and the 3.3 V rating "
+                             f"at {supplies(over)}.")
+        elif rated:
+            sentences.append(f"The {label} peak exceeds the model's 3.0 V {limit} at {supplies(over)}, "
+                             f"and the 3.3 V rating at {supplies(rated)}.")
+        else:
+            sentences.append(f"The {label} peak exceeds the model's 3.0 V {limit} at {supplies(over)}, "
+                             f"and stays within the 3.3 V rating.")
     closest = max(found, key=lambda item: item["worst"])
     sentences.append(f"The highest peak, {closest['label']} at {closest['vdd']:g} V and {closest['corner']} "
                      f"({closest['worst']:.2f} V), lies {BVDSS_V - closest['worst']:.2f} V below the 5.3 V "

@@ -135,12 +135,12 @@ Table: peak device voltages at -2 dBm input, least and worst of the five corners
 | M2 gate-to-drain | 1.8 V | 3.44 V | 4.66 V | ff_cold | 1.66 V (VGD_MAX) | 1.36 V | 0.64 V |
 | M2 gate-to-drain | 1.98 V | 3.76 V | 5.08 V | ff_cold | 2.08 V (VGD_MAX) | 1.78 V | 0.22 V |
 
-The M1 drain peak exceeds the model's 3.0 V VDS_MAX at 1.98 V, and stays within the 3.3 V rating. The M1 gate-to-drain peak stays within the model's 3.0 V VGD_MAX at every supply. The M2 drain peak exceeds the model's 3.0 V VDS_MAX at every supply and the 3.3 V rating at every supply. The M2 gate-to-drain peak exceeds the model's 3.0 V VGD_MAX at every supply and the 3.3 V rating at every supply. The highest peak, M2 gate-to-drain at 1.98 V and ff_cold (5.08 V), lies 0.22 V below the 5.3 V minimum BVDSS.
+The M1 drain peak exceeds the model's 3.0 V VDS_MAX at 1.98 V, and stays within the 3.3 V rating. The M1 gate-to-drain peak stays within the model's 3.0 V VGD_MAX at every supply. The M2 drain peak exceeds the model's 3.0 V VDS_MAX and the 3.3 V rating at every supply. The M2 gate-to-drain peak exceeds the model's 3.0 V VGD_MAX and the 3.3 V rating at every supply. The highest peak, M2 gate-to-drain at 1.98 V and ff_cold (5.08 V), lies 0.22 V below the 5.3 V minimum BVDSS.
 <!-- end -->
 
 The sentences under the table state which peaks exceed which limit in this run. The long-term reliability of M1 and M2 at these peaks has not been assessed, and a self-biased cascode output stage is the planned cure for M2's stress.
 
-The design notes, section "SWSOA check of M1 and M2", record one power bench run with SWSOA = 1 at all five corners at 1.62, 1.8 and 1.98 V, made on copies of the sign-off run's power decks. That run was made on an earlier chain (the output network with both harmonic traps, before the drive rework and M2's gate trap), whose peaks were higher than those above, and it was not repeated on the present chain. In it, both devices crossed VDS_MAX at every supply (M2 up to 4.34 V at ss_cold, M1 up to 3.84 V at ff_cold, both at 1.98 V). M2 crossed VGD_MAX at every supply (up to 4.80 V at ss_cold and 1.98 V), and M1 only at 1.98 V (3.10 V at ff_cold). Neither device crossed VGS_MAX, VGB_MAX or VSB_MAX. VDB_MAX flags every drain held at VDD at DC and was set aside. The detector follower MD crossed VSB_MAX (1.69 V at ss_cold and 1.98 V).
+The document "Design notes", section "SWSOA check of M1 and M2", records one power bench run with SWSOA = 1 at all five corners at 1.62, 1.8 and 1.98 V, made on copies of the sign-off run's power decks. That run was made on an earlier chain (the output network with both harmonic traps, before the drive rework and M2's gate trap), on which M2's peaks reached 5.49 V, and it was not repeated on the present chain. In it, both devices crossed VDS_MAX at every supply (M2 up to 4.34 V at ss_cold, M1 up to 3.84 V at ff_cold, both at 1.98 V). M2 crossed VGD_MAX at every supply (up to 4.80 V at ss_cold and 1.98 V), and M1 only at 1.98 V (3.10 V at ff_cold). Neither device crossed VGS_MAX, VGB_MAX or VSB_MAX. VDB_MAX flags every drain held at VDD at DC and was set aside. The detector follower MD crossed VSB_MAX (1.69 V at ss_cold and 1.98 V).
 
 ## Production test
 
@@ -149,7 +149,7 @@ The document "Tester procedure" describes the test of each part through its DC p
 | Step | Conditions | Reading | Pass |
 |---|---|---|---|
 | Quiescent check | TEST high, no RF, 1.8 V and 25 C or a corner's own supply and temperature | I_q = 500 x I_ATEST, and I_VDD | I_q from 18.0 to 24.3 mA, I_VDD from 18.1 to 25.6 mA |
-| Detector trim | TEST low, 1747.5 MHz carrier set for 10 dBm at RFOUT, 25 C, 1.8 V | V(DET) - V(DREF) and the meter's power | output within 0.25 dB of 10 dBm; k is stored |
+| Detector trim | TEST low, 1747.5 MHz carrier set for 10 dBm at RFOUT, 25 C, 1.8 V | V(DET) - V(DREF) and the meter's power | output within 0.25 dB of 10 dBm, then k is stored |
 
 The band's derivation and the law's interpolation are given in the "Tester procedure" document, sections "Derivation of the band" and "One-point detector trim".
 
