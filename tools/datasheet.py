@@ -2,6 +2,7 @@
 
 import argparse
 import hashlib
+import json
 import math
 import re
 import sys
@@ -347,8 +348,6 @@ def read_pending(path):
 
 
 def read_report(path):
-    import json
-
     path = Path(path)
     try:
         report = json.loads(path.read_text())
@@ -359,29 +358,24 @@ def read_report(path):
         raise DatasheetError(f"{path}: garbled report ({error})") from None
 
 
-# Number formats
-
-def cell(value, unit="", decimals=2):
-    text = f"{value:.{decimals}f}"
-    return f"{text} {unit}".strip()
-
-
 # Characteristics table
 
 class Line:
     """One line of the characteristics table: a figure at every corner, with its limit and its source."""
 
-    def __init__(self, label, unit, decimals, limit, source, values, note=None):
+    def __init__(self, label, unit, decimals, limit, source, values):
         self.label, self.unit, self.decimals = label, unit, decimals
-        self.limit, self.source, self.values, self.note = limit, source, values, note
+        self.limit, self.source, self.values = limit, source, values
 
     def markdown(self):
-        cells = [value if isinstance(value, str) else cell(value, "", self.decimals) for value in self.values]
+        cells = [value if isinstance(value, str) else f"{value:.{self.decimals}f}" for value in self.values]
         unit = f" ({self.unit})" if self.unit else ""
         return f"| {self.label}{unit} | {self.limit} | " + " | ".join(cells) + f" | {self.source} |"
 
 
-def row_line(run, rows, name, label, unit, decimals, vdd=None, samples=None, source=None, part=None):
+def row_line(run, rows, name, label, unit, decimals, vdd=None, samples=False, source=None, part=None):
+    if name not in rows:
+        raise DatasheetError(f"the configuration has no row {name}")
     row = rows[name]
     bench = row["figure"].split(".")[0]
     if part and not run.has(part):
@@ -752,8 +746,6 @@ def replace_section(text, name, body, path):
 
 def check_core(run, gds):
     """The drawn core must be the one the run used."""
-    import json
-
     try:
         inputs = json.loads((run.folder / "report.json").read_text())["inputs"]
     except (OSError, ValueError, KeyError) as error:
