@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 import skrf
-from matplotlib import image
+from PIL import Image
 
 from rawgen import write_raw
 from signals import two_port, write_network
@@ -314,8 +314,8 @@ def test_generator(tmp_path, reverse):
     # Check the plots' size
     for name in datasheet.PLOTS:
         path = tmp_path / "plots" / name
-        assert path.stat().st_size < 150_000, f"{name} is {path.stat().st_size} bytes"
-        assert image.imread(path).shape[:2] == (400, 600)
+        assert path.stat().st_size < 60_000, f"{name} is {path.stat().st_size} bytes"
+        assert Image.open(path).size == (600, 400)
 
 
 def test_generator_marks_parts_left_out(tmp_path):

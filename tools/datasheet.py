@@ -2,6 +2,7 @@
 
 import argparse
 import hashlib
+import io
 import json
 import math
 import re
@@ -19,6 +20,9 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from PIL import Image  # noqa: E402
+from PIL.PngImagePlugin import PngInfo  # noqa: E402
+
 from telmar import detector, sparam  # noqa: E402
 from telmar.rawfile import RawFileError, load  # noqa: E402
 
@@ -30,6 +34,7 @@ BAND = sparam.BAND
 LOAD_OHMS = 50.0
 FIGURE_INCHES = (6.0, 4.0)
 FIGURE_DPI = 100
+PALETTE = 64
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 POINTS_HEADER = ["pout_dbm", "reading_v", "error_db", "settle_db"]
@@ -555,8 +560,15 @@ def new_figure(columns=1):
 def save(figure, path, footer):
     figure.text(0.01, 0.005, footer, fontsize=6, color="dimgray", va="bottom")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=FIGURE_DPI, metadata={"Software": "tools/datasheet.py"})
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=FIGURE_DPI)
     plt.close(figure)
+
+    # Reduce to 64 colours, which keeps a plot near 20 kB against 60 kB in full colour
+    picture = Image.open(buffer).convert("RGB").quantize(colors=PALETTE, method=Image.Quantize.MEDIANCUT)
+    note = PngInfo()
+    note.add_text("Software", "tools/datasheet.py")
+    picture.save(path, optimize=True, pnginfo=note)
     print(f"  wrote {path}", flush=True)
 
 
@@ -573,7 +585,7 @@ def plot_sparam(run, folder, footer):
                       label=corner, lw=1)
         shade_band(axis)
         axis.set(xscale="log", xlabel="Frequency (GHz)", ylabel="S21 (dB)", title="S21")
-        axis.grid(True, which="both", lw=0.3)
+        axis.grid(True, which="major", lw=0.3)
         axis.legend(fontsize=7)
         save(figure, folder / "s21.png", footer)
 
@@ -584,7 +596,7 @@ def plot_sparam(run, folder, footer):
                           label=corner, lw=1)
             shade_band(axis)
             axis.set(xscale="log", xlabel="Frequency (GHz)", ylabel=f"{name} (dB)", title=name)
-            axis.grid(True, which="both", lw=0.3)
+            axis.grid(True, which="major", lw=0.3)
         axes[0].legend(fontsize=7)
         save(figure, folder / "s11_s22.png", footer)
 
@@ -598,7 +610,7 @@ def plot_sparam(run, folder, footer):
     axes[0].set(xscale="log", yscale="log", xlabel="Frequency (GHz)", ylabel="K", title="Rollett K")
     axes[1].set(xscale="log", xlabel="Frequency (GHz)", ylabel="|delta|", title="Rollett |delta|", ylim=(0, 1.1))
     for axis in axes:
-        axis.grid(True, which="both", lw=0.3)
+        axis.grid(True, which="major", lw=0.3)
     axes[0].legend(fontsize=7)
     save(figure, folder / "stability.png", footer)
 
@@ -675,7 +687,7 @@ def plot_detector(run, folder, footer):
         axes[1].axhline(limit, color="gray", ls="--", lw=0.8)
     axes[1].set(xlabel="Output power (dBm)", ylabel="Estimate minus true power (dB)", title="Error after the trim")
     for axis in axes:
-        axis.grid(True, which="both", lw=0.3)
+        axis.grid(True, which="major", lw=0.3)
     axes[0].legend(fontsize=7)
     save(figure, folder / "detector.png", footer)
 
