@@ -181,4 +181,4 @@ The tables between the generated markers and the plots in doc/datasheet/ are wri
 make datasheet RUN=build/signoff/telmar-drive LABEL="CI run of version abc1234"
 ```
 
-where RUN is the run's output folder and LABEL names the run in every caption. The generator stops with an error when a file that it reads is missing or garbled, or when the drawn core differs from the one the run used.
+where RUN is the run's output folder and LABEL names the run in every caption. The picture of the core is drawn from gds/core.gds in the build folder that holds the run. The generator stops with an error when a file that it reads is missing or garbled, or when that drawing differs from the one the run used. A run that lacks the model bench or the detector's points.csv files can be tabled only with WITHOUT="model detector-points" (or one of the two), and its tables then mark those entries as absent.
