@@ -16,7 +16,7 @@ XMP1 vg1 vbp vdd vdd sg13_hv_pmos w=172u l=1u ng=43
 XM1R vg1 vg1 vss vss sg13_hv_nmos w=12u l=0.45u ng=1
 
 * output replica and trim legs
-* base 5 units, legs 2, 4 and 8 units, code 100 gives 13 units (121.9 uA)
+* base 5 units, legs 2, 4 and 8 units, the nominal code 110 gives 17 units (159.4 uA)
 XMPB vg2 vbp vdd vdd sg13_hv_pmos w=20u l=1u ng=5
 XMPT0 leg0 vbp vdd vdd sg13_hv_pmos w=8u l=1u ng=2
 XMPT1 leg1 vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=4
@@ -25,7 +25,7 @@ XMPT2 leg2 vbp vdd vdd sg13_hv_pmos w=32u l=1u ng=8
 XMS0 vg2 trimb0 leg0 vdd sg13_hv_pmos w=10u l=0.45u ng=1
 XMS1 vg2 trimb1 leg1 vdd sg13_hv_pmos w=20u l=0.45u ng=2
 XMS2 vg2 trimb2 leg2 vdd sg13_hv_pmos w=40u l=0.45u ng=4
-* M2R is one finger of M2 (M2/150), so M2 idles near 21 mA at code 100
+* M2R is one finger of M2 (M2/150), so M2 idles near 27 mA at code 110 and 21 mA at code 100
 * DIBL of M2 at VDD against M2R near 0.91 V adds about 14%, carried in the quiescent budget
 XM2R vg2 vg2 vss vss sg13_hv_nmos w=10u l=0.45u ng=1
 

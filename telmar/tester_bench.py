@@ -12,7 +12,7 @@ from telmar.detector_bench import (TRIM_PROBE_INPUTS_DBM, TRIM_TEMP, TRIM_VDD, m
 from telmar.rawfile import RawFileError, load
 
 # Pass bands of the quiescent check in mA (Tester procedure, section Quiescent check)
-BANDS_MA = {"iq_atest_ma": (16.8, 25.5), "idd_test_ma": (17.2, 27.3)}
+BANDS_MA = {"iq_atest_ma": (23.9, 31.6), "idd_test_ma": (23.2, 32.9)}
 ATEST_RATIO = 500
 QUIESCENT_STOP = 200e-9
 QUIESCENT_STEP = 100e-12
@@ -46,7 +46,7 @@ Rs rfin 0 50
 Iref vdd iref 50u
 Vt2 t2 0 {{vdd}}
 Rt2 t2 trim2 1k
-Rt1 trim1 0 1k
+Rt1 t2 trim1 1k
 Rt0 trim0 0 1k
 Vtest tst 0 {{vdd}}
 Rtest tst test 1k

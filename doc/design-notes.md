@@ -109,5 +109,8 @@ With the fourth driver cell and the gate trap, the detector bench stopped with "
 ## Detector settling set by the sink current
 The detector bench's dwells were set by the held peak, not by the gate feeds. With every point of ss_hot mismatch sample 1 held 240 ns, the error approached its final value with a time constant near 24 ns, and a run with the gate feeds cut from 59 to 15 kohm settled exactly as before (extracted core, scratch copies of the CI run's deck). The follower conducts only near the carrier's peaks, so it charges the 2 pF hold capacitor and, through the 115 ohm filter, the 10 pF on chip and the tester's 10 pF through an output resistance near 1 kohm at a 100 uA sink. Halving the on-chip filter capacitor gave 17 ns, but would leave less than the 20 pF that design review R7 asks for at the pin. Doubling the sink current gave 16 ns, tripling it 11 ns and quadrupling it about 10 ns, with the first point of a run then overshooting by 0.04 dB. The sinks are now three times as wide (300 uA each), so the hold capacitor droops by about 90 mV a period and the reading is about 30% lower (0.107 V against 0.151 V at 5 dBm on the typical law, regenerated). The dwells went from 60 and 100 ns to 45 and 65 ns for the trim and from 120 and 90 ns to 80 and 60 ns at the corner. Over the 40 mismatch samples (`signoff sim signoff/telmar-drive.toml detector -j 5`, build/det_new) the error is at most 0.080 dB at tt and 0.276 dB in all (ss_hot_bcs), against 0.219 and 0.411 dB before, and the settling still expected is at most 0.079 dB (ss_hot), inside the 0.1 dB budget. A 20 ps step saved only 6% of the CPU time and read the small-signal output 0.2 dB low, so the carrier runs keep the 10 ps step.
 
+## IMD3 at trim code 100
+The model put two-tone IMD3, each tone 6 dB below OP1dB, at -27.0 dBc at tt and -27.9 dBc at ss_hot with trim code 100, over the specification's -28 dBc. At that level the envelope's peaks reach OP1dB, and M2 at 21 mA of quiescent current compresses too abruptly there. A higher code widens M2's conduction angle. At tt the model gave -28.0 dBc at code 101, -29.4 dBc at code 110 and -30.5 dBc at code 111, but code 111 would idle over the 45 mA quiescent limit. The nominal code is now 110 (TRIM2 and TRIM1 high), where M2 idles near 27 mA and the chain near 42 mA. IMD3 is then -29.4 to -30.7 dBc over the five corners (model bench, scratch runs of every corner), the quiescent current 42.2 mA at tt and at most 43.1 mA over 16 mismatch samples, the worst output power 15.66 dBm (ss_hot_bcs), the worst PAE 34.3% (ss_hot) and the worst HD2 -36.6 dBc (ff_cold, against -38.9 dBc at code 100), all at 1.62 V (power bench), and the ATEST ratio -0.9 to +7.8% over 40 mismatch samples. The core row keeps code 100, at which its limits were set.
+
 ## CI time
 The first whole CI run of this version took 2112 s, over the aim of 30 minutes on 8 cores: the detector bench took 7321 CPU seconds over its 40 samples, the power bench 6987 over its 20 runs and the testmode bench 1291 over 5, out of about 15,750 in all. Five of the power runs repeat another at the same supply, since the locked function_corners row runs the bench at each corner's own supply and the stress rows sweep 1.62, 1.8 and 1.98 V. The power bench now integrates by the trapezoidal rule at a 10 ps step, which gave the same output power within 0.006 dB, PAE within 0.14 points and HD2 within 0.5 dB against Gear at 5 ps, at about a quarter less CPU (tt, ss_hot_bcs and ff_cold at 1.62, 1.8 and 1.98 V, worktree run). A 50 ps step cap in the testmode bench's DC part cut its time points by 18% but not its CPU time, since the carrier part sets it, and was not kept. The CI run after the change took 2078 s, still over the aim: the power bench fell to 5165 CPU seconds, but with eight runs at a time each detector sample took 172 to 223 CPU seconds on average (255 s at most) against 149 to 200 with six at a time, so the detector bench came to 8278, out of about 14,870 in all. A third run of the same benches, after a change that left every deck as it was, took 1780 s (detector 7312, power 4352, about 13,100 in all), so the aim holds by 20 s at best. The next levers are the detector's dwells, which its gate feed's time constant (about 32 ns) and the chain's bias recovery set, and a coarser step for the detector's carrier runs, whose reading against power held within about 0.01 dB at 20 ps (5 dBm point, tt, mismatch sample 2).

@@ -11,7 +11,7 @@ Both steps use the same fixture. The static pins are driven as below in both ste
 | VDD | 1.8 V, current measured | 1.8 V |
 | VSS | ground (exposed paddle) | ground |
 | IREF | 50 uA, drawn from VDD | 50 uA, drawn from VDD |
-| TRIM2, TRIM1, TRIM0 | code 100: TRIM2 at VDD, TRIM1 and TRIM0 at ground, each through 1 kohm | code 100 |
+| TRIM2, TRIM1, TRIM0 | code 110: TRIM2 and TRIM1 at VDD, TRIM0 at ground, each through 1 kohm | code 110 |
 | TEST | VDD through 1 kohm | ground through 1 kohm |
 | ATEST | held at VDD - 0.2 V, current into the pin measured | held at VDD - 0.2 V |
 | RFIN | 50 ohm, no RF | 1747.5 MHz carrier from 50 ohm |
@@ -30,27 +30,27 @@ The reference current is drawn from VDD, so the VDD reading includes its 50 uA. 
 
 | Reading | Low edge | High edge |
 |---|---|---|
-| I_q = 500 x I_ATEST | 16.8 mA | 25.5 mA |
-| I_VDD with TEST high | 17.2 mA | 27.3 mA |
+| I_q = 500 x I_ATEST | 23.9 mA | 31.6 mA |
+| I_VDD with TEST high | 23.2 mA | 32.9 mA |
 
 The band screens the quiescent operating point of the whole part. It is not a measure of the ATEST ratio, which the specification holds within 10% of M2's drain current (testmode and atest benches). No faulted part was simulated against the band.
 
 ### Derivation of the band
 
-Each edge lies four mismatch standard deviations beyond the extreme reading of the five locked corners, rounded outward to 0.1 mA. The standard deviation is 3.9% of I_q, pooled over the atest bench's 40 mismatch samples (8 at every corner, each about its own corner's mean). I_VDD is mostly M2's own current, so it takes the same guard of 15.5%. The tester bench's own samples spread less (2.4 to 2.7% in I_VDD over 4 samples each at ss_cold and ff_cold), so the guard does not rest on them.
+Each edge lies four mismatch standard deviations beyond the extreme reading of the five locked corners, rounded outward to 0.1 mA. For I_q the standard deviation is 2.27%, pooled over the atest bench's 40 mismatch samples (8 at every corner, each about its own corner's mean), so the guard is 9.1%. For I_VDD it is 2.57%, pooled over the tester bench's 8 samples (4 each at ss_cold and ff_cold), so the guard is 10.3%.
 
 | Corner | VDD | Temperature | I_q | I_VDD, TEST high |
 |---|---|---|---|---|
-| tt | 1.8 V | 25 C | 21.09 mA | 21.91 mA |
-| ss_hot | 1.62 V | 85 C | 20.27 mA | 20.51 mA |
-| ss_cold | 1.62 V | -40 C | 19.99 mA | 20.77 mA |
-| ss_hot_bcs | 1.62 V | 85 C | 20.28 mA | 20.40 mA |
-| ff_cold | 1.98 V | -40 C | 22.06 mA | 23.63 mA |
-| Band | | | 16.8 to 25.5 mA | 17.2 to 27.3 mA |
+| tt | 1.8 V | 25 C | 27.65 mA | 27.75 mA |
+| ss_hot | 1.62 V | 85 C | 26.53 mA | 26.06 mA |
+| ss_cold | 1.62 V | -40 C | 26.36 mA | 26.30 mA |
+| ss_hot_bcs | 1.62 V | 85 C | 26.55 mA | 25.96 mA |
+| ff_cold | 1.98 V | -40 C | 28.93 mA | 29.76 mA |
+| Band | | | 23.9 to 31.6 mA | 23.2 to 32.9 mA |
 
-The low edges come from ss_cold for I_q (19.99 x 0.845) and ss_hot_bcs for I_VDD (20.40 x 0.845), and the high edges from ff_cold (22.06 x 1.155 and 23.63 x 1.155). Over the atest bench's samples I_q lies between 18.05 and 20.61 mA at ss_cold and between 19.76 and 23.11 mA at ff_cold, and over the tester bench's samples I_VDD lies between 20.37 and 21.45 mA at ss_cold and between 23.17 and 24.57 mA at ff_cold. The nearest a sample comes to an edge is 1.25 mA (I_q at ss_cold, atest sample with 18.05 mA).
+The low edges come from ss_cold for I_q (26.36 x 0.909) and ss_hot_bcs for I_VDD (25.96 x 0.897), and the high edges from ff_cold (28.93 x 1.091 and 29.76 x 1.103). Over the atest bench's samples I_q lies between 25.28 and 27.40 mA at ss_cold and between 27.63 and 30.30 mA at ff_cold, and over the tester bench's samples I_VDD lies between 25.74 and 27.16 mA at ss_cold and between 29.12 and 30.92 mA at ff_cold. The nearest a sample comes to an edge is 1.30 mA (I_q at ff_cold, 30.30 mA).
 
-The corner readings and the tester samples come from the tester bench (`signoff sim signoff/telmar-drive.toml tester -j 2`, every row's corners and samples), and the 40 samples of I_q from the atest bench (`signoff sim signoff/telmar-drive.toml atest -j 2`, 500 times the ATEST current from its M2 current and ratio error), both on this version's chain. Every figure here is simulated on the extracted core, with the other blocks from their schematics. No faulted part was simulated against the band.
+The corner readings and the tester samples come from the tester bench (`signoff sim signoff/telmar-drive.toml tester -j 2`, every row's corners and samples), and the 40 samples of I_q from the atest bench (`signoff sim signoff/telmar-drive.toml atest -j 2`, 500 times the ATEST current from its M2 current and ratio error), both at trim code 110 on this version's chain. Every figure here is simulated on the extracted core, with the other blocks from their schematics. No faulted part was simulated against the band.
 
 ## One-point detector trim
 
@@ -72,13 +72,13 @@ The tester bench reads the trim point as the mean over 16 carrier periods ending
 
 | Corner or sample | k |
 |---|---|
-| tt | 1.0042 |
-| ss_hot | 1.0220 |
-| ss_cold | 1.0220 |
-| ss_hot_bcs | 0.9847 |
-| ff_cold | 0.9810 |
-| ss_cold, samples 1 to 4 | 1.0264, 1.0223, 1.0138, 1.0272 |
-| ff_cold, samples 1 to 4 | 0.9831, 0.9824, 0.9730, 0.9847 |
+| tt | 1.0050 |
+| ss_hot | 1.0226 |
+| ss_cold | 1.0226 |
+| ss_hot_bcs | 0.9853 |
+| ff_cold | 0.9814 |
+| ss_cold, samples 1 to 4 | 1.0269, 1.0228, 1.0143, 1.0278 |
+| ff_cold, samples 1 to 4 | 0.9836, 0.9828, 0.9735, 0.9851 |
 
 ss_hot and ss_cold give the same k, because the trim is taken at 25 C and 1.8 V and the two corners share their devices and passives.
 
@@ -93,4 +93,4 @@ The tester bench (bench `tester`, `python3 -m telmar.tester_bench`) runs both st
 | trim_coefficient | k of the one-point trim |
 | quiescent_pass | 1 when both readings lie inside the band, else 0 |
 
-Row tester_quiescent holds quiescent_pass at 1 at every corner, and row tester_quiescent_mismatch at 4 mismatch samples at ss_cold and at ff_cold, where I_q comes nearest the band's low and high edges. Rows tester_iq, tester_idd and tester_trim_coefficient report the figures. In the run above, with six other simulations sharing the machine, a corner or sample took 37 to 57 CPU seconds, and the 13 runs of the rows took 600 CPU seconds in all.
+Row tester_quiescent holds quiescent_pass at 1 at every corner, and row tester_quiescent_mismatch at 4 mismatch samples at ss_cold and at ff_cold, where I_q comes nearest the band's low and high edges. Rows tester_iq, tester_idd and tester_trim_coefficient report the figures. In the run above, with five other simulations sharing the machine, a corner or sample took 30 to 49 CPU seconds, and the 13 runs of the rows took 509 CPU seconds in all.
