@@ -123,10 +123,10 @@ class Stage:
         load is the network's impedance at f0 as the device's current sees it, without the
         device's own drain conductance, which the table carries.
         """
-        if guess is None:
-            gm = self.table.transconductance(self.gate_bias, self.drain_bias)
-            swing = -load * gm * gate_amplitude
-            guess = (swing.real, swing.imag, self.drain_bias)
+        gm = self.table.transconductance(self.gate_bias, self.drain_bias)
+        swing = -load * gm * gate_amplitude
+        linear = (swing.real, swing.imag, self.drain_bias)
+        guess = linear if guess is None else guess
 
         # The solver's trial points may leave the table, so they are clipped to it, and only the
         # solution itself must lie inside.
@@ -136,8 +136,14 @@ class Stage:
             error = phasor + load * fundamental
             return [error.real, error.imag, unknowns[2] - self.drain_bias + self.feed_ohms * (dc - self.current_bias)]
 
-        result = root(residual, guess, method="hybr", options={"xtol": 1e-10})
-        if not result.success or max(abs(value) for value in residual(result.x)) > 1e-6:
+        # Judge the solution by its residual, since the solver can stop short of its own step
+        # tolerance on a converged point. A failed start from the last point is retried from the
+        # small-signal guess.
+        for start in (guess, linear):
+            result = root(residual, start, method="hybr", options={"xtol": 1e-10})
+            if max(abs(value) for value in residual(result.x)) < 1e-7:
+                break
+        else:
             raise ModelError(f"{self.name}: no drain solution at {gate_amplitude:.4f} V gate amplitude "
                              f"({result.message})")
         phasor = complex(result.x[0], result.x[1])
