@@ -17,7 +17,8 @@ F0 = model.F0
 TONE_SPACING = 200e3
 BACKOFF_DB = 6.0
 
-# DC tables, wide enough for every swing up to 3 dB beyond the input 1 dB point
+# DC tables, wide enough for the model's sweep to 4 dB beyond the input 1 dB point; a swing
+# outside a table stops the bench
 OUTPUT_GATE = (-2.0, 3.6, 0.1)
 OUTPUT_DRAIN = (-0.6, 6.5, 0.1)
 DRIVER_GATE = (-2.0, 3.4, 0.1)
@@ -35,9 +36,9 @@ GATE_PERIODS = 4
 # Each rise in drive lowers M2's drain DC, the neutralisation's DC block carries the step to the
 # gate, and the gate's DC node recovers through M2R and the bias filter with a time constant
 # near 100 ns. After one step from the small-signal level to the 1 dB point the output was still
-# 0.074 dB low at 100 ns and 0.025 dB low at 200 ns (tt). With these dwells the chain's OP1dB
-# read 0.034 dB below a run with every dwell three times as long (tt), so the printed error is
-# that much larger than the settled one.
+# 0.074 dB low at 100 ns and 0.025 dB low at 200 ns (tt). A sweep of 40 ns, 120 ns and then 60 ns
+# at each 1 dB step, to 3 dB beyond the 1 dB point, read OP1dB 0.034 dB below the same sweep
+# with every dwell three times as long (tt), so the chain reads a few hundredths of a dB low.
 CHAIN_STEPS = ((-16.0, 30e-9), (-6.0, 110e-9), (-3.0, 60e-9), (-2.0, 60e-9), (-1.0, 60e-9), (0.0, 60e-9),
                (1.0, 60e-9), (2.0, 60e-9))
 TIME_STEP = 10e-12
@@ -542,11 +543,12 @@ def main(argv=None):
               f"at {input_1db:.2f} dBm input", flush=True)
 
         # Two tones 6 dB below the model's OP1dB
-        # The model is memoryless, so the 200 kHz spacing enters only as the envelope's period,
-        # and the figure holds for any spacing that the bias and supply networks follow.
+        # The model is memoryless, so the 200 kHz spacing enters only as the envelope's period.
+        # The figure holds for any spacing that the bias and supply networks follow, and the
+        # slowest of them, M2's gate DC node near 100 ns, follows a 5 us beat.
         gain = model.EnvelopeGain(curve, first / 1e-3)
         imd3, tone = model.imd3_at(gain, op1db_model - BACKOFF_DB, each=True)
-        imd3_both, tone_both = model.imd3_at(gain, op1db_model - BACKOFF_DB, each=False)
+        imd3_both, _ = model.imd3_at(gain, op1db_model - BACKOFF_DB, each=False)
         print(f"  two tones {TONE_SPACING / 1e3:g} kHz apart (memoryless: the spacing sets only the "
               f"envelope's period): each at {op1db_model - BACKOFF_DB:.2f} dBm from "
               f"{model.available_dbm(tone):.2f} dBm each at the input", flush=True)
@@ -577,6 +579,7 @@ def main(argv=None):
     seconds = sum(finished[:4]) - sum(started[:4])
     print("output noise at RFOUT is an estimate from .noise at the quiescent point, 50 ohm source, "
           "noiseless load")
+    print("noise_band_dbm_hz is the worst across 1710 to 1785 MHz, noise_receive_dbm_hz is at 1842.5 MHz")
     print(f"noise_band_dbm_hz = {floor['band']:.2f}")
     print(f"noise_receive_dbm_hz = {floor['receive']:.2f}")
     print(f"noise_check_rppd = {ratios['rppd']:.4f}")
@@ -586,6 +589,7 @@ def main(argv=None):
     print(f"op1db_model_dbm = {op1db_model:.3f}")
     print(f"op1db_chain_dbm = {op1db_chain:.3f}")
     print(f"op1db_error_db = {abs(op1db_model - op1db_chain):.3f}")
+    print("imd3_dbc has each tone 6 dB below OP1dB, imd3_both_dbc both tones together")
     print(f"imd3_dbc = {imd3:.2f}")
     print(f"imd3_both_dbc = {imd3_both:.2f}")
     print(f"bench used {seconds:.1f} CPU seconds")
