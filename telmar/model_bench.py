@@ -31,6 +31,7 @@ GATE_FIRST_DWELL = 6e-9
 GATE_DWELL = 4e-9
 GATE_EDGE = 0.5e-9
 GATE_PERIODS = 4
+SMALL_GATE = 1e-3
 
 # Chain sweep about the model's input 1 dB point, trapezoidal at 10 ps as in the power bench.
 # Each rise in drive lowers M2's drain DC, the neutralisation's DC block carries the step to the
@@ -247,7 +248,7 @@ XNEU d2 g2 0 neutralisation
 Rl rfout 0 50
 .control
 ac lin 1 {F0:.6g} {F0:.6g}
-write interstage_drain.raw v(d1) v(g2)
+write interstage_drain.raw v(d1) v(g2) v(d2)
 * drive M2's gate instead
 alter iinj acmag=0
 alter igate acmag=1
@@ -262,16 +263,20 @@ write interstage_feed.raw v(d1)
                                   ["interstage_drain.raw", "interstage_gate.raw", "interstage_feed.raw"])
     matrix = np.array([[one_value(drain, "v(d1)", "ac"), one_value(gate, "v(d1)", "ac")],
                        [one_value(drain, "v(g2)", "ac"), one_value(gate, "v(g2)", "ac")]])
-    return matrix, feed_resistance(feed, "v(d1)")
+    gain = one_value(drain, "v(d2)", "ac") / one_value(drain, "v(g2)", "ac")
+    return matrix, gain, feed_resistance(feed, "v(d1)")
 
 
-def gate_admittance(bench, point, output, drain_load):
+def gate_admittance(bench, point, output, drain_load, rotation):
     """Change of M2's gate admittance at f0 with gate amplitude, from a stepped transient of the core.
 
     The gate and drain are bench sources at the core's pins. At each step the drain follows the
-    output stage's describing-function swing at that gate amplitude. The neutralisation carries
-    the drain's swing to the gate as well, and the interstage matrix holds it only at the
-    small-signal drain gain, so its share of the change is added from that gain's compression.
+    output stage's describing-function swing at that gate amplitude, turned by rotation, the
+    small-signal drain gain of the real device over the table's. The table has no delay, and M2's
+    drain lags its gate 5 to 7 degrees further at f0, which sets the phase of the current that
+    Cgd and the neutralisation carry into the gate. The neutralisation carries the drain's swing
+    to the gate as well, and the interstage matrix holds it only at the small-signal drain gain,
+    so its share of the change is added from that gain's compression.
     """
     amplitudes = np.array(GATE_AMPLITUDES)
     dwells = (GATE_FIRST_DWELL,) + (GATE_DWELL,) * (len(amplitudes) - 1)
@@ -279,6 +284,7 @@ def gate_admittance(bench, point, output, drain_load):
     for amplitude in amplitudes:
         drains.append(output.solve(amplitude, drain_load, guess))
         guess = drains[-1].unknowns
+    swings = [rotation * drain.drain_phasor for drain in drains]
     ends = detector.step_ends(dwells)
 
     def envelope(values):
@@ -291,8 +297,8 @@ def gate_admittance(bench, point, output, drain_load):
     body = "\n.option method=trap\n" + BENCH_PINS + CORE + f"""
 * gate and drain swings at the core's pins
 Vga ga 0 pwl({envelope(amplitudes)})
-Vdr dr 0 pwl({envelope([drain.drain_phasor.real for drain in drains])})
-Vdi di 0 pwl({envelope([drain.drain_phasor.imag for drain in drains])})
+Vdr dr 0 pwl({envelope([swing.real for swing in swings])})
+Vdi di 0 pwl({envelope([swing.imag for swing in swings])})
 Vdc dc0 0 pwl({envelope([drain.drain_dc - point['xdut.d2'] for drain in drains])})
 Bg gs 0 v = {point['xdut.g2']:.6g} + v(ga)*cos(2*pi*{F0:.6g}*time)
 Vgm gs g2 0
@@ -313,7 +319,7 @@ write output_gate.raw v(g2) i(vgm)
         if abs(abs(gate) - amplitude) > 0.01 * amplitude + 1e-4:
             raise RawFileError(path, f"gate swing {abs(gate):.4f} V where {amplitude:.4f} V was set")
         admittances.append(window.harmonics("i(vgm)", 1)[1] / gate)
-    gains = np.array([drain.drain_phasor / amplitude for drain, amplitude in zip(drains, amplitudes)])
+    gains = np.array([swing / amplitude for swing, amplitude in zip(swings, amplitudes)])
     neutralising = neutralisation(bench)
     added = np.array(admittances) - admittances[0] - neutralising * (gains - gains[0])
     print(f"  neutralisation: {neutralising.real * 1e3:.3f}{neutralising.imag * 1e3:+.3f}j mS; M2's drain gain "
@@ -366,12 +372,15 @@ def build(bench):
           f"supply {point['idle'] * 1e3:.2f} mA", flush=True)
     output_table, driver_table_ = output_stage_table(bench), driver_table(bench)
     output_column, output_feed = output_network(bench, point)
-    interstage_matrix, driver_feed = interstage(bench, point)
+    interstage_matrix, drain_gain, driver_feed = interstage(bench, point)
     transfer, reflection = input_match(bench, point)
     driver = model.Stage("M1", driver_table_, point["xdut.g1"], point["xdut.d1"], driver_feed)
     output = model.Stage("M2", output_table, point["xdut.g2"], point["xdut.d2"], output_feed)
     drain_load = model.column_without_conductance(output_column, output.conductance)[0]
-    charge = gate_admittance(bench, point, output, drain_load)
+    rotation = drain_gain / (output.solve(SMALL_GATE, drain_load).drain_phasor / SMALL_GATE)
+    print(f"  M2's drain gain at f0: {abs(rotation):.3f} times the table's at "
+          f"{math.degrees(np.angle(rotation)):+.1f} deg", flush=True)
+    charge = gate_admittance(bench, point, output, drain_load, rotation)
     cascade = model.Cascade(transfer, reflection, driver, interstage_matrix, charge, output, output_column,
                             point["idle"], float(os.environ["SIGNOFF_VDD"]))
 
@@ -563,9 +572,9 @@ def main(argv=None):
         write_curve(folder / "model_curve.csv", ["pin_dbm", "pout_dbm", "gain_db", "phase_deg", "pae_pct"],
                     np.column_stack([curve.input_dbm, curve.output_dbm, curve.gain_db,
                                      curve.phase_deg - curve.phase_deg[0], pae]), corner)
+        phase = np.degrees(np.unwrap(np.radians(rows[:, 3])))
         write_curve(folder / "chain_curve.csv", ["pin_dbm", "pout_dbm", "gain_db", "phase_deg", "pae_pct"],
-                    np.column_stack([rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3] - rows[0, 3], rows[:, 4]]),
-                    corner)
+                    np.column_stack([rows[:, 0], rows[:, 1], rows[:, 2], phase - phase[0], rows[:, 4]]), corner)
         for name, ratio in ratios.items():
             low, high = NOISE_CHECK_LIMITS
             if not low <= ratio <= high:
