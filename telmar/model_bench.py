@@ -36,14 +36,20 @@ SMALL_GATE = 1e-3
 # Chain sweep about the model's input 1 dB point, trapezoidal at 10 ps as in the power bench.
 # Each rise in drive lowers M2's drain DC, the neutralisation's DC block carries the step to the
 # gate, and the gate's DC node recovers through M2R and the bias filter with a time constant
-# near 100 ns. After one step from the small-signal level to the 1 dB point the output was still
-# 0.074 dB low at 100 ns and 0.025 dB low at 200 ns (tt). A sweep of 40 ns, 120 ns and then 60 ns
-# at each 1 dB step, to 3 dB beyond the 1 dB point, read OP1dB 0.034 dB below the same sweep
-# with every dwell three times as long (tt), so the chain reads a few hundredths of a dB low.
+# near 90 ns. After one step from the small-signal level to the 1 dB point the output was still
+# 0.074 dB low at 100 ns and 0.025 dB low at 200 ns (tt), so each step's tail is extrapolated.
+# With the extrapolation, OP1dB from these dwells lay within 0.002 dB of the same sweep with
+# every dwell 2.5 times as long (ss_hot_bcs), where the readings alone differed by 0.107 dB.
 CHAIN_STEPS = ((-16.0, 30e-9), (-6.0, 110e-9), (-3.0, 60e-9), (-2.0, 60e-9), (-1.0, 60e-9), (0.0, 60e-9),
                (1.0, 60e-9), (2.0, 60e-9))
 TIME_STEP = 10e-12
 WINDOW_PERIODS = 8
+# Each step's tail is extrapolated with the recovery time read on the large step, whose tail is
+# the clearest. Moves under the floor are taken as the reading's wobble.
+RECOVERY_SPACING = 30e-9
+TAIL_SPACING = 20e-9
+TAIL_FLOOR_DB = 0.002
+TAIL_RATIO_LIMIT = 0.95
 MODEL_POINTS = 121
 MODEL_TOP_DB = 4.0
 
@@ -473,24 +479,53 @@ tran {TIME_STEP:g} {stop:.6g} 0 {TIME_STEP:g}
 write chain.raw v(src) v(rfin) i(vin) v(rfout) v(vdd) i(vsup)
 .endc"""
     path, = bench.run("model_chain", "telmar-drive model chain power sweep", body, ["chain.raw"])
-    plot = load(path, "tran")
+    return read_chain(load(path, "tran"), levels, dwells)
+
+
+def read_chain(plot, levels, dwells):
+    """Output, gain, phase and PAE at the end of each step, each step's tail extrapolated."""
+    ends = detector.step_ends(dwells)
+
+    def reading(end):
+        window = Window(plot, F0, end - WINDOW_PERIODS / F0, WINDOW_PERIODS)
+        output = window.harmonics("v(rfout)", 1)[1]
+        source = window.harmonics("v(src)", 1)[1]
+        accepted = delivered_power(window.harmonics("v(rfin)", 1)[1], window.harmonics("i(vin)", 1)[1])
+        supply, _ = supply_power(window, [("vdd", "vsup")])
+        return float(model.load_dbm(output)), float(np.degrees(np.angle(output / source))), accepted, supply
+
+    # Read the gate's recovery time from the large step's tail
+    first, second, third = (reading(ends[1] - lag)[0] for lag in (2 * RECOVERY_SPACING, RECOVERY_SPACING, 0.0))
+    recovery = settle_time(first, second, third, RECOVERY_SPACING)
+    print(f"  chain: the large step moved {second - first:+.4f} then {third - second:+.4f} dB, "
+          + (f"recovery time {recovery * 1e9:.0f} ns" if recovery else "no tail to extrapolate"), flush=True)
+
     rows = []
-    for level, end in zip(levels, detector.step_ends(dwells)):
-        readings = []
-        for lag in (WINDOW_PERIODS / F0, 0.0):
-            window = Window(plot, F0, end - lag - WINDOW_PERIODS / F0, WINDOW_PERIODS)
-            output = window.harmonics("v(rfout)", 1)[1]
-            source = window.harmonics("v(src)", 1)[1]
-            accepted = delivered_power(window.harmonics("v(rfin)", 1)[1], window.harmonics("i(vin)", 1)[1])
-            supply, _ = supply_power(window, [("vdd", "vsup")])
-            pout = model.load_dbm(output)
-            readings.append((float(pout), float(np.degrees(np.angle(output / source))),
-                             100 * (10 ** (pout / 10) * 1e-3 - accepted) / supply))
-        (earlier, _, _), (pout, phase, pae) = readings
-        rows.append((level, pout, pout - level, phase, pae, pout - earlier))
-        print(f"  chain: input {level:+7.2f} dBm, output {pout:6.2f} dBm, gain {pout - level:6.2f} dB, "
-              f"phase {phase:+7.2f} deg, PAE {pae:5.1f}%, last window moved {pout - earlier:+.3f} dB", flush=True)
+    for index, (level, end) in enumerate(zip(levels, ends)):
+        pout, phase, accepted, supply = reading(end)
+        earlier = reading(end - TAIL_SPACING)[0]
+        rest = 0.0
+        if index > 0 and recovery:
+            ratio = math.exp(-TAIL_SPACING / recovery)
+            rest = (pout - earlier) * ratio / (1 - ratio)
+        settled = pout + rest
+        pae = 100 * (10 ** (settled / 10) * 1e-3 - accepted) / supply
+        rows.append((level, settled, settled - level, phase, pae, pout))
+        print(f"  chain: input {level:+7.2f} dBm, output {pout:6.3f} dBm read, {settled:6.3f} dBm settled, "
+              f"gain {settled - level:6.2f} dB, phase {phase:+7.2f} deg, PAE {pae:5.1f}%", flush=True)
     return np.array(rows)
+
+
+def settle_time(first, second, third, spacing, floor=TAIL_FLOOR_DB):
+    """Time constant of a decaying tail read at three equally spaced times, or None without a tail."""
+    early, late = second - first, third - second
+    if max(abs(early), abs(late)) < floor:
+        return None
+    ratio = late / early if early else math.inf
+    if not 0 < ratio < TAIL_RATIO_LIMIT:
+        raise model.ModelError(f"the chain's output does not settle: it moved {early:+.4f} then {late:+.4f} dB "
+                               f"in windows {spacing * 1e9:g} ns apart")
+    return -spacing / math.log(ratio)
 
 
 def write_curve(path, header, rows, corner):
@@ -568,6 +603,7 @@ def main(argv=None):
         dwells = tuple(dwell * arguments.longer for _, dwell in CHAIN_STEPS)
         rows = chain(bench, [float(level) for level in levels], dwells)
         op1db_chain, _ = model.op1db(rows[:, 0], rows[:, 1])
+        op1db_read, _ = model.op1db(rows[:, 0], rows[:, 5])
         pae = cascade.pae_pct(curve)
         write_curve(folder / "model_curve.csv", ["pin_dbm", "pout_dbm", "gain_db", "phase_deg", "pae_pct"],
                     np.column_stack([curve.input_dbm, curve.output_dbm, curve.gain_db,
@@ -596,6 +632,7 @@ def main(argv=None):
     print(f"gain_db = {gain_db:.3f}")
     print(f"gain_chain_db = {rows[0, 2]:.3f}")
     print(f"op1db_model_dbm = {op1db_model:.3f}")
+    print(f"op1db_chain_read_dbm = {op1db_read:.3f}")
     print(f"op1db_chain_dbm = {op1db_chain:.3f}")
     print(f"op1db_error_db = {abs(op1db_model - op1db_chain):.3f}")
     print("imd3_dbc has each tone 6 dB below OP1dB, imd3_both_dbc both tones together")

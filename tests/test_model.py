@@ -188,3 +188,16 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main([]) == 2
     assert "is not set" in capsys.readouterr().err
+
+
+# Chain settling
+
+def test_settle_time_of_a_known_tail():
+    print("reading a 90 ns tail from three windows 30 ns apart")
+    values = [15.6 - 0.08 * math.exp(-time / 90e-9) for time in (40e-9, 70e-9, 100e-9)]
+    assert model_bench.settle_time(*values, 30e-9) == pytest.approx(90e-9, rel=1e-9)
+    assert model_bench.settle_time(15.6, 15.6005, 15.6009, 30e-9) is None
+    with pytest.raises(model.ModelError, match="does not settle"):
+        model_bench.settle_time(15.60, 15.61, 15.63, 30e-9)
+    with pytest.raises(model.ModelError, match="does not settle"):
+        model_bench.settle_time(15.60, 15.61, 15.60, 30e-9)
