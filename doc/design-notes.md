@@ -108,3 +108,30 @@ With the fourth driver cell and the gate trap, the detector bench stopped with "
 
 ## CI time
 The first whole CI run of this version took 2112 s, over the aim of 30 minutes on 8 cores: the detector bench took 7321 CPU seconds over its 40 samples, the power bench 6987 over its 20 runs and the testmode bench 1291 over 5, out of about 15,750 in all. Five of the power runs repeat another at the same supply, since the locked function_corners row runs the bench at each corner's own supply and the stress rows sweep 1.62, 1.8 and 1.98 V. The power bench now integrates by the trapezoidal rule at a 10 ps step, which gave the same output power within 0.006 dB, PAE within 0.14 points and HD2 within 0.5 dB against Gear at 5 ps, at about a quarter less CPU (tt, ss_hot_bcs and ff_cold at 1.62, 1.8 and 1.98 V, worktree run). A 50 ps step cap in the testmode bench's DC part cut its time points by 18% but not its CPU time, since the carrier part sets it, and was not kept. The CI run after the change took 2078 s, still over the aim: the power bench fell to 5165 CPU seconds, but with eight runs at a time each detector sample took 172 to 223 CPU seconds on average (255 s at most) against 149 to 200 with six at a time, so the detector bench came to 8278, out of about 14,870 in all. A third run of the same benches, after a change that left every deck as it was, took 1780 s (detector 7312, power 4352, about 13,100 in all), so the aim holds by 20 s at best. The next levers are the detector's dwells, which its gate feed's time constant (about 32 ns) and the chain's bias recovery set, and a coarser step for the detector's carrier runs, whose reading against power held within about 0.01 dB at 20 ps (5 dBm point, tt, mismatch sample 2).
+
+## Model: gain lost to the Miller term at M2's gate
+The first two-stage model read the small-signal gain 0.9 dB above the chain at tt (27.11 against 26.20 dB), because the interstage's impedances were taken with M2's drain held at its quiescent voltage. The neutralisation leaves a little drain-to-gate coupling through its coil's loss, and its Miller term loads M2's gate. With the drain held that term vanished, and M1's stage read 0.6 dB high. The interstage and input runs of the model bench now keep M2 on its own output network, and the model reads 26.25 dB against the chain's 26.18 dB (tt).
+
+## Model: AM-PM from M2's gate
+With every network taken at the quiescent point, the model's phase moved by 1 degree up to the 1 dB point, where the chain's moved by 8 degrees, and the model gave an IMD3 of -31.5 dBc at tt. The model's AM-AM with the chain's AM-PM, through the same two-tone code, gave -27.5 dBc, so the AM-PM sets the figure. A probe of the chain showed the phase turning at M1's drain. M2's gate capacitance falls as the gate swings below threshold (by 0.16 pF at 0.49 V of swing and 0.36 pF at 0.92 V, tt), and that retunes the interstage. A first fix took the gate capacitance from small-signal runs against gate voltage. The model's phase then kept rising to 20 degrees at 3 dB beyond the 1 dB point, where the chain's stays near 8, because M2's drain swing compresses and the neutralisation then feeds less current into the gate, which offsets the falling capacitance. The model now takes M2's gate admittance from a stepped transient of the core, with the drain on the output stage's own describing-function swing, and adds the neutralisation's share from the compression of that swing. Its phase lies within about 1 degree of the chain's up to 3 dB beyond the 1 dB point (tt). The DC table has no delay, so that swing led the real drain by about 6 degrees, which misplaced the phase of the current that Cgd and the neutralisation carry into the gate. The swing is now turned by the device's own small-signal drain gain at f0, taken from the interstage run, and the model's OP1dB moved 0.08 to 0.1 dB toward the chain's at tt and ss_hot_bcs.
+
+## Model: settling of the chain sweep
+A first chain sweep with 25 ns at each level read OP1dB 0.10 dB below the same sweep with 100 ns at each step (tt). Each rise in drive lowers M2's drain DC, the neutralisation's DC block carries that step to the gate, and the gate's DC node recovers through M2R and the bias filter with a time constant near 90 ns (76 to 109 ns over the corners). After one step to the 1 dB point the output was still 0.074 dB low at 100 ns and 0.025 dB low at 200 ns (tt). Longer dwells alone would have cost too much CPU time, since a sweep of 60 ns a step still read OP1dB 0.107 dB below one with every dwell 2.5 times as long at ss_hot_bcs. The bench now reads the recovery time from the tail of its large step and extrapolates each step's tail with it. The two sweeps at ss_hot_bcs then agree within 0.002 dB, and at tt a sweep of 40 ns, 120 ns and then 60 ns a step gives 0.013 dB above the same sweep with every dwell three times as long, whose own tail was under the 0.002 dB floor. The gate recovers to its quiescent voltage, which is the bias that the model holds.
+
+## Model: IMD3 and OP1dB against the rows
+The model bench gives the figures below (`signoff sim signoff/telmar-drive.toml model --corner CORNER`, extracted core with the schematic blocks, one run at each corner). IMD3 and the model's OP1dB and gain come from the model, and the chain's OP1dB and gain from the transistors. The noise floor is an estimate from .noise on the chain at the quiescent point, with a 50 ohm source and a noiseless load, and the kit's rppd and rhigh gave 1.000 times their thermal noise in the same runs. IMD3 is given with each tone 6 dB below the model's OP1dB and with both tones together 6 dB below it. CPU is the whole bench's time at that corner.
+
+| Corner | IMD3, each tone (dBc) | IMD3, both tones (dBc) | OP1dB, model (dBm) | OP1dB, chain (dBm) | OP1dB error (dB) | Gain, model (dB) | Gain, chain (dB) | Noise, 1710 to 1785 MHz (dBm/Hz) | Noise, 1842.5 MHz (dBm/Hz) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -26.97 | -31.75 | 15.79 | 15.74 | 0.05 | 26.25 | 26.18 | -142.0 | -145.8 | 150 |
+| ss_hot | -27.75 | -33.64 | 14.68 | 14.62 | 0.06 | 22.22 | 22.14 | -144.1 | -149.4 | 137 |
+| ss_cold | -27.63 | -31.83 | 15.68 | 15.68 | 0.00 | 25.55 | 25.44 | -142.9 | -148.2 | 165 |
+| ss_hot_bcs | -29.46 | -37.21 | 13.13 | 12.64 | 0.49 | 23.16 | 23.19 | -143.3 | -144.6 | 110 |
+| ff_cold | -27.70 | -34.57 | 16.70 | 16.32 | 0.38 | 29.40 | 29.36 | -140.3 | -142.7 | 215 |
+
+IMD3 misses the -28 dBc row at tt, ss_hot, ss_cold and ff_cold, by 0.25 to 1.03 dB. The model is memoryless, so the 200 kHz spacing enters only as the envelope's period. That holds here, because the slowest network, M2's gate DC node with its 76 to 109 ns recovery time, follows a 5 us beat. The third-order products come mostly from AM-PM: the chain's phase turns by about 7 degrees between 10 dB below the 1 dB point and the 1 dB point (tt and ff_cold), over the range that the two-tone envelope sweeps, and the model's phase follows it within 1 degree at tt, ss_hot_bcs and ff_cold and within 2.5 degrees at ss_hot and ss_cold. At tt the chain's own stepped AM-AM and AM-PM, through the same two-tone code, gave -27.2 dBc from a sweep at 25 ns a step and -27.8 dBc from one at 100 ns a step, so the transistors agree with the model's miss. The conduction angle that the trim code sets is the first lever, within the 45 mA quiescent limit.
+
+The model's OP1dB meets its 0.5 dB row at every corner, but with 0.013 dB to spare at ss_hot_bcs and 0.12 dB at ff_cold. The model's gain lies up to 0.18 dB above the chain's at mid drive, and near the 1 dB point the gain falls by about 0.25 dB per dB of drive, so an excess that grows from the reference level to the 1 dB point moves the model's OP1dB about four times as far. At ss_hot_bcs the excess grows from -0.04 dB at the reference to 0.11 dB at the 1 dB point, and at ff_cold from 0.04 to 0.17 dB. A probe of the chain at ss_hot_bcs, before the drain swing was turned, put 0.2 dB of the excess in M1's stage and 0.1 dB in the interstage, and showed M2's gate susceptance falling by 0.90 and 1.99 mS at 0.41 and 0.62 V of gate swing, against 0.8 and 1.6 mS in the model's transient of the core. M1's own drain charge was ruled out: in a transient of the driver on its describing-function swing, the current beyond the DC table's changed by about 1% of its small-signal value at 0.2 V and 2% at 0.3 V of gate swing (ss_hot_bcs). The cause is not yet found.
+
+## Model: planted fault
+The fault gate_trap_capacitor_on_gate ties the gate trap's MIM to M2's gate. The model, which takes the gate's harmonics as shorted, then reads OP1dB 14.47 dBm and the chain 12.90 dBm, an error of 1.57 dB against 0.05 dB without the patch (`signoff sim signoff/telmar-drive.toml model --corner tt` on a patched copy), so the model_op1db_typical row fails.
