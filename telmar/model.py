@@ -1,6 +1,5 @@
 # Two-stage describing-function model
 
-import math
 from dataclasses import dataclass, field
 
 import numpy as np
