@@ -458,6 +458,37 @@ def characteristics_table(lines, label):
     return "\n".join([caption, ""] + head + [line.markdown() for line in lines])
 
 
+# Detector transfer error
+
+def detector_errors(law, points):
+    """(error before the trim, error after it) of each point, in dB, before the trim with a coefficient of 1."""
+    untrimmed = detector.point_errors(law, 1.0, points["pout_dbm"], points["reading_v"])
+    return untrimmed, points["error_db"]
+
+
+def detector_table(run, label):
+    law = detector.read_law()
+    head = ["| Corner | Samples | Error before the trim (dB) | Error after the trim, worst (dB) | Settling still expected, worst (dB) |",
+            "|---|---|---|---|---|"]
+    lines = []
+    for corner in CORNERS:
+        before, after, settle = [], [], []
+        folders = run.detector_folders(corner)
+        for sample in folders:
+            points = read_points(sample / "points.csv")
+            untrimmed, trimmed = detector_errors(law, points)
+            before += list(untrimmed)
+            after += list(trimmed)
+            settle += list(points["settle_db"])
+        worst_after = max(after, key=abs)
+        lines.append(f"| {corner} | {len(folders)} | {min(before):+.2f} to {max(before):+.2f} | {worst_after:+.2f} | "
+                     f"{max(settle, key=abs):+.3f} |")
+    caption = (f"Table: detector transfer error from 5 to 15 dBm against the typical law, before and after the "
+               f"one-point trim, over every point and mismatch sample, detector bench, {run.netlist('detector')}, "
+               f"{label}.")
+    return "\n".join([caption, ""] + head + lines)
+
+
 # Device stress
 
 def stress(run):
@@ -812,6 +843,10 @@ def main(argv=None):
                                      label),
             "figures": figures_section(run, label),
         }
+        if run.has("detector-points"):
+            sections["detector"] = detector_table(run, label)
+        else:
+            sections["detector"] = f"This run holds no detector points (points.csv), so the table is left out ({label})."
         for name, body in sections.items():
             text = replace_section(text, name, body, doc)
 
