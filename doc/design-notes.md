@@ -110,7 +110,7 @@ With the fourth driver cell and the gate trap, the detector bench stopped with "
 The detector bench's dwells were set by the held peak, not by the gate feeds. With every point of ss_hot mismatch sample 1 held 240 ns, the error approached its final value with a time constant near 24 ns, and a run with the gate feeds cut from 59 to 15 kohm settled exactly as before (extracted core, scratch copies of the CI run's deck). The follower conducts only near the carrier's peaks, so it charges the 2 pF hold capacitor and, through the 115 ohm filter, the 10 pF on chip and the tester's 10 pF through an output resistance near 1 kohm at a 100 uA sink. Halving the on-chip filter capacitor gave 17 ns, but would leave less than the 20 pF that design review R7 asks for at the pin. Doubling the sink current gave 16 ns, tripling it 11 ns and quadrupling it about 10 ns, with the first point of a run then overshooting by 0.04 dB. The sinks are now three times as wide (300 uA each), so the hold capacitor droops by about 90 mV a period and the reading is about 30% lower (0.107 V against 0.151 V at 5 dBm on the typical law, regenerated). The dwells went from 60 and 100 ns to 45 and 65 ns for the trim and from 120 and 90 ns to 80 and 60 ns at the corner. Over the 40 mismatch samples (`signoff sim signoff/telmar-drive.toml detector -j 5`, build/det_new) the error is at most 0.080 dB at tt and 0.276 dB in all (ss_hot_bcs), against 0.219 and 0.411 dB before, and the settling still expected is at most 0.079 dB (ss_hot), inside the 0.1 dB budget. A 20 ps step saved only 6% of the CPU time and read the small-signal output 0.2 dB low, so the carrier runs keep the 10 ps step.
 
 ## IMD3 at trim code 100
-The model put two-tone IMD3, each tone 6 dB below OP1dB, at -27.0 dBc at tt and -27.9 dBc at ss_hot with trim code 100, over the specification's -28 dBc. At that level the envelope's peaks reach OP1dB, and M2 at 21 mA of quiescent current compresses too abruptly there. A higher code widens M2's conduction angle. At tt the model gave -28.0 dBc at code 101, -29.4 dBc at code 110 and -30.5 dBc at code 111, but code 111 would idle over the 45 mA quiescent limit. The nominal code is now 110 (TRIM2 and TRIM1 high), where M2 idles near 27 mA and the chain near 42 mA. IMD3 is then -29.4 to -30.7 dBc over the five corners (model bench, scratch runs of every corner), the quiescent current 42.2 mA at tt and at most 43.1 mA over 16 mismatch samples, the worst output power 15.66 dBm (ss_hot_bcs), the worst PAE 34.3% (ss_hot) and the worst HD2 -36.6 dBc (ff_cold, against -38.9 dBc at code 100), all at 1.62 V (power bench), and the ATEST ratio -0.9 to +7.8% over 40 mismatch samples. The core row keeps code 100, at which its limits were set.
+The model put two-tone IMD3, each tone 6 dB below OP1dB, at -27.0 dBc at tt and -27.9 dBc at ss_hot with trim code 100, over the specification's -28 dBc. At that level the envelope's peaks reach OP1dB, and M2 at 21 mA of quiescent current compresses too abruptly there. A higher code widens M2's conduction angle. At tt the model gave -28.0 dBc at code 101, -29.4 dBc at code 110 and -30.5 dBc at code 111, but code 111 would idle over the 45 mA quiescent limit. The nominal code is now 110 (TRIM2 and TRIM1 high), where M2 idles near 27 mA and the chain near 42 mA. These trial figures come from the model's first version on scratch copies; the model as committed gives -26.97 dBc at code 100 and -29.43 dBc at code 110 at tt. At code 110 IMD3 is -29.4 to -30.7 dBc over the five corners (model bench, build/model110), the quiescent current 42.2 mA at tt and at most 43.1 mA over 16 mismatch samples, the worst output power 15.66 dBm (ss_hot_bcs), the worst PAE 34.3% (ss_hot) and the worst HD2 -36.6 dBc (ff_cold, against -38.9 dBc at code 100), all at 1.62 V (power bench), and the ATEST ratio -0.9 to +7.8% over 40 mismatch samples. The core row keeps code 100, at which its limits were set.
 
 ## CI time
 The first whole CI run of this version took 2112 s, over the aim of 30 minutes on 8 cores: the detector bench took 7321 CPU seconds over its 40 samples, the power bench 6987 over its 20 runs and the testmode bench 1291 over 5, out of about 15,750 in all. Five of the power runs repeat another at the same supply, since the locked function_corners row runs the bench at each corner's own supply and the stress rows sweep 1.62, 1.8 and 1.98 V. The power bench now integrates by the trapezoidal rule at a 10 ps step, which gave the same output power within 0.006 dB, PAE within 0.14 points and HD2 within 0.5 dB against Gear at 5 ps, at about a quarter less CPU (tt, ss_hot_bcs and ff_cold at 1.62, 1.8 and 1.98 V, worktree run). A 50 ps step cap in the testmode bench's DC part cut its time points by 18% but not its CPU time, since the carrier part sets it, and was not kept. The CI run after the change took 2078 s, still over the aim: the power bench fell to 5165 CPU seconds, but with eight runs at a time each detector sample took 172 to 223 CPU seconds on average (255 s at most) against 149 to 200 with six at a time, so the detector bench came to 8278, out of about 14,870 in all. A third run of the same benches, after a change that left every deck as it was, took 1780 s (detector 7312, power 4352, about 13,100 in all), so the aim holds by 20 s at best. The next levers are the detector's dwells, which its gate feed's time constant (about 32 ns) and the chain's bias recovery set, and a coarser step for the detector's carrier runs, whose reading against power held within about 0.01 dB at 20 ps (5 dBm point, tt, mismatch sample 2).
@@ -125,7 +125,7 @@ With every network taken at the quiescent point, the model's phase moved by 1 de
 A first chain sweep with 25 ns at each level read OP1dB 0.10 dB below the same sweep with 100 ns at each step (tt). Each rise in drive lowers M2's drain DC, the neutralisation's DC block carries that step to the gate, and the gate's DC node recovers through M2R and the bias filter with a time constant near 90 ns (76 to 109 ns over the corners). After one step to the 1 dB point the output was still 0.074 dB low at 100 ns and 0.025 dB low at 200 ns (tt). Longer dwells alone would have cost too much CPU time, since a sweep of 60 ns a step still read OP1dB 0.107 dB below one with every dwell 2.5 times as long at ss_hot_bcs. The bench now reads the recovery time from the tail of its large step and extrapolates each step's tail with it. The two sweeps at ss_hot_bcs then agree within 0.002 dB, and at tt a sweep of 40 ns, 120 ns and then 60 ns a step gives 0.013 dB above the same sweep with every dwell three times as long, whose own tail was under the 0.002 dB floor. The gate recovers to its quiescent voltage, which is the bias that the model holds.
 
 ## Model: IMD3 and OP1dB against the rows
-The model bench gives the figures below (`signoff sim signoff/telmar-drive.toml model --corner CORNER`, extracted core with the schematic blocks, one run at each corner). IMD3 and the model's OP1dB and gain come from the model, and the chain's OP1dB and gain from the transistors. The noise floor is an estimate from .noise on the chain at the quiescent point, with a 50 ohm source and a noiseless load, and the kit's rppd and rhigh gave 1.000 times their thermal noise in the same runs. IMD3 is given with each tone 6 dB below the model's OP1dB and with both tones together 6 dB below it. CPU is the whole bench's time at that corner.
+At trim code 100 the model bench gave the figures below (`signoff sim signoff/telmar-drive.toml model --corner CORNER`, extracted core with the schematic blocks, one run at each corner). IMD3 and the model's OP1dB and gain come from the model, and the chain's OP1dB and gain from the transistors. The noise floor is an estimate from .noise on the chain at the quiescent point, with a 50 ohm source and a noiseless load, and the kit's rppd and rhigh gave 1.000 times their thermal noise in the same runs. IMD3 is given with each tone 6 dB below the model's OP1dB and with both tones together 6 dB below it. CPU is the whole bench's time at that corner.
 
 | Corner | IMD3, each tone (dBc) | IMD3, both tones (dBc) | OP1dB, model (dBm) | OP1dB, chain (dBm) | OP1dB error (dB) | Gain, model (dB) | Gain, chain (dB) | Noise, 1710 to 1785 MHz (dBm/Hz) | Noise, 1842.5 MHz (dBm/Hz) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -135,9 +135,17 @@ The model bench gives the figures below (`signoff sim signoff/telmar-drive.toml 
 | ss_hot_bcs | -29.46 | -37.21 | 13.13 | 12.64 | 0.49 | 23.16 | 23.19 | -143.3 | -144.6 | 110 |
 | ff_cold | -27.70 | -34.57 | 16.70 | 16.32 | 0.38 | 29.40 | 29.36 | -140.3 | -142.7 | 215 |
 
-IMD3 misses the -28 dBc row at tt, ss_hot, ss_cold and ff_cold, by 0.25 to 1.03 dB. The model is memoryless, so the 200 kHz spacing enters only as the envelope's period. That holds here, because the slowest network, M2's gate DC node with its 76 to 109 ns recovery time, follows a 5 us beat. The third-order products come mostly from AM-PM: the chain's phase turns by about 7 degrees between 10 dB below the 1 dB point and the 1 dB point (tt and ff_cold), over the range that the two-tone envelope sweeps, and the model's phase follows it within 1 degree at tt, ss_hot_bcs and ff_cold and within 2.5 degrees at ss_hot and ss_cold. At tt the chain's own stepped AM-AM and AM-PM, through the same two-tone code, gave -27.2 dBc from a sweep at 25 ns a step and -27.8 dBc from one at 100 ns a step, so the transistors agree with the model's miss. The conduction angle that the trim code sets is the first lever, within the 45 mA quiescent limit.
+At code 100 IMD3 missed the -28 dBc row at tt, ss_hot, ss_cold and ff_cold, by 0.25 to 1.03 dB. The model is memoryless, so the 200 kHz spacing enters only as the envelope's period. That holds here, because the slowest network, M2's gate DC node with its 76 to 109 ns recovery time, follows a 5 us beat. The third-order products come mostly from AM-PM: the chain's phase turns by about 7 degrees between 10 dB below the 1 dB point and the 1 dB point (tt and ff_cold), over the range that the two-tone envelope sweeps, and the model's phase follows it within 1 degree at tt, ss_hot_bcs and ff_cold and within 2.5 degrees at ss_hot and ss_cold. At tt the chain's own stepped AM-AM and AM-PM, through the same two-tone code, gave -27.2 dBc from a sweep at 25 ns a step and -27.8 dBc from one at 100 ns a step, so the transistors agree with the model's miss. The conduction angle that the trim code sets is the first lever, within the 45 mA quiescent limit, and the nominal code is now 110 (see the entry on IMD3 at trim code 100). At code 110 the same bench gives the figures below (`signoff sim signoff/telmar-drive.toml model -j 5`, build/model110).
 
-The model's OP1dB meets its 0.5 dB row at every corner, but with 0.013 dB to spare at ss_hot_bcs and 0.12 dB at ff_cold. The model's gain lies up to 0.18 dB above the chain's at mid drive, and near the 1 dB point the gain falls by about 0.25 dB per dB of drive, so an excess that grows from the reference level to the 1 dB point moves the model's OP1dB about four times as far. At ss_hot_bcs the excess grows from -0.04 dB at the reference to 0.11 dB at the 1 dB point, and at ff_cold from 0.04 to 0.17 dB. A probe of the chain at ss_hot_bcs, before the drain swing was turned, put 0.2 dB of the excess in M1's stage and 0.1 dB in the interstage, and showed M2's gate susceptance falling by 0.90 and 1.99 mS at 0.41 and 0.62 V of gate swing, against 0.8 and 1.6 mS in the model's transient of the core. M1's own drain charge was ruled out: in a transient of the driver on its describing-function swing, the current beyond the DC table's changed by about 1% of its small-signal value at 0.2 V and 2% at 0.3 V of gate swing (ss_hot_bcs). The cause is not yet found.
+| Corner | IMD3, each tone (dBc) | IMD3, both tones (dBc) | OP1dB, model (dBm) | OP1dB, chain (dBm) | OP1dB error (dB) | Gain, model (dB) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | -29.43 | -39.18 | 15.42 | 15.33 | 0.09 | 27.01 | 131 |
+| ss_hot | -29.99 | -39.71 | 14.04 | 13.95 | 0.09 | 22.96 | 126 |
+| ss_cold | -29.60 | -39.96 | 15.20 | 15.15 | 0.06 | 26.26 | 139 |
+| ss_hot_bcs | -30.72 | -40.05 | 13.37 | 13.05 | 0.32 | 24.21 | 113 |
+| ff_cold | -30.16 | -40.98 | 16.56 | 16.21 | 0.34 | 30.21 | 145 |
+
+At code 100 the model's OP1dB met its 0.5 dB row at every corner, but with 0.013 dB to spare at ss_hot_bcs and 0.12 dB at ff_cold; at code 110 the error is 0.32 and 0.34 dB there. The model's gain lies up to 0.18 dB above the chain's at mid drive, and near the 1 dB point the gain falls by about 0.25 dB per dB of drive, so an excess that grows from the reference level to the 1 dB point moves the model's OP1dB about four times as far. At ss_hot_bcs the excess grows from -0.04 dB at the reference to 0.11 dB at the 1 dB point, and at ff_cold from 0.04 to 0.17 dB. A probe of the chain at ss_hot_bcs, before the drain swing was turned, put 0.2 dB of the excess in M1's stage and 0.1 dB in the interstage, and showed M2's gate susceptance falling by 0.90 and 1.99 mS at 0.41 and 0.62 V of gate swing, against 0.8 and 1.6 mS in the model's transient of the core. M1's own drain charge was ruled out: in a transient of the driver on its describing-function swing, the current beyond the DC table's changed by about 1% of its small-signal value at 0.2 V and 2% at 0.3 V of gate swing (ss_hot_bcs). The cause is not yet found.
 
 ## Model: planted fault
 The fault gate_trap_capacitor_on_gate ties the gate trap's MIM to M2's gate. The model, which takes the gate's harmonics as shorted, then reads OP1dB 14.47 dBm and the chain 12.90 dBm, an error of 1.57 dB against 0.05 dB without the patch (`signoff sim signoff/telmar-drive.toml model --corner tt` on a patched copy), so the model_op1db_typical row fails.
