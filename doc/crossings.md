@@ -27,7 +27,7 @@ Commands: `signoff sim build/crossings.toml BENCH --corner CROSSING --samples 0`
 
 The knee row is unmet at its own corner, ss_hot (0.340 V, listed in signoff/pending), and fast devices at 85 C come to 0.2504 V at the same gate. Every other row here holds at every crossing.
 
-## Chain
+## Chain at trim code 100
 
 Command: `signoff sim build/crossings.toml testmode sparam power detector knee netloss vddz idle --corner x_ss_cold_hv,x_ss_cold_bcs,x_ff_hot_wcs,x_ff_hot_bcs,x_ff_cold_wcs --samples 0 -j 4 --out build/xrun`. Power, PAE and HD2 are at 1.62 V and the worse of 1710 and 1785 MHz. The stress columns are the higher of the two frequencies at 1.98 V.
 
@@ -51,7 +51,24 @@ At every crossing and supply the carrier on VDD is at most 11.1 mV, on M2R at mo
 | x_ff_hot_bcs | +3.79 | 11.8 | 53.2 |
 | x_ff_cold_wcs | -1.47 | 0.001 | 70.4 |
 
-The detector was trimmed at 25 C and 1.8 V with each crossing's devices and passives, and read at the crossing, without mismatch. These runs are of the detector with its 300 uA sinks and the bench's shorter dwells and probe to 0 dBm. Command: `signoff sim build/crossings.toml detector --corner x_ss_cold_hv,x_ss_cold_bcs,x_ff_hot_wcs,x_ff_hot_bcs,x_ff_cold_wcs --samples 0 -j 2 --out build/xdet_new`. In the run in build/xrun the probe still went to +9 dBm and stopped with "Timestep too small" at x_ff_hot_bcs and x_ff_cold_wcs; doc/design-notes.md has the cause.
+## Chain at trim code 110
+
+The nominal trim code moved from 100 to 110 for IMD3 (doc/design-notes.md, entry on IMD3 at trim code 100), so the chain's benches were run again at the crossings at 1.62 and 1.98 V. Command: `signoff sim build/crossings.toml power sparam testmode idle --corner x_ss_cold_hv,x_ss_cold_bcs,x_ff_hot_wcs,x_ff_hot_bcs,x_ff_cold_wcs --at vdd=1.62,1.98 --samples 0 -j 4 --out build/x110`, on the chain with the 300 uA detector sinks and the power bench read from 100 ns of a 150 ns run. Power, PAE, HD2, S21, S11, K, delta, the ATEST ratio, the recovery and the idle current are at 1.62 V, and the stress columns at 1.98 V.
+
+| Crossing | Pout (dBm) | PAE (%) | HD2 (dBc) | S21 (dB) | S11 (dB) | K | Delta | M2 drain, gate-drain peak (V) | M1 drain, gate-drain peak (V) | ATEST ratio error (%) | Recovery (ns) | Idle current (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | 14 | 25 | -35 | 17 | -10 (stretch) | 1 | 1 | reported | reported | within 10 | 200 | 45 at tt |
+| x_ss_cold_hv | 17.00 | 38.4 | -41.9 | 24.6 | -16.4 | 7.54 | 0.815 | 4.69, 4.47 | 2.75, 1.95 | +5.52 | 74.4 | 40.0 |
+| x_ss_cold_bcs | 16.67 | 37.0 | -44.4 | 26.5 | -14.3 | 10.36 | 0.834 | 4.78, 4.66 | 2.89, 1.93 | +5.52 | 47.5 | 39.9 |
+| x_ff_hot_wcs | 15.86 | 34.1 | -38.6 | 21.4 | -17.5 | 10.59 | 0.815 | 4.10, 4.03 | 2.58, 1.90 | +5.61 | 79.0 | 41.4 |
+| x_ff_hot_bcs | 16.13 | 35.4 | -52.9 | 24.1 | -15.4 | 12.38 | 0.834 | 4.28, 4.25 | 2.74, 1.89 | +5.61 | 50.4 | 41.3 |
+| x_ff_cold_wcs | 17.10 | 37.6 | -42.6 | 25.1 | -16.3 | 7.71 | 0.816 | 4.95, 4.82 | 2.74, 2.07 | +3.93 | 69.2 | 42.1 |
+
+Every row holds at every crossing at code 110. At every crossing and both supplies the carrier on VDD is at most 11.2 mV, on M2R at most 4.4 mV and on the driver supply at most 5.7 mV. The quiescent row is stated at tt alone; at the crossings the idle current reaches 45.3 mA with fast devices at -40 C, wcs passives and 1.98 V.
+
+## Detector
+
+The detector was trimmed at 25 C and 1.8 V with each crossing's devices and passives, and read at the crossing, without mismatch. These runs are of the detector with its 300 uA sinks and the bench's shorter dwells and probe to 0 dBm, at trim code 100; the detector reads the output node and takes no bias from the trim. Command: `signoff sim build/crossings.toml detector --corner x_ss_cold_hv,x_ss_cold_bcs,x_ff_hot_wcs,x_ff_hot_bcs,x_ff_cold_wcs --samples 0 -j 2 --out build/xdet_new`. In the run in build/xrun the probe still went to +9 dBm and stopped with "Timestep too small" at x_ff_hot_bcs and x_ff_cold_wcs; doc/design-notes.md has the cause.
 
 | Crossing | Detector error, 5 to 15 dBm (dB) | Settling still expected (dB) |
 |---|---|---|
@@ -62,4 +79,4 @@ The detector was trimmed at 25 C and 1.8 V with each crossing's devices and pass
 | x_ff_hot_bcs | 0.223 | 0.056 |
 | x_ff_cold_wcs | 0.125 | 0.020 |
 
-Output power, PAE, HD2, S21, stability and the detector hold with margin at every crossing. The lowest output is 15.80 dBm, with fast devices at 85 C, 1.62 V and wcs passives, and the highest HD2 -37.6 dBc at the same crossing. The second harmonic that the first versions showed with slow devices at -40 C, 1.62 V and bcs passives (-31.0 dBc) is gone with the trap at M2's gate (-46.9 dBc there). Two findings stay open in signoff/pending. The knee row, unmet at ss_hot, comes to 0.2504 V with fast devices at 85 C. M2's drain and gate-to-drain peaks at 1.98 V reach 4.91 V and 4.84 V with fast devices at -40 C and wcs passives, over the model's 3.0 V limits and under the 5.3 V minimum BVDSS; ff_cold at 1.98 V is higher (5.05 V and 5.07 V).
+Output power, PAE, HD2, S21, stability and the detector hold with margin at every crossing. At code 110 the lowest output is 15.86 dBm, with fast devices at 85 C, 1.62 V and wcs passives, and the highest HD2 -38.6 dBc at the same crossing. The second harmonic that the first versions showed with slow devices at -40 C, 1.62 V and bcs passives (-31.0 dBc) is gone with the trap at M2's gate (-44.4 dBc there). Two findings stay open in signoff/pending. The knee row, unmet at ss_hot, comes to 0.2504 V with fast devices at 85 C. M2's drain and gate-to-drain peaks at 1.98 V reach 4.95 V and 4.82 V with fast devices at -40 C and wcs passives, over the model's 3.0 V limits and under the 5.3 V minimum BVDSS.
