@@ -137,6 +137,34 @@ def missing_cells(netlist, root):
     return sorted(needed - above - defined)
 
 
+class SetupError(Exception):
+    pass
+
+
+def environment(what):
+    """Run folder, the header and netlist to include, temperature and supply, from signoff's environment."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+        return folder, includes, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise SetupError(f"{what}: environment variable {missing} is not set") from None
+    except ValueError as error:
+        raise SetupError(f"{what}: bad corner setting ({error})") from None
+
+
+def chain_netlist(includes, root, error=detector.DetectorError):
+    """The netlist's text, once it is known to hold every block of the chain."""
+    try:
+        netlist = Path(includes[1]).read_text()
+    except OSError as failure:
+        raise error(f"cannot read the netlist {includes[1]} ({failure.strerror})") from None
+    missing = missing_cells(netlist, root)
+    if missing:
+        raise error(f"the netlist lacks {', '.join(missing)}; list every block of the chain in the bench's cell")
+    return netlist
+
+
 def simulate(folder, deck_text, name):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -261,15 +289,9 @@ def parser():
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"detector bench: environment variable {missing} is not set", file=sys.stderr)
-        return 2
-    except ValueError as error:
-        print(f"detector bench: bad corner setting ({error})", file=sys.stderr)
+        folder, includes, temp, vdd = environment("detector bench")
+    except SetupError as error:
+        print(error, file=sys.stderr)
         return 2
     root = Path.cwd()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -279,14 +301,7 @@ def main(argv=None):
 
     try:
         # Check that the netlist holds every block of the chain
-        try:
-            netlist = Path(includes[1]).read_text()
-        except OSError as error:
-            raise detector.DetectorError(f"cannot read the netlist {includes[1]} ({error.strerror})") from None
-        missing = missing_cells(netlist, root)
-        if missing:
-            raise detector.DetectorError(f"the netlist lacks {', '.join(missing)}; "
-                                         f"list every block of the chain in the bench's cell")
+        chain_netlist(includes, root)
         law = detector.read_law()
 
         # Probe the chain, then trim at 10 dBm and step through the targets

@@ -545,15 +545,9 @@ def parser():
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"model bench: environment variable {missing} is not set", file=sys.stderr)
-        return 2
-    except ValueError as error:
-        print(f"model bench: bad corner setting ({error})", file=sys.stderr)
+        folder, includes, temp, vdd = detector_bench.environment("model bench")
+    except detector_bench.SetupError as error:
+        print(error, file=sys.stderr)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     root = Path.cwd()
@@ -562,14 +556,7 @@ def main(argv=None):
 
     try:
         # Check that the netlist holds every block of the chain
-        try:
-            netlist = Path(includes[1]).read_text()
-        except OSError as error:
-            raise model.ModelError(f"cannot read the netlist {includes[1]} ({error.strerror})") from None
-        missing = detector_bench.missing_cells(netlist, root)
-        if missing:
-            raise model.ModelError(f"the netlist lacks {', '.join(missing)}; "
-                                   f"list every block of the chain in the bench's cell")
+        detector_bench.chain_netlist(includes, root, model.ModelError)
         bench = Bench(folder, includes, root)
 
         # Build the model from the block simulations

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from telmar import detector
-from telmar.detector_bench import (TRIM_PROBE_INPUTS_DBM, TRIM_TEMP, TRIM_VDD, missing_cells, parents,
-                                   place_and_measure, probe, simulate)
+from telmar.detector_bench import (TRIM_PROBE_INPUTS_DBM, TRIM_TEMP, TRIM_VDD, SetupError, chain_netlist,
+                                   environment, parents, place_and_measure, probe, simulate)
 from telmar.rawfile import RawFileError, load
 
 # Pass bands of the quiescent check in mA (Tester procedure, section Quiescent check)
@@ -138,15 +138,9 @@ def output_power(law, coefficient, reading):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"tester bench: environment variable {missing} is not set", file=sys.stderr)
-        return 2
-    except ValueError as error:
-        print(f"tester bench: bad corner setting ({error})", file=sys.stderr)
+        folder, includes, temp, vdd = environment("tester bench")
+    except SetupError as error:
+        print(error, file=sys.stderr)
         return 2
     root = Path.cwd()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -156,13 +150,7 @@ def main():
 
     try:
         # Check that the netlist holds every block of the chain
-        try:
-            netlist = Path(includes[1]).read_text()
-        except OSError as error:
-            raise TesterError(f"cannot read the netlist {includes[1]} ({error.strerror})") from None
-        missing = missing_cells(netlist, root)
-        if missing:
-            raise TesterError(f"the netlist lacks {', '.join(missing)}; list every block of the chain in the bench's cell")
+        netlist = chain_netlist(includes, root, TesterError)
         above = [root / parent for parent in parents(netlist, root)]
         law = detector.read_law()
 

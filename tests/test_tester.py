@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from rawgen import write_raw
-from telmar import detector, tester_bench
+from telmar import detector, detector_bench, tester_bench
 from telmar.rawfile import RawFileError, load
 from telmar.tester_bench import BANDS_MA
 
@@ -171,7 +171,7 @@ def corner(tmp_path, monkeypatch):
                         "SIGNOFF_NETLIST": netlist, "SIGNOFF_TEMP": "25", "SIGNOFF_VDD": "1.8",
                         "SIGNOFF_CORNER": "tt"}.items():
         monkeypatch.setenv(name, str(value))
-    monkeypatch.setattr(tester_bench, "missing_cells", lambda netlist, root: [])
+    monkeypatch.setattr(detector_bench, "missing_cells", lambda netlist, root: [])
     monkeypatch.setattr(tester_bench, "parents", lambda netlist, root: [])
     return tmp_path
 
