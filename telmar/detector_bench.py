@@ -21,10 +21,11 @@ PROBE_INPUTS_DBM = tuple(float(level) for level in np.arange(-27.0, 0.5, 3.0))
 TRIM_PROBE_INPUTS_DBM = tuple(float(level) for level in np.arange(-24.0, -8.5, 3.0))
 PROBE_DWELL = 8e-9
 TRIM_TARGETS_DBM = (7.5, detector.TRIM_DBM)
-# The held peak follows a step with a time constant near 11 ns; the first point of a run also
-# carries the chain's start, whose gate bias recovers more slowly.
+# The held peak follows a step with a time constant near 11 ns. The first point of a run also
+# carries the chain's start, whose gate bias recovers more slowly: with 80 ns at the corner's
+# first point, one of 8 mismatch samples at tt still moved by 0.004 and then 0.005 dB a window.
 TRIM_DWELLS = (45e-9, 65e-9)
-CORNER_DWELLS = (80e-9, 60e-9, 60e-9, 60e-9, 60e-9)
+CORNER_DWELLS = (120e-9, 60e-9, 60e-9, 60e-9, 60e-9)
 TIME_STEP = 10e-12
 # Trapezoidal integration for the carrier runs. Gear's damping at the 10 ps step read the
 # small-signal output 0.17 dB below Gear at 5 ps; the trapezoidal rule at 10 ps agrees with
