@@ -36,7 +36,7 @@ The output stage, bias generator and detector are drawn as one core (tools/draw_
 
 The drain and gate-to-drain peaks exceed the model's 3.0 V limits at every supply, and M2's gate-to-drain peak at 1.98 V comes within 0.25 V of the 5.3 V minimum BVDSS. The SWSOA run and its counts are in doc/design-notes.md. The crossings of the specification's ranges are in doc/crossings.md.
 
-The rows of the model (IMD3 and OP1dB agreement) wait for the model, and stand in signoff/pending.
+IMD3 and the OP1dB agreement come from the Python two-stage model (telmar/model.py), which the model bench builds at each corner from block simulations and compares with the chain's own power sweep. doc/datasheet.md is the user's datasheet, and doc/tester_procedure.md the production test through the DC pins.
 
 ## Ports
 
@@ -47,7 +47,7 @@ The rows of the model (IMD3 and OP1dB agreement) wait for the model, and stand i
 | VDD | supply | 1.62 to 1.98 V through one bond wire |
 | VSS | ground | exposed paddle |
 | IREF | input | 50 uA reference current |
-| TRIM2, TRIM1, TRIM0 | input | static trim of the output stage's quiescent current, nominal code 100 |
+| TRIM2, TRIM1, TRIM0 | input | static trim of the output stage's quiescent current, nominal code 110 |
 | TEST | input | high: driver powered down, I_q/500 switched to ATEST |
 | DET | analog output | detector output, RC-filtered |
 | DREF | analog output | replica detector output, the detector's zero |
@@ -71,6 +71,6 @@ Draw the core, extract it, run the unit tests, `signoff run` on every configurat
 make test
 ```
 
-`make gds` draws the core into build/gds/core.gds, `make extract` extracts it and regroups its fingers, `make core-picture` draws a picture of it, and `make crossings` runs each block's shortest bench at the crossings outside CI. Other targets are `make tables`, which sweeps the gm/ID and fT tables of sg13_hv_nmos and sg13_hv_pmos into build/gmid, and `make detector-law`, which regenerates the typical detector law in telmar/detector_law.csv. The law must be regenerated whenever the chain changes.
+`make gds` draws the core into build/gds/core.gds, `make extract` extracts it and regroups its fingers, `make core-picture` draws a picture of it, and `make crossings` runs each block's shortest bench at the crossings outside CI. `make datasheet RUN=build/signoff/telmar-drive LABEL="..."` writes the datasheet's tables and plots from a sign-off run. Other targets are `make tables`, which sweeps the gm/ID and fT tables of sg13_hv_nmos and sg13_hv_pmos into build/gmid, and `make detector-law`, which regenerates the typical detector law in telmar/detector_law.csv. The law must be regenerated whenever the chain changes.
 
 The blocks are in ip/, one subcircuit a file. Benches are in benches/, and the measurement code that reads their raw files is the Python package telmar/. The review of the plan and its coverage are in doc/design_review.rst, and the failures met while designing are in doc/design-notes.md.
