@@ -113,7 +113,10 @@ The detector bench's dwells were set by the held peak, not by the gate feeds. Wi
 The model put two-tone IMD3, each tone 6 dB below OP1dB, at -27.0 dBc at tt and -27.9 dBc at ss_hot with trim code 100, over the specification's -28 dBc. At that level the envelope's peaks reach OP1dB, and M2 at 21 mA of quiescent current compresses too abruptly there. A higher code widens M2's conduction angle. At tt the model gave -28.0 dBc at code 101, -29.4 dBc at code 110 and -30.5 dBc at code 111, but code 111 would idle over the 45 mA quiescent limit. The nominal code is now 110 (TRIM2 and TRIM1 high), where M2 idles near 27 mA and the chain near 42 mA. These trial figures come from the model's first version on scratch copies; the model as committed gives -26.97 dBc at code 100 and -29.43 dBc at code 110 at tt. At code 110 IMD3 is -29.4 to -30.7 dBc over the five corners (model bench, build/model110), the quiescent current 42.2 mA at tt and at most 43.1 mA over 16 mismatch samples, the worst output power 15.66 dBm (ss_hot_bcs), the worst PAE 34.3% (ss_hot) and the worst HD2 -36.6 dBc (ff_cold, against -38.9 dBc at code 100), all at 1.62 V (power bench), and the ATEST ratio -0.9 to +7.8% over 40 mismatch samples. The core row keeps code 100, at which its limits were set.
 
 ## CI time
-The first whole CI run of this version took 2112 s, over the aim of 30 minutes on 8 cores: the detector bench took 7321 CPU seconds over its 40 samples, the power bench 6987 over its 20 runs and the testmode bench 1291 over 5, out of about 15,750 in all. Five of the power runs repeat another at the same supply, since the locked function_corners row runs the bench at each corner's own supply and the stress rows sweep 1.62, 1.8 and 1.98 V. The power bench now integrates by the trapezoidal rule at a 10 ps step, which gave the same output power within 0.006 dB, PAE within 0.14 points and HD2 within 0.5 dB against Gear at 5 ps, at about a quarter less CPU (tt, ss_hot_bcs and ff_cold at 1.62, 1.8 and 1.98 V, worktree run). A 50 ps step cap in the testmode bench's DC part cut its time points by 18% but not its CPU time, since the carrier part sets it, and was not kept. The CI run after the change took 2078 s, still over the aim: the power bench fell to 5165 CPU seconds, but with eight runs at a time each detector sample took 172 to 223 CPU seconds on average (255 s at most) against 149 to 200 with six at a time, so the detector bench came to 8278, out of about 14,870 in all. A third run of the same benches, after a change that left every deck as it was, took 1780 s (detector 7312, power 4352, about 13,100 in all), so the aim holds by 20 s at best. The next levers are the detector's dwells, which its gate feed's time constant (about 32 ns) and the chain's bias recovery set, and a coarser step for the detector's carrier runs, whose reading against power held within about 0.01 dB at 20 ps (5 dBm point, tt, mismatch sample 2).
+The first whole CI run of this version took 2112 s, over the aim of 30 minutes on 8 cores: the detector bench took 7321 CPU seconds over its 40 samples, the power bench 6987 over its 20 runs and the testmode bench 1291 over 5, out of about 15,750 in all. Five of the power runs repeat another at the same supply, since the locked function_corners row runs the bench at each corner's own supply and the stress rows sweep 1.62, 1.8 and 1.98 V. The power bench now integrates by the trapezoidal rule at a 10 ps step, which gave the same output power within 0.006 dB, PAE within 0.14 points and HD2 within 0.5 dB against Gear at 5 ps, at about a quarter less CPU (tt, ss_hot_bcs and ff_cold at 1.62, 1.8 and 1.98 V, worktree run). A 50 ps step cap in the testmode bench's DC part cut its time points by 18% but not its CPU time, since the carrier part sets it, and was not kept. The CI run after the change took 2078 s, still over the aim: the power bench fell to 5165 CPU seconds, but with eight runs at a time each detector sample took 172 to 223 CPU seconds on average (255 s at most) against 149 to 200 with six at a time, so the detector bench came to 8278, out of about 14,870 in all. A third run of the same benches, after a change that left every deck as it was, took 1780 s (detector 7312, power 4352, about 13,100 in all), so the aim holds by 20 s at best. The next levers are the detector's dwells, which its gate feed's time constant (about 32 ns) and the chain's bias recovery set, and a coarser step for the detector's carrier runs, whose reading against power held within about 0.01 dB at 20 ps (5 dBm point, tt, mismatch sample 2). Those levers were then taken, with others. The detector's sinks were tripled so that its points settle in about half the time (entry on detector settling above), its probe ends at 0 dBm, the power bench reads from 100 ns of a 150 ns run, the testmode bench runs 450 ns instead of 600 ns, and the simulated core leaves out its shorted dummies (56 devices of 61). The model bench (about 110 to 150 CPU seconds a corner) and the tester bench (about 30 to 50 a run, 13 runs) were added. The next clean-clone CI run (version fb5c746) took 1642 s, of which 1471 s went to the telmar-drive rows and 116 s to the faults, which rerun the model bench at tt after the rows. It stopped on one detector sample at tt (see the entry on detector settling). A detector sample then took 93 CPU seconds on average at tt, 121 at ss_hot, 123 at ss_hot_bcs, 139 at ss_cold and 150 at ff_cold (166 s at most), so the aim of 2 CPU minutes a sample is met only at tt, where the corner run also serves as the trim. The other corners run a trim at 25 C and 1.8 V of their own, and the cold corners cost more CPU for the same simulated time.
+
+With the corner's first point held 120 ns again, the clean-clone CI run of version 130ea8f passed (exit 0, SIGNOFF OPEN with only the knee row open) in 1502 s: 1334 s for the telmar-drive rows and 112 s for the faults. The detector bench took 4956 CPU seconds over its 40 samples, 106 on average at tt, 132 at ss_hot, 119 at ss_hot_bcs, 129 at ss_cold and 134 at ff_cold (150 s at most), so the aim of 2 CPU minutes a sample is still missed at every corner but tt.
+
 
 ## Model: gain lost to the Miller term at M2's gate
 The first two-stage model read the small-signal gain 0.9 dB above the chain at tt (27.11 against 26.20 dB), because the interstage's impedances were taken with M2's drain held at its quiescent voltage. The neutralisation leaves a little drain-to-gate coupling through its coil's loss, and its Miller term loads M2's gate. With the drain held that term vanished, and M1's stage read 0.6 dB high. The interstage and input runs of the model bench now keep M2 on its own output network, and the model reads 26.25 dB against the chain's 26.18 dB (tt).
