@@ -193,9 +193,8 @@ Table: rows and items not met or not built, from the pending list, with each row
 | Item | Figure in this run | Reason |
 |---|---|---|
 | telmar-drive:spec:knee | 0.340102 V (at most 0.25) at ss_hot | 0.340 V at ss_hot with the gate held at 1.83 V, the lowest gate peak that the chain delivers at ss_hot and ss_hot_bcs (finding F3); three attempts: five driver cells gave a 2.2 V gate peak and 0.228 V but HD2 of -26.9 dBc at ff_cold and 1.62 V; four cells with the gate's 2f0 trap give 1.84 V and 0.340 V with HD2 met; five cells with the trap give 2.03 V and 0.266 V with HD2 at -35.0 dBc; the row needs a 2.1 V peak, which overdrives M2 at ff_cold, so a wider M2 (about 2 mm) is the remaining cure |
-| datasheet | project item | the datasheet and its plots are not written yet |
 | device_stress | project item | M2's drain peak reaches 5.07 V and its gate-to-drain peak 5.06 V at ff_cold and 1.98 V (power bench, extracted core, trim code 110), and 4.95 V and 4.82 V with fast devices at -40 C, 1.98 V and wcs passives, over the model's 3.0 V limits and the 3.3 V rating and within 0.23 V of the 5.3 V minimum BVDSS; M1's drain reaches 3.01 V and its gate-to-drain 2.14 V at ff_cold and 1.98 V; the datasheet states it, and the self-biased cascode of later work is the cure |
-| ci_time | project item | the whole CI run on a clean clone with 8 cores took 2078 s and then 1780 s for the same benches, so the specification's aim of 30 minutes holds by 20 s at best and not on every run; the detector bench's 40 samples take 7300 to 8300 CPU seconds and the power bench's 20 runs 4350 to 5170; shorter detector dwells from a faster detector gate feed are the next attempt |
+| detector_cpu_time | project item | a detector bench sample takes more than the aim of 2 CPU minutes at every corner but tt: 132 s on average at ss_hot, 119 at ss_hot_bcs, 129 at ss_cold and 134 at ff_cold, 150 s at most, against 106 at tt (CI run of version 130ea8f, 8 runs at a time); those corners run a trim at 25 C and 1.8 V of their own; the whole CI run took 1502 s, within its 30 minutes |
 <!-- end -->
 
 ## Regenerating this datasheet
