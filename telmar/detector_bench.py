@@ -37,6 +37,20 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\
                      r"interrupted due to error|unable to open|unknown subckt", re.I | re.M)
 
 
+# Bench supply and static pins, shared by every command bench of the chain; trim code 110 is nominal
+BOND_WIRE = """* bench supply through the bond wire
+Vsup vsrc_n 0 {vdd}
+Rbw vsrc_n bw 0.1
+Lbw bw vdd 1n
+"""
+STATIC_PINS = """* reference current, static pins through 1 kohm
+Iref vdd iref 50u
+Vt2 t2 0 {vdd}
+Rt2 t2 trim2 1k
+Rt1 t2 trim1 1k
+Rt0 trim0 0 1k
+"""
+
 @dataclass
 class Run:
     name: str
@@ -80,23 +94,13 @@ def chain_deck(includes, root, runs, above=PARENTS):
     lines += [f".include {Path(root) / parent}" for parent in above]
     lines.append(f"""
 .option method={METHOD}
-* bench supply through the bond wire
-Vsup vsrc_n 0 {{vdd}}
-Rbw vsrc_n bw 0.1
-Lbw bw vdd 1n
-
+{BOND_WIRE}
 * stepped carrier from 50 ohm, DC-blocked in the IP
 {envelopes}
 Bsrc src 0 v = ({drive})*sin(2*pi*{detector.F0:.6g}*time)
 Rs src rfin 50
 
-* reference current, static pins through 1 kohm
-Iref vdd iref 50u
-Vt2 t2 0 {{vdd}}
-Rt2 t2 trim2 1k
-Rt1 t2 trim1 1k
-Rt0 trim0 0 1k
-Rtest test 0 1k
+{STATIC_PINS}Rtest test 0 1k
 
 * tester loads
 Rdet det 0 10meg
@@ -162,7 +166,8 @@ def chain_netlist(includes, root, error=detector.DetectorError):
         raise error(f"cannot read the netlist {includes[1]} ({failure.strerror})") from None
     missing = missing_cells(netlist, root)
     if missing:
-        raise error(f"the netlist lacks {', '.join(missing)}; list every block of the chain in the bench's cell")
+        raise error(f"the netlist lacks {', '.join(missing)}; "
+                    f"list every block of the chain in the bench's cell")
     return netlist
 
 

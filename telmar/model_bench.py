@@ -62,19 +62,7 @@ NOISE_CHECK_HZ = 10e6
 NOISE_CHECK_LIMITS = (0.9, 1.1)
 OP_FALLBACK = re.compile(r"transient op started|source stepping failed", re.I)
 
-BENCH_PINS = """
-* bench supply through the bond wire
-Vsup vsrc_n 0 {vdd}
-Rbw vsrc_n bw 0.1
-Lbw bw vdd 1n
-
-* reference current, static pins through 1 kohm
-Iref vdd iref 50u
-Vt2 t2 0 {vdd}
-Rt2 t2 trim2 1k
-Rt1 t2 trim1 1k
-Rt0 trim0 0 1k
-Rtest test 0 1k
+BENCH_PINS = "\n" + detector_bench.BOND_WIRE + "\n" + detector_bench.STATIC_PINS + """Rtest test 0 1k
 
 * tester loads
 Rdet det 0 10meg

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from telmar import detector
-from telmar.detector_bench import (TRIM_PROBE_INPUTS_DBM, TRIM_TEMP, TRIM_VDD, SetupError, chain_netlist,
-                                   environment, parents, place_and_measure, probe, simulate)
+from telmar.detector_bench import (BOND_WIRE, STATIC_PINS, TRIM_PROBE_INPUTS_DBM, TRIM_TEMP, TRIM_VDD, SetupError,
+                                   chain_netlist, environment, parents, place_and_measure, probe, simulate)
 from telmar.rawfile import RawFileError, load
 
 # Pass bands of the quiescent check in mA (Tester procedure, section Quiescent check)
@@ -34,21 +34,11 @@ def quiescent_deck(includes, above):
     lines += [f".include {path}" for path in includes]
     lines += [f".include {path}" for path in above]
     lines.append(f"""
-* bench supply through the bond wire
-Vsup vsrc_n 0 {{vdd}}
-Rbw vsrc_n bw 0.1
-Lbw bw vdd 1n
-
+{BOND_WIRE}
 * 50 ohm source with no drive
 Rs rfin 0 50
 
-* reference current, static pins through 1 kohm
-Iref vdd iref 50u
-Vt2 t2 0 {{vdd}}
-Rt2 t2 trim2 1k
-Rt1 t2 trim1 1k
-Rt0 trim0 0 1k
-Vtest tst 0 {{vdd}}
+{STATIC_PINS}Vtest tst 0 {{vdd}}
 Rtest tst test 1k
 
 * tester loads, ATEST held at VDD - 0.2 V
