@@ -2,7 +2,9 @@
 
 import argparse
 import os
+import shutil
 import sys
+import tempfile
 
 import gdstk
 
@@ -11,7 +13,17 @@ sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
 import klayout.db as kdb  # noqa: E402
 
 sys.modules["pya"] = kdb
-import sg13g2_pycell_lib  # noqa: E402,F401
+# The kit's PCell loader writes each preprocessed module to a fixed name in the
+# temporary folder and removes it after loading, so two layouts drawn at once
+# (the two drawn faults of the core sign-off) race on the same file; each run
+# loads through a folder of its own.
+_KIT_TMP = tempfile.mkdtemp(prefix="draw_core_")
+tempfile.tempdir = _KIT_TMP
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(_KIT_TMP, ignore_errors=True)
 
 ACTIV, GATPOLY, CONT, METAL1 = (1, 0), (5, 0), (6, 0), (8, 0)
 NWELL, THICKOX, PSD = (31, 0), (44, 0), (14, 0)

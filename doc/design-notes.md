@@ -152,3 +152,6 @@ At code 100 the model's OP1dB met its 0.5 dB row at every corner, but with 0.013
 
 ## Model: planted fault
 The fault gate_trap_capacitor_on_gate ties the gate trap's MIM to M2's gate. The model, which takes the gate's harmonics as shorted, then reads OP1dB 14.47 dBm and the chain 12.90 dBm, an error of 1.57 dB against 0.05 dB without the patch (`signoff sim signoff/telmar-drive.toml model --corner tt` on a patched copy), so the model_op1db_typical row fails.
+
+## Core sign-off: two drawn faults built at once
+The core sign-off builds its two drawn faults side by side, each with `make gds` in a copy of its own. In the CI of version d86125b the build of m2_source_vias_missing stopped with a missing file in the kit's PCell library (bondpad_code.py), and in the project's CI of the same version it was m2_replica_half_width_drawn; three earlier CI runs had built both. Cause: the kit's PCell loader writes each module that it preprocesses to one fixed name in the temporary folder and removes it once loaded, so one build removed the file that the other was loading, and the loader's message names the kit's source instead of the temporary file. Fix: tools/draw_core.py points the temporary folder at a fresh folder of its own while the kit's library loads. Four drawings started at once then all built, with byte-identical GDS.
