@@ -17,8 +17,10 @@ from telmar.rawfile import RawFileError, load
 # The chain works at -2 dBm; at +9 dBm, 11 dB beyond, M2's gate swung from -2.2 to 3.1 V and
 # ngspice stopped with "Timestep too small" in 3 of 8 mismatch samples at tt.
 PROBE_INPUTS_DBM = tuple(float(level) for level in np.arange(-27.0, 0.5, 3.0))
-# The trim's 7.5 and 10 dBm points lie between -24 and -9 dBm at 25 C and 1.8 V at every corner.
-TRIM_PROBE_INPUTS_DBM = tuple(float(level) for level in np.arange(-24.0, -8.5, 3.0))
+# The trim's 7.5 and 10 dBm points took inputs of -20.3 to -14.8 dBm at 25 C and 1.8 V over the
+# 40 samples of the CI run of version 130ea8f, 3.7 dB above the -24 dBm level and 2.7 dB below
+# the -12 dBm level; the -9 dBm level drove the output to 15 dBm, where the steps are short.
+TRIM_PROBE_INPUTS_DBM = tuple(float(level) for level in np.arange(-24.0, -11.5, 3.0))
 PROBE_DWELL = 8e-9
 TRIM_TARGETS_DBM = (7.5, detector.TRIM_DBM)
 # The held peak follows a step with a time constant near 11 ns. The first point of a run also
@@ -26,11 +28,17 @@ TRIM_TARGETS_DBM = (7.5, detector.TRIM_DBM)
 # first point, one of 8 mismatch samples at tt still moved by 0.004 and then 0.005 dB a window.
 TRIM_DWELLS = (45e-9, 65e-9)
 CORNER_DWELLS = (120e-9, 60e-9, 60e-9, 60e-9, 60e-9)
-TIME_STEP = 10e-12
 # Trapezoidal integration for the carrier runs. Gear's damping at the 10 ps step read the
 # small-signal output 0.17 dB below Gear at 5 ps; the trapezoidal rule at 10 ps agrees with
 # Gear at 5 ps within 0.01 dB, at 12% less CPU (tt, mismatch sample 2).
 METHOD = "trap"
+# Largest step of the bench's runs. Against the trapezoidal rule at 5 ps, each point's error
+# moved by at most 0.015 dB at 14 ps and 0.012 dB at 10 ps (tt sample 6, ss_hot sample 1 and
+# ff_cold sample 1), and 14 ps takes 17 to 27% less CPU. The typical law keeps the 10 ps step.
+TIME_STEP = 14e-12
+LAW_TIME_STEP = 10e-12
+# KLU solves the same points with about 4% less CPU than SPARSE (ss_hot sample 1).
+SOLVER = "klu"
 TRIM_TEMP, TRIM_VDD = 25.0, 1.8
 PARENTS = ("ip/core.sp", "ip/telmar_drive.sp")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
@@ -93,7 +101,7 @@ def chain_deck(includes, root, runs, above=PARENTS):
     lines += [f".include {path}" for path in includes]
     lines += [f".include {Path(root) / parent}" for parent in above]
     lines.append(f"""
-.option method={METHOD}
+.option method={METHOD} {SOLVER}
 {BOND_WIRE}
 * stepped carrier from 50 ohm, DC-blocked in the IP
 {envelopes}
@@ -189,7 +197,7 @@ def simulate(folder, deck_text, name):
     return seconds
 
 
-def probe(folder, includes, root, conditions, levels=None):
+def probe(folder, includes, root, conditions, levels=None, time_step=TIME_STEP):
     """Output power against input at each (temp, vdd), from short steps.
 
     levels maps a condition to its own input levels; the others take PROBE_INPUTS_DBM.
@@ -200,7 +208,7 @@ def probe(folder, includes, root, conditions, levels=None):
     runs = []
     for index, (temp, vdd) in enumerate(conditions):
         inputs = levels.get((temp, vdd), PROBE_INPUTS_DBM)
-        runs.append(Run(f"probe{index}", temp, vdd, inputs, (PROBE_DWELL,) * len(inputs)))
+        runs.append(Run(f"probe{index}", temp, vdd, inputs, (PROBE_DWELL,) * len(inputs), time_step))
     simulate(folder, chain_deck(includes, root, runs, parents(Path(includes[1]).read_text(), root)), "probe")
     curves = {}
     for run, condition in zip(runs, conditions):

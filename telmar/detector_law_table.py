@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from telmar import detector
-from telmar.detector_bench import TIME_STEP, TRIM_TEMP, TRIM_VDD, Run, measure, probe
+from telmar.detector_bench import LAW_TIME_STEP, TRIM_TEMP, TRIM_VDD, Run, measure, probe
 from telmar.rawfile import RawFileError
 
 TARGETS_DBM = tuple(float(level) for level in np.arange(4.0, 16.5, 1.0))
@@ -58,9 +58,9 @@ def main(argv=None):
         includes = typical_setup(folder, root)
 
         # Probe the chain, then step through the law's points, rising
-        curves = probe(folder, includes, root, [(TRIM_TEMP, TRIM_VDD)])
+        curves = probe(folder, includes, root, [(TRIM_TEMP, TRIM_VDD)], time_step=LAW_TIME_STEP)
         inputs = detector.place_inputs(*curves[(TRIM_TEMP, TRIM_VDD)], TARGETS_DBM, "typical law")
-        run = Run("law", TRIM_TEMP, TRIM_VDD, tuple(inputs), DWELLS, TIME_STEP)
+        run = Run("law", TRIM_TEMP, TRIM_VDD, tuple(inputs), DWELLS, LAW_TIME_STEP)
         powers, readings = measure(folder, includes, root, [run], "detector_law")["law"]
         for level, power, reading in zip(inputs, powers[:, -1], readings[:, -1]):
             print(f"  input {level:+7.2f} dBm, output {power:6.2f} dBm, reading {reading:.4f} V")

@@ -244,7 +244,7 @@ def test_chain_deck_runs_each_step_sequence():
     assert "alter vsel_trim dc=1\nalter vsel_corner dc=0" in deck
     assert "alter vsel_trim dc=0\nalter vsel_corner dc=1" in deck
     assert "option temp=85\nalter vsup dc=1.62" in deck
-    assert "tran 1e-11 1.6e-07 0 1e-11\nwrite trim.raw" in deck
+    assert "tran 1.4e-11 1.6e-07 0 1.4e-11\nwrite trim.raw" in deck
 
 
 def test_bench_without_environment_fails(monkeypatch, capsys):

@@ -155,3 +155,21 @@ The fault gate_trap_capacitor_on_gate ties the gate trap's MIM to M2's gate. The
 
 ## Core sign-off: two drawn faults built at once
 The core sign-off builds its two drawn faults side by side, each with `make gds` in a copy of its own. In the CI of version d86125b the build of m2_source_vias_missing stopped with a missing file in the kit's PCell library (bondpad_code.py), and in the project's CI of the same version it was m2_replica_half_width_drawn; three earlier CI runs had built both. Cause: the kit's PCell loader writes each module that it preprocesses to one fixed name in the temporary folder and removes it once loaded, so one build removed the file that the other was loading, and the loader's message names the kit's source instead of the temporary file. Fix: tools/draw_core.py points the temporary folder at a fresh folder of its own while the kit's library loads. Four drawings started at once then all built, with byte-identical GDS.
+
+## Detector bench: CPU a sample
+After the CI run of version 130ea8f a detector sample still took more than the aim of 2 CPU minutes at every corner but tt (132 s on average at ss_hot, 150 s at most). The cost is about 1.7 ms a time point, three Newton iterations of the PSP devices each, and the bench's step capped nearly every point at 10 ps. The bench now steps at 14 ps at most, solves with KLU, and probes the trim's condition from -24 to -12 dBm of input. Runs on scratch copies of that CI run's sample decks (extracted core), with the trapezoidal rule at 5 ps as the reference:
+
+| Sample | 5 ps: errors at the five points (dB) | 10 ps: largest change (dB) | 14 ps: largest change (dB) |
+|---|---|---|---|
+| tt sample 6 | -0.025, -0.015, 0.000, +0.013, +0.017 | 0.008 | 0.015 |
+| ss_hot sample 1 | -0.199, -0.227, -0.208, -0.198, -0.184 | 0.007 | 0.010 |
+| ff_cold sample 1 | +0.116, +0.125, +0.122, +0.110, +0.096 | 0.012 | 0.006 |
+
+At 14 ps the same samples took 16 to 27% less CPU than at 10 ps, and KLU 4% less than SPARSE. The trim's probe loses its -9 dBm level, which drove the output to 15 dBm: the trim's inputs lay between -20.3 and -14.8 dBm in that CI run. The typical law keeps the 10 ps step. All 40 samples run eight at a time (`signoff sim signoff/telmar-drive.toml detector -j 8`, worktree run) took 82 s on average at tt, 103 at ss_hot, 96 at ss_hot_bcs, 98 at ss_cold and 98 at ff_cold, 121 s at most (ss_hot sample 2, which took 83 s when the machine ran 16 samples of two corners). Each sample's error moved by at most 0.009 dB against the CI run, and none needed a second placement.
+
+Tried and not kept:
+- **Looser tolerance.** reltol 1e-3 in the bench's decks cut the CPU by a further 14% at 14 ps and by 36% at 20 ps, and moved the errors by up to 0.022 and 0.036 dB against the 5 ps reference (tt sample 6 and ff_cold sample 1). At 16 ps, though, ngspice stopped with "Timestep too small" at ss_hot sample 1, so the project's reltol of 1e-4 stays.
+- **A 20 ps step** at reltol 1e-4 saved only 7% more than 14 ps, since more Newton iterations a point ate most of the gain in time points.
+- **A probe paused at each level.** ngspice in pipe mode, with `stop when`, `alter` of the envelope and `resume`, can end the probe one level after its output reaches 15 dBm. It can also hold the trim point straight after the trim's probe, in the same transient. Run eight at a time against the kept bench, this saved 12% at tt and ff_cold, where the gain leaves the top levels out, but nothing at ss_hot (99.7 against 96.9 s, and 93.1 against 94.2 s). The trim point then ended 107 ns after the carrier's start, and the errors at ss_hot moved by 0.015 dB, with 0.009 dB more settling still to come. It was not kept.
+- **Points stepped down from the probe's top**, to skip the chain's start at the first point. Down-steps settle more slowly than up-steps: at ss_hot sample 1 the 12.5 dBm point read 0.13 dB off its rising value, with 0.14 dB still to come after 60 ns.
+- **A corner probe ending as soon as it passed 15.3 dBm** placed the top point of tt sample 6 at 15.15 dBm, against 15.10 from the full probe. The settling check then stopped that sample: its error moved +0.0050 and then +0.0056 dB in consecutive windows, just above the 0.005 dB floor. The check stays as it is. It rests on three windows, and it sits near its floor at tt, where the trim is the run's own 10 dBm point and the two points' tails nearly cancel.
