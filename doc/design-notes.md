@@ -107,7 +107,7 @@ The knee row holds M2's gate at the lowest peak that the chain delivers at ss_ho
 With the fourth driver cell and the gate trap, the detector bench stopped with "Timestep too small" in 3 of 8 mismatch samples at tt and at two crossings (fast devices at 85 C with bcs passives, and at -40 C with wcs passives), always in the probe's last level, +9 dBm at the input. There M2's gate swung from -2.2 to 3.1 V and the ATEST leg, which couples 9.4 fF to M2's drain in the drawing, swung from 1.34 to 2.22 V, above VDD, so the parked ATEST switch conducted a few microamperes into the tester's source. That level is 11 dB beyond the chain's -2 dBm drive, and the probe now stops at +3 dBm, which still lies above 15 dBm of output at every corner. The ATEST leg's swing was seen only in that probe; it was not measured at the operating drive. The same runs took 280 to 490 CPU seconds a sample, because nearly every sample missed its points and ran a second time: the probe stepped at 20 ps and the bench at 10 ps, and Gear integration's damping read the small-signal output 0.35 dB lower at 20 ps than at 10 ps (and 10 ps 0.17 dB lower than 5 ps). The probe now takes the bench's step, the carrier runs use trapezoidal integration (at 10 ps within 0.01 dB of Gear at 5 ps, with 12% less CPU), the trim's probe covers only -24 to -9 dBm, and at tt the corner run's 10 dBm point is the trim. Reading against power is the same at every step to 0.01 dB, and the law regenerated with trapezoidal integration reads within 0.012 dB of the one before (make detector-law). In the full detector run (`signoff sim signoff/telmar-drive.toml detector -j 6`, 40 samples, build/run_det) a sample took 149 CPU seconds on average at tt and 177 to 200 at the other corners, 213 s at most, against 280 to 490 s before, which is still over the aim of 2 CPU minutes a sample. KLU did not shorten the run (144 against 148 s): the PSP devices' evaluation sets the cost, about 0.2 CPU seconds per simulated nanosecond of the chain, and the dwells are held by the detector's 0.1 dB settling budget.
 
 ## Detector settling set by the sink current
-The detector bench's dwells were set by the held peak, not by the gate feeds. With every point of ss_hot mismatch sample 1 held 240 ns, the error approached its final value with a time constant near 24 ns, and a run with the gate feeds cut from 59 to 15 kohm settled exactly as before (extracted core, scratch copies of the CI run's deck). The follower conducts only near the carrier's peaks, so it charges the 2 pF hold capacitor and, through the 115 ohm filter, the 10 pF on chip and the tester's 10 pF through an output resistance near 1 kohm at a 100 uA sink. Halving the on-chip filter capacitor gave 17 ns, but would leave less than the 20 pF that design review R7 asks for at the pin. Doubling the sink current gave 16 ns, tripling it 11 ns and quadrupling it about 10 ns, with the first point of a run then overshooting by 0.04 dB. The sinks are now three times as wide (300 uA each), so the hold capacitor droops by about 90 mV a period and the reading is about 30% lower (0.107 V against 0.151 V at 5 dBm on the typical law, regenerated). The dwells went from 60 and 100 ns to 45 and 65 ns for the trim and from 90 to 60 ns at the corner's later points. Over the 40 mismatch samples (`signoff sim signoff/telmar-drive.toml detector -j 5`, build/det_new) the error is at most 0.080 dB at tt and 0.276 dB in all (ss_hot_bcs), against 0.219 and 0.411 dB before, and the settling still expected is at most 0.079 dB (ss_hot), inside the 0.1 dB budget. The corner's first point was at first cut to 80 ns as well, and the runs below were made so. In the first CI run of that version, tt mismatch sample 6 stopped on the settling check at that point, which moved by +0.0038 and then +0.0051 dB in consecutive windows, because the chain's gate bias is still recovering from the carrier's start there; the other samples at tt extrapolated 0.03 to 0.036 dB still to come. The first point is held 120 ns again. A 20 ps step saved only 6% of the CPU time and read the small-signal output 0.2 dB low, so the carrier runs keep the 10 ps step.
+The detector bench's dwells were set by the held peak, not by the gate feeds. With every point of ss_hot mismatch sample 1 held 240 ns, the error approached its final value with a time constant near 24 ns, and a run with the gate feeds cut from 59 to 15 kohm settled exactly as before (extracted core, scratch copies of the CI run's deck). The follower conducts only near the carrier's peaks, so it charges the 2 pF hold capacitor and, through the 115 ohm filter, the 10 pF on chip and the tester's 10 pF through an output resistance near 1 kohm at a 100 uA sink. Halving the on-chip filter capacitor gave 17 ns, but would leave less than the 20 pF that design review R7 asks for at the pin. Doubling the sink current gave 16 ns, tripling it 11 ns and quadrupling it about 10 ns, with the first point of a run then overshooting by 0.04 dB. The sinks are now three times as wide (300 uA each), so the hold capacitor droops by about 90 mV a period and the reading is about 30% lower (0.107 V against 0.151 V at 5 dBm on the typical law, regenerated). The dwells went from 60 and 100 ns to 45 and 65 ns for the trim and from 90 to 60 ns at the corner's later points. Over the 40 mismatch samples (`signoff sim signoff/telmar-drive.toml detector -j 5`, build/det_new) the error is at most 0.080 dB at tt and 0.276 dB in all (ss_hot_bcs), against 0.219 and 0.411 dB before, and the settling still expected is at most 0.079 dB (ss_hot), inside the 0.1 dB budget. The corner's first point was at first cut to 80 ns as well, and the runs below were made so. In the first CI run of that version, tt mismatch sample 6 stopped on the settling check at that point, which moved by +0.0038 and then +0.0051 dB in consecutive windows, because the chain's gate bias is still recovering from the carrier's start there; the other samples at tt extrapolated 0.03 to 0.036 dB still to come. The first point is held 120 ns again. A 20 ps step saved only 6% of the CPU time and read the small-signal output 0.2 dB low, so the carrier runs kept the 10 ps step then; the entry on the detector bench's CPU a sample below takes them to 14 ps.
 
 ## IMD3 at trim code 100
 The model put two-tone IMD3, each tone 6 dB below OP1dB, at -27.0 dBc at tt and -27.9 dBc at ss_hot with trim code 100, over the specification's -28 dBc. At that level the envelope's peaks reach OP1dB, and M2 at 21 mA of quiescent current compresses too abruptly there. A higher code widens M2's conduction angle. At tt the model gave -28.0 dBc at code 101, -29.4 dBc at code 110 and -30.5 dBc at code 111, but code 111 would idle over the 45 mA quiescent limit. The nominal code is now 110 (TRIM2 and TRIM1 high), where M2 idles near 27 mA and the chain near 42 mA. These trial figures come from the model's first version on scratch copies; the model as committed gives -26.97 dBc at code 100 and -29.43 dBc at code 110 at tt. At code 110 IMD3 is -29.4 to -30.7 dBc over the five corners (model bench, build/model110), the quiescent current 42.2 mA at tt and at most 43.1 mA over 16 mismatch samples, the worst output power 15.66 dBm (ss_hot_bcs), the worst PAE 34.3% (ss_hot) and the worst HD2 -36.6 dBc (ff_cold, against -38.9 dBc at code 100), all at 1.62 V (power bench), and the ATEST ratio -0.9 to +7.8% over 40 mismatch samples. The core row keeps code 100, at which its limits were set.
