@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -28,6 +29,10 @@ TRIM_TARGETS_DBM = (7.5, detector.TRIM_DBM)
 # first point, one of 8 mismatch samples at tt still moved by 0.004 and then 0.005 dB a window.
 TRIM_DWELLS = (45e-9, 65e-9)
 CORNER_DWELLS = (120e-9, 60e-9, 60e-9, 60e-9, 60e-9)
+# The bench runs in one ngspice process in pipe mode and pauses the probe at the end of each
+# level: the probe stops one level after its output first reaches the run's highest target, so
+# that target lies between two probe levels as before, and the top levels, the costliest to
+# simulate, are left out where the gain allows.
 # Trapezoidal integration for the carrier runs. Gear's damping at the 10 ps step read the
 # small-signal output 0.17 dB below Gear at 5 ps; the trapezoidal rule at 10 ps agrees with
 # Gear at 5 ps within 0.01 dB, at 12% less CPU (tt, mismatch sample 2).
@@ -94,6 +99,15 @@ write {run.name}.raw v(rfout) v(det) v(dref)
 def chain_deck(includes, root, runs, above=PARENTS):
     """Whole chain from a stepped 50 ohm source, one transient for each run."""
     names = [run.name for run in runs]
+    lines = [chain_circuit(includes, root, runs, above), ".control", "save v(rfout) v(det) v(dref)"]
+    lines += [run_block(run, names) for run in runs]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def chain_circuit(includes, root, runs, above=PARENTS):
+    """The chain's circuit with each run's envelope and selector, without a control block."""
+    names = [run.name for run in runs]
     envelopes = "\n".join(f"Venv_{run.name} env_{run.name} 0 pwl({pwl(detector.envelope_points(run.inputs, run.dwells))})\n"
                           f"Vsel_{run.name} sel_{run.name} 0 0" for run in runs)
     drive = " + ".join(f"v(sel_{name})*v(env_{name})" for name in names)
@@ -119,11 +133,7 @@ Vat atest 0 {{vdd-0.2}}
 
 Rl rfout 0 50
 Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 test det dref atest telmar_drive
-
-.control
-save v(rfout) v(det) v(dref)""")
-    lines += [run_block(run, names) for run in runs]
-    lines += [".endc", ".end"]
+""")
     return "\n".join(lines) + "\n"
 
 
@@ -224,11 +234,15 @@ def measure(folder, includes, root, runs, deck):
     return {run.name: detector.step_points(load(folder / f"{run.name}.raw", "tran"), run.dwells) for run in runs}
 
 
-def place_and_measure(folder, includes, root, plan, curves):
-    """Place each run's inputs from the probe, simulate, and retry once for a missed point."""
+def place_and_measure(folder, includes, root, plan, curves, steps=None):
+    """Place each run's inputs from the probe, simulate, and retry once for a missed point.
+
+    steps(runs, name) simulates the runs and returns their points; by default each set of runs is a deck.
+    """
+    steps = steps or (lambda runs, name: measure(folder, includes, root, runs, name))
     runs = [Run(name, temp, vdd, tuple(detector.place_inputs(*curves[(temp, vdd)], targets, name)), dwells)
             for name, temp, vdd, targets, dwells in plan]
-    results = measure(folder, includes, root, runs, "detector_bench")
+    results = steps(runs, "detector_bench")
     missed = {run.name: detector.placement_misses(results[run.name][0][:, -1], targets)
               for run, (_, _, _, targets, _) in zip(runs, plan)}
     if not any(missed.values()):
@@ -240,7 +254,7 @@ def place_and_measure(folder, includes, root, plan, curves):
                 tuple(detector.correct_inputs(run.inputs, results[run.name][0][:, -1], targets,
                                               *curves[(run.temp, run.vdd)])), run.dwells)
             for run, (_, _, _, targets, _) in zip(runs, plan)]
-    results = measure(folder, includes, root, runs, "detector_bench_retry")
+    results = steps(runs, "detector_bench_retry")
     for run, (_, _, _, targets, _) in zip(runs, plan):
         powers = results[run.name][0][:, -1]
         missed = detector.placement_misses(powers, targets)
@@ -249,6 +263,127 @@ def place_and_measure(folder, includes, root, plan, curves):
             raise detector.DetectorError(f"{run.name} run: point {index + 1} reached {powers[index]:.2f} dBm "
                                          f"for a target of {targets[index]:g} dBm after one correction")
     return runs, results
+
+
+class Session:
+    """ngspice in pipe mode on one circuit, so that the bench can pause a transient and change its drive."""
+
+    def __init__(self, folder, name, circuit):
+        self.folder, self.name, self.count = folder, name, 0
+        deck = folder / f"{name}.sp"
+        deck.write_text(circuit + ".end\n")
+        self.log_path = folder / f"{name}.log"
+        print(f"running ngspice on {deck}", flush=True)
+        self.before = os.times()
+        with self.log_path.open("w") as log:
+            self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE, stdout=log,
+                                            stderr=subprocess.STDOUT, text=True)
+        self.send(f"set noaskquit\nsource {deck.name}\nsave v(rfout) v(det) v(dref)")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *failure):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+    def send(self, commands):
+        """Give ngspice these commands and wait until it has carried them out."""
+        self.count += 1
+        marker = self.folder / f".{self.name}_done_{self.count}"
+        marker.unlink(missing_ok=True)
+        try:
+            self.process.stdin.write(f"{commands}\nshell touch {marker.name}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        while not marker.exists():
+            if self.process.poll() is not None:
+                raise detector.DetectorError(f"ngspice stopped with code {self.process.returncode} "
+                                             f"before it had run its commands, see {self.log_path}")
+            time.sleep(0.01)
+        marker.unlink()
+
+    def close(self):
+        """Quit ngspice, check its log, and return its CPU seconds."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        code = self.process.wait()
+        after = os.times()
+        seconds = (after.children_user + after.children_system) - (self.before.children_user +
+                                                                    self.before.children_system)
+        print(f"ngspice finished with code {code}, {seconds:.1f} CPU seconds", flush=True)
+        text = self.log_path.read_text()
+        failure = FAILURE.search(text)
+        if code != 0 or failure:
+            reason = failure.group(0).strip() if failure else f"exit code {code}"
+            raise detector.DetectorError(f"ngspice failed ({reason}), see {self.log_path}")
+        return seconds
+
+
+def alter_envelope(run):
+    values = " ".join(f"{when:.9g} {volts:.6g}" for when, volts in detector.envelope_points(run.inputs, run.dwells))
+    return f"alter @venv_{run.name}[pwl] = [ {values} ]"
+
+
+def conditions(run, names):
+    """Temperature, supply and selector commands of run, without its transient."""
+    return "\n".join(line for line in run_block(run, names).splitlines()
+                     if line and not line.startswith(("tran ", "write ", "*"))) + "\n"
+
+
+def record(session, raw, end):
+    """The transient written to raw, once it is known to reach end."""
+    plot = load(session.folder / raw, "tran")
+    reached = float(plot.scale.real[-1])
+    if reached < end * (1 - 1e-9):
+        raise detector.DetectorError(f"the transient stopped at {reached * 1e9:.2f} ns, before "
+                                     f"{end * 1e9:.2f} ns; see {session.log_path}")
+    return plot
+
+
+def save(raw):
+    return f"write {raw} v(rfout) v(det) v(dref)"
+
+
+def probe_enough(outputs, top):
+    """The probe stops one level after its output first reaches top, so that top lies between two levels."""
+    return len(outputs) >= 2 and outputs[-2] >= top
+
+
+def climb(session, run, names, top):
+    """Probe run's levels, pausing at the end of each, until probe_enough holds.
+
+    Returns the levels probed and their output powers. After an earlier transient, ngspice warns
+    that the first level's breakpoint lies in the past, since it compares it with the earlier
+    transient's time; the stop condition itself still holds, and the probe pauses there.
+    """
+    raw = f"{run.name}_probe.raw"
+    ends = detector.step_ends(run.dwells)
+    session.send(f"{conditions(run, names)}delete all\n{alter_envelope(run)}\nstop when time > {ends[0]:.9g}\n"
+                 f"tran {run.time_step:.6g} {run.stop:.9g} 0 {run.time_step:.6g}\n{save(raw)}")
+    for count in range(1, len(run.inputs) + 1):
+        outputs = detector.probe_powers(record(session, raw, ends[count - 1]), run.dwells[:count])
+        if count == len(run.inputs) or probe_enough(outputs, top):
+            break
+        session.send(f"delete all\nstop when time > {ends[count]:.9g}\nresume\n{save(raw)}")
+    print(f"  probe at {run.temp:g} C, {run.vdd:g} V: " +
+          ", ".join(f"{level:+.0f}>{power:.1f}" for level, power in zip(run.inputs, outputs)) + " dBm")
+    return np.array(run.inputs[:count]), outputs
+
+
+def session_steps(session, names, runs):
+    """Each run in a transient of its own in the session, from the chain's start."""
+    results = {}
+    for run in runs:
+        session.send(f"{conditions(run, names)}delete all\n{alter_envelope(run)}\n"
+                     f"tran {run.time_step:.6g} {run.stop:.9g} 0 {run.time_step:.6g}\n{save(run.name + '.raw')}")
+        results[run.name] = detector.step_points(record(session, run.name + ".raw", run.stop), run.dwells)
+    return results
 
 
 def report(law, runs, results):
@@ -281,10 +416,10 @@ def write_points(path, results, errors, changes):
     path.write_text("\n".join(lines) + "\n")
 
 
-def held_longer(folder, includes, root, law, coefficient, run, errors, extra):
+def held_longer(session, names, law, coefficient, run, errors, extra):
     """Repeat the corner run with every point held longer, and return each point's change in dB."""
-    longer = Run("held", run.temp, run.vdd, run.inputs, tuple(dwell + extra for dwell in run.dwells))
-    powers, readings = measure(folder, includes, root, [longer], "detector_held")["held"]
+    longer = Run(run.name, run.temp, run.vdd, run.inputs, tuple(dwell + extra for dwell in run.dwells))
+    powers, readings = session_steps(session, names, [longer])[run.name]
     held_errors = detector.point_errors(law, coefficient, powers[:, -1], readings[:, -1])
     changes = held_errors - errors
     for power, change in zip(powers[:, -1], changes):
@@ -322,22 +457,31 @@ def main(argv=None):
         # Where the corner is the trim's own condition (tt), its 10 dBm point is the trim.
         trim, reading = (TRIM_TEMP, TRIM_VDD), (temp, vdd)
         plan = [("corner", temp, vdd, detector.TARGETS_DBM, CORNER_DWELLS)]
-        if reading == trim:
-            curves = probe(folder, includes, root, [reading])
-        else:
-            curves = probe(folder, includes, root, [trim, reading], {trim: TRIM_PROBE_INPUTS_DBM})
+        levels = {reading: PROBE_INPUTS_DBM}
+        if reading != trim:
             plan.insert(0, ("trim", TRIM_TEMP, TRIM_VDD, TRIM_TARGETS_DBM, TRIM_DWELLS))
-        runs, results = place_and_measure(folder, includes, root, plan, curves)
-        if reading == trim:
-            last = detector.TARGETS_DBM.index(detector.TRIM_DBM) + 1
-            results["trim"] = tuple(values[:last] for values in results["corner"])
-        coefficient, errors, changes = report(law, runs, results)
-        write_points(folder / "points.csv", results, errors, changes)
-        error_db, settle_db = detector.worst(errors), detector.worst(changes)
-        if arguments.longer > 0:
-            corner_run = next(run for run in runs if run.name == "corner")
-            held = held_longer(folder, includes, root, law, coefficient, corner_run, errors, arguments.longer)
-            print(f"settle_direct_db = {detector.worst(held):.4f}")
+            levels[trim] = TRIM_PROBE_INPUTS_DBM
+        names = [name for name, *_ in plan]
+        placeholders = [Run(name, temp, vdd, (-99.0,), (PROBE_DWELL,)) for name in names]
+        circuit = chain_circuit(includes, root, placeholders, parents(Path(includes[1]).read_text(), root))
+        with Session(folder, "detector_bench", circuit) as session:
+            curves = {}
+            for name, run_temp, run_vdd, targets, _ in plan:
+                inputs = levels[(run_temp, run_vdd)]
+                probe_run = Run(name, run_temp, run_vdd, inputs, (PROBE_DWELL,) * len(inputs))
+                curves[(run_temp, run_vdd)] = climb(session, probe_run, names, max(targets))
+            runs, results = place_and_measure(folder, includes, root, plan, curves,
+                                              lambda runs, _: session_steps(session, names, runs))
+            if reading == trim:
+                last = detector.TARGETS_DBM.index(detector.TRIM_DBM) + 1
+                results["trim"] = tuple(values[:last] for values in results["corner"])
+            coefficient, errors, changes = report(law, runs, results)
+            write_points(folder / "points.csv", results, errors, changes)
+            error_db, settle_db = detector.worst(errors), detector.worst(changes)
+            if arguments.longer > 0:
+                held = held_longer(session, names, law, coefficient, runs[-1], errors, arguments.longer)
+                print(f"settle_direct_db = {detector.worst(held):.4f}")
+            session.close()
     except (detector.DetectorError, RawFileError, OSError) as error:
         print(f"detector bench failed: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,7 @@
 # Detector measurement tests
 
 import math
+import shutil
 
 import numpy as np
 import pytest
@@ -252,3 +253,76 @@ def test_bench_without_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert detector_bench.main([]) == 2
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# Pipe-mode session and the probe that it pauses
+
+SESSION_CIRCUIT = """session test
+Venv_r env_r 0 pwl(0 0 1n 1 20n 1)
+Bsrc src 0 v = v(env_r)*sin(2*pi*1e9*time)
+Rs src rfout 50
+Rl rfout 0 50
+Rdet det 0 1k
+Rdref dref 0 1k
+"""
+
+
+def peak(plot, start, stop):
+    time = plot.scale.real
+    inside = (time >= start) & (time <= stop)
+    return float(np.max(np.abs(plot["v(rfout)"][inside])))
+
+
+def test_session_pauses_alters_the_envelope_and_resumes(tmp_path):
+    # Fail rather than skip, so a machine without ngspice never passes
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    one_volt = 10 * math.log10(2.5)
+    run = detector_bench.Run("r", 27.0, 1.8, (one_volt, one_volt + 20 * math.log10(2)), (20e-9, 40e-9))
+    with detector_bench.Session(tmp_path, "bench", SESSION_CIRCUIT) as session:
+        session.send("stop when time > 20n\ntran 10p 60n 0 10p\n" + detector_bench.save("part.raw"))
+        part = detector_bench.record(session, "part.raw", 20e-9)
+        assert part.scale.real[-1] < 20.1e-9
+        session.send(f"delete all\n{detector_bench.alter_envelope(run)}\nresume\n" + detector_bench.save("full.raw"))
+        full = detector_bench.record(session, "full.raw", 60e-9)
+        assert session.close() >= 0
+    assert peak(full, 10e-9, 20e-9) == pytest.approx(0.5, rel=1e-3)
+    assert peak(full, 40e-9, 60e-9) == pytest.approx(1.0, rel=1e-3)
+    with pytest.raises(detector.DetectorError):
+        detector_bench.record(session, "part.raw", 60e-9)
+
+
+def test_session_fails_when_ngspice_stops(tmp_path):
+    with detector_bench.Session(tmp_path, "bench", SESSION_CIRCUIT) as session:
+        with pytest.raises(detector.DetectorError, match="ngspice stopped"):
+            session.send("quit")
+
+
+def test_session_fails_on_a_netlist_error(tmp_path):
+    circuit = SESSION_CIRCUIT + "X1 rfout 0 nosuchcell\n"
+    with detector_bench.Session(tmp_path, "bench", circuit) as session:
+        session.send("tran 10p 1n\n" + detector_bench.save("x.raw"))
+        with pytest.raises(detector.DetectorError, match="ngspice failed"):
+            session.close()
+
+
+def test_probe_stops_one_level_past_the_top():
+    assert not detector_bench.probe_enough([14.0], 15.0)
+    assert not detector_bench.probe_enough([14.0, 15.5], 15.0)
+    assert detector_bench.probe_enough([14.0, 15.5, 16.2], 15.0)
+    assert detector_bench.probe_enough([13.0, 15.0, 15.9], 15.0)
+    assert not detector_bench.probe_enough([13.0, 14.9, 15.9], 15.0)
+
+
+def test_conditions_leave_out_the_transient():
+    run = detector_bench.Run("corner", 85.0, 1.62, (-12.0,), (120e-9,))
+    text = detector_bench.conditions(run, ["trim", "corner"])
+    assert "option temp=85\nalter vsup dc=1.62" in text
+    assert "alter vsel_trim dc=0\nalter vsel_corner dc=1" in text
+    assert "tran" not in text and "write" not in text
+
+
+def test_altered_envelope_is_the_decks_own():
+    run = detector_bench.Run("trim", 25.0, 1.8, (-20.0, -17.5), (45e-9, 65e-9))
+    values = detector_bench.alter_envelope(run).split("[")[2].split("]")[0].split()
+    points = detector.envelope_points(run.inputs, run.dwells)
+    assert np.allclose([float(value) for value in values], np.ravel(points), rtol=1e-6)

@@ -165,11 +165,13 @@ After the CI run of version 130ea8f a detector sample still took more than the a
 | ss_hot sample 1 | -0.199, -0.227, -0.208, -0.198, -0.184 | 0.007 | 0.010 |
 | ff_cold sample 1 | +0.116, +0.125, +0.122, +0.110, +0.096 | 0.012 | 0.006 |
 
-At 14 ps the same samples took 16 to 27% less CPU than at 10 ps, and KLU 4% less than SPARSE. The trim's probe loses its -9 dBm level, which drove the output to 15 dBm: the trim's inputs lay between -20.3 and -14.8 dBm in that CI run. The typical law keeps the 10 ps step. All 40 samples run eight at a time (`signoff sim signoff/telmar-drive.toml detector -j 8`, worktree run) took 82 s on average at tt, 103 at ss_hot, 96 at ss_hot_bcs, 98 at ss_cold and 98 at ff_cold, 121 s at most (ss_hot sample 2, which took 83 s when the machine ran 16 samples of two corners). Each sample's error moved by at most 0.009 dB against the CI run, and none needed a second placement.
+At 14 ps the same samples took 16 to 27% less CPU than at 10 ps, and KLU 4% less than SPARSE. The trim's probe loses its -9 dBm level, which drove the output to 15 dBm: the trim's inputs lay between -20.3 and -14.8 dBm in that CI run. The typical law keeps the 10 ps step. With these three changes the clean-clone CI run of version 58ef8b5 passed in 1277 s (exit 0, SIGNOFF OPEN with only the knee row open), and a detector sample took 75 CPU seconds on average at tt, 90 at ss_hot, 98 at ss_hot_bcs, 98 at ss_cold and 103 at ff_cold, 115 s at most (ff_cold sample 3), with no second placement. Before that run, all 40 samples run eight at a time (`signoff sim signoff/telmar-drive.toml detector -j 8`, worktree run) took 82 s on average at tt, 103 at ss_hot, 96 at ss_hot_bcs, 98 at ss_cold and 98 at ff_cold, 121 s at most (ss_hot sample 2, which took 83 s when the machine ran 16 samples of two corners). Each sample's error moved by at most 0.009 dB against the CI run of version 130ea8f, and none needed a second placement.
+
+The bench now also runs in one ngspice process in pipe mode, and pauses the probe at the end of each level (`stop when`, then `resume`): the probe stops one level after its output first reaches the run's highest target, so that target still lies between two probe levels and the placement is the same, and the costliest top levels are left out where the gain allows. The points then take their inputs through `alter` of the envelope, each run in a transient of its own from the chain's start as before. At ff_cold the probe ends at -9 dBm instead of 0 dBm, and at tt at -6 dBm; at ss_hot and ss_hot_bcs it still needs every level. Every error moved by at most 0.0008 dB against the CI run of version 58ef8b5. Run eight at a time (`signoff sim signoff/telmar-drive.toml detector -j 8`, run of this change before its commit), a sample took 63 CPU seconds on average at tt, 112 at ss_hot, 108 at ss_hot_bcs, 87 at ss_cold and 74 at ff_cold, 124 s at most (ss_hot sample 6), and 3547 CPU seconds in all against 3813 before. The same ss_hot sample 6 took 77 CPU seconds with nothing else running: the CPU time of a sample grows by up to 1.6 times when eight simulations share the machine's 8 MiB cache, and in that run the slow corners' samples ran together. So the aim of 2 CPU minutes a sample holds only with the margin that the machine's load leaves.
 
 Tried and not kept:
 - **Looser tolerance.** reltol 1e-3 in the bench's decks cut the CPU by a further 14% at 14 ps and by 36% at 20 ps, and moved the errors by up to 0.022 and 0.036 dB against the 5 ps reference (tt sample 6 and ff_cold sample 1). At 16 ps, though, ngspice stopped with "Timestep too small" at ss_hot sample 1, so the project's reltol of 1e-4 stays.
 - **A 20 ps step** at reltol 1e-4 saved only 7% more than 14 ps, since more Newton iterations a point ate most of the gain in time points.
-- **A probe paused at each level.** ngspice in pipe mode, with `stop when`, `alter` of the envelope and `resume`, can end the probe one level after its output reaches 15 dBm. It can also hold the trim point straight after the trim's probe, in the same transient. Run eight at a time against the kept bench, this saved 12% at tt and ff_cold, where the gain leaves the top levels out, but nothing at ss_hot (99.7 against 96.9 s, and 93.1 against 94.2 s). The trim point then ended 107 ns after the carrier's start, and the errors at ss_hot moved by 0.015 dB, with 0.009 dB more settling still to come. It was not kept.
+- **The trim point held straight after the trim's probe**, in the same transient, from the probe's own slope, so that it ended 107 ns after the carrier's start. Run eight at a time beside the kept bench, it saved nothing at ss_hot (99.7 against 96.9 s, and 93.1 against 94.2 s), and the errors at ss_hot moved by 0.015 dB, with 0.009 dB more settling still to come. The trim keeps its own run from the chain's start.
 - **Points stepped down from the probe's top**, to skip the chain's start at the first point. Down-steps settle more slowly than up-steps: at ss_hot sample 1 the 12.5 dBm point read 0.13 dB off its rising value, with 0.14 dB still to come after 60 ns.
 - **A corner probe ending as soon as it passed 15.3 dBm** placed the top point of tt sample 6 at 15.15 dBm, against 15.10 from the full probe. The settling check then stopped that sample: its error moved +0.0050 and then +0.0056 dB in consecutive windows, just above the 0.005 dB floor. The check stays as it is. It rests on three windows, and it sits near its floor at tt, where the trim is the run's own 10 dBm point and the two points' tails nearly cancel.
