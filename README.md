@@ -11,7 +11,7 @@ telmar-drive is a two-stage class AB transmit driver amplifier for the DCS1800 u
 
 ## Results
 
-The output stage, bias generator and detector are drawn as one core (tools/draw_core.py), and every chain bench simulates that core as Magic extracted it, with each PCell's fingers regrouped into one device (tools/merge_fingers.py). The networks, driver, test mux, supply network, coils and pads are simulated from their schematics. The figures below come from the CI run of version 130ea8f, the version that these documents describe (`make test`, which runs `signoff run signoff/telmar-drive.toml` with every row's own corners, supplies and mismatch samples; logs in build/signoff/telmar-drive). The worst column is the worst of tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold. Power and PAE are the lower of 1710 and 1785 MHz. The full `signoff run` in CI judges every row at every corner, and signoff/pending lists what is not met.
+The output stage, bias generator and detector are drawn as one core (tools/draw_core.py), and every chain bench simulates that core as Magic extracted it, with each PCell's fingers regrouped into one device (tools/merge_fingers.py). The networks, driver, test mux, supply network, coils and pads are simulated from their schematics. The figures below come from the CI run of version b10d5c4, the version that these documents describe (`make test`, which runs `signoff run signoff/telmar-drive.toml` with every row's own corners, supplies and mismatch samples; logs in build/signoff/telmar-drive). The worst column is the worst of tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold. Power and PAE are the lower of 1710 and 1785 MHz. The full `signoff run` in CI judges every row at every corner, and signoff/pending lists what is not met.
 
 | Figure | Limit | tt | Worst | Worst at | Bench and figure's supply | Netlist |
 |---|---|---|---|---|---|---|
