@@ -48,7 +48,7 @@ Findings that are open are listed in ``signoff/pending`` and printed by CI.
      - serious
      - At tt an RC filter of 10 kohm and 2 pF sees about 120 ns with the tester's 10 pF, so a 100 ns point keeps 43% of its step and the trim is read 1 dB off.
      - RC filter of 115 ohm into 10 pF on chip plus the 10 pF pin, points taken rising, trim point not the first after RF turns on. The follower sinks draw 300 uA, so the held peak follows a step with a time constant near 11 ns.
-     - ``detector`` bench prints ``settle_db``, the change still expected at each point, extrapolated from the last three windows of that point. The direct comparison with a run 1 us longer was run once on the first chain, at ff_cold for two points (0.003 and 0.012 dB). On the extracted core of this version, with the tripled detector sinks and the shorter dwells, it was run at tt and ss_hot without mismatch, outside CI (``signoff sim build/crossings.toml detector_held --corner tt --samples 0``, 1527 CPU s, and the same at ``--corner ss_hot``, 1526 CPU s). Holding every point 1 us longer moved the five points at tt by -0.059, -0.019, -0.008, +0.001 and +0.005 dB, against -0.036 dB extrapolated at the first point, and at ss_hot by -0.053, +0.004, +0.017, +0.026 and +0.033 dB, against +0.073 dB extrapolated at the last, all inside the 0.1 dB settling budget. With mismatch the extrapolation reaches 0.075 dB (ss_hot, 40 samples, CI run of version b10d5c4, whose bench steps at 14 ps).
+     - ``detector`` bench prints ``settle_db``, the change still expected at each point, extrapolated from the last three windows of that point. The direct comparison with a run 1 us longer was run once on the first chain, at ff_cold for two points (0.003 and 0.012 dB). On the extracted core of this version, with the tripled detector sinks and the shorter dwells, it was run at tt and ss_hot without mismatch, outside CI, when the bench still stepped at 10 ps (``signoff sim build/crossings.toml detector_held --corner tt --samples 0``, 1527 CPU s, and the same at ``--corner ss_hot``, 1526 CPU s). Holding every point 1 us longer moved the five points at tt by -0.059, -0.019, -0.008, +0.001 and +0.005 dB, against -0.036 dB extrapolated at the first point, and at ss_hot by -0.053, +0.004, +0.017, +0.026 and +0.033 dB, against +0.073 dB extrapolated at the last, all inside the 0.1 dB settling budget. With mismatch the extrapolation reaches 0.075 dB (ss_hot, 40 samples, CI run of version b10d5c4, whose bench steps at 14 ps).
    * - R8
      - serious, reported
      - At ff_cold and 1.98 V the drain peaks near 3.7 V while the gate is near -0.8 V, so VGD exceeds the model's 3.0 V limit and the 3.3 V rating.
