@@ -194,6 +194,7 @@ Table: rows and items not met or not built, from the pending list, with each row
 |---|---|---|
 | telmar-drive:spec:knee | 0.340102 V (at most 0.25) at ss_hot | 0.340 V at ss_hot with the gate held at 1.83 V, the lowest gate peak that the chain delivers at ss_hot and ss_hot_bcs (finding F3); three attempts: five driver cells gave a 2.2 V gate peak and 0.228 V but HD2 of -26.9 dBc at ff_cold and 1.62 V; four cells with the gate's 2f0 trap give 1.84 V and 0.340 V with HD2 met; five cells with the trap give 2.03 V and 0.266 V with HD2 at -35.0 dBc; the row needs a 2.1 V peak, which overdrives M2 at ff_cold, so a wider M2 (about 2 mm) is the remaining cure |
 | device_stress | project item | M2's drain peak reaches 5.07 V and its gate-to-drain peak 5.06 V at ff_cold and 1.98 V (power bench, extracted core, trim code 110), and 4.95 V and 4.82 V with fast devices at -40 C, 1.98 V and wcs passives, over the model's 3.0 V limits and the 3.3 V rating and within 0.23 V of the 5.3 V minimum BVDSS; M1's drain reaches 3.01 V and its gate-to-drain 2.14 V at ff_cold and 1.98 V; the datasheet states it, and the self-biased cascode of later work is the cure |
+| detector_cpu_time | project item | a detector bench sample exceeds the aim of 2 CPU minutes under CI's load at the slow corners: 129 s at most (ss_hot_bcs sample 5) and 124 s at ss_hot, 116 s on average at both, against 87 to 103 s at tt, ss_cold and ff_cold (CI run of version 0cd339e, 1444 s in all); the same bench ran within the aim in the CI runs of versions 58ef8b5 and b10d5c4 (115 and 119 s at most), and a sample at ss_hot takes 77 CPU seconds with nothing else running, so the miss is the growth of CPU time when eight simulations share the machine's cache; the detector's settling, about 14 ns at ss_hot, sets every dwell and is the remaining lever |
 <!-- end -->
 
 ## Regenerating this datasheet

@@ -176,4 +176,4 @@ Tried and not kept:
 - **Points stepped down from the probe's top**, to skip the chain's start at the first point. Down-steps settle more slowly than up-steps: at ss_hot sample 1 the 12.5 dBm point read 0.13 dB off its rising value, with 0.14 dB still to come after 60 ns.
 - **A corner probe ending as soon as it passed 15.3 dBm** placed the top point of tt sample 6 at 15.15 dBm, against 15.10 from the full probe. The settling check then stopped that sample: its error moved +0.0050 and then +0.0056 dB in consecutive windows, just above the 0.005 dB floor. The check stays as it is. It rests on three windows, and it sits near its floor at tt, where the trim is the run's own 10 dBm point and the two points' tails nearly cancel.
 
-The clean-clone CI run of version b10d5c4, with the probe that pauses, passed in 1342 s (exit 0, SIGNOFF OPEN with only the knee row open, both faults of each configuration caught). A detector sample took 72 CPU seconds on average at tt, 110 at ss_hot, 108 at ss_hot_bcs, 100 at ss_cold and 96 at ff_cold, 119 s at most (ss_hot_bcs sample 1), 3889 CPU seconds in all, with no second placement. The aim of 2 CPU minutes a sample is met in both CI runs of this work, by 5 s and 1 s at the slowest sample, and not by the 124 s of the local run above. The margin left is the machine's load, not the bench's: with nothing else running, a sample at ss_hot takes about 77 CPU seconds. Further cuts would come from the detector's settling, about a 14 ns time constant at ss_hot, which sets every dwell.
+The clean-clone CI run of version b10d5c4, with the probe that pauses, passed in 1342 s (exit 0, SIGNOFF OPEN with only the knee row open, both faults of each configuration caught). A detector sample took 72 CPU seconds on average at tt, 110 at ss_hot, 108 at ss_hot_bcs, 100 at ss_cold and 96 at ff_cold, 119 s at most (ss_hot_bcs sample 1), 3889 CPU seconds in all, with no second placement. The aim of 2 CPU minutes a sample was met in these two CI runs, by 5 s and 1 s at the slowest sample, but not in the local run above (124 s), nor in the clean-clone CI run of version 0cd339e, which changed only documents: it passed in 1444 s, and a detector sample took 87 CPU seconds on average at tt, 116 at ss_hot, 117 at ss_hot_bcs, 103 at ss_cold and 97 at ff_cold, 129 s at most (ss_hot_bcs sample 5). The aim therefore stays open in signoff/pending (detector_cpu_time). The margin left is the machine's load, not the bench's: with nothing else running, a sample at ss_hot takes about 77 CPU seconds. Further cuts would come from the detector's settling, about a 14 ns time constant at ss_hot, which sets every dwell.
