@@ -39,7 +39,7 @@ CORNER_DWELLS = (120e-9, 60e-9, 60e-9, 60e-9, 60e-9)
 METHOD = "trap"
 # Largest step of the bench's runs. Against the trapezoidal rule at 5 ps, each point's error
 # moved by at most 0.015 dB at 14 ps and 0.012 dB at 10 ps (tt sample 6, ss_hot sample 1 and
-# ff_cold sample 1), and 14 ps takes 17 to 27% less CPU. The typical law keeps the 10 ps step.
+# ff_cold sample 1), and 14 ps takes 16 to 27% less CPU. The typical law keeps the 10 ps step.
 TIME_STEP = 14e-12
 LAW_TIME_STEP = 10e-12
 # KLU solves the same points with about 4% less CPU than SPARSE (ss_hot sample 1).
@@ -82,16 +82,21 @@ def pwl(points):
     return " ".join(f"{when:.6g} {volts:.6g}" for when, volts in points)
 
 
-def run_block(run, names):
+def conditions(run, names):
+    """Temperature, supply and selector commands of run, without its transient."""
     selects = "\n".join(f"alter vsel_{name} dc={1 if name == run.name else 0}" for name in names)
-    return f"""
-* {run.name} at {run.temp:g} C and {run.vdd:g} V
-option temp={run.temp:g}
+    return f"""option temp={run.temp:g}
 alter vsup dc={run.vdd:g}
 alter vt2 dc={run.vdd:g}
 alter vat dc={run.vdd - 0.2:g}
 {selects}
-tran {run.time_step:.6g} {run.stop:.6g} 0 {run.time_step:.6g}
+"""
+
+
+def run_block(run, names):
+    return f"""
+* {run.name} at {run.temp:g} C and {run.vdd:g} V
+{conditions(run, names)}tran {run.time_step:.6g} {run.stop:.6g} 0 {run.time_step:.6g}
 write {run.name}.raw v(rfout) v(det) v(dref)
 """
 
@@ -197,12 +202,17 @@ def simulate(folder, deck_text, name):
     before = os.times()
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
+    return judged(result.returncode, result.stdout + result.stderr, log, before)
+
+
+def judged(code, output, log, before):
+    """CPU seconds of an ngspice run that ended with code, once its output shows no failure."""
     after = os.times()
     seconds = (after.children_user + after.children_system) - (before.children_user + before.children_system)
-    print(f"ngspice finished with code {result.returncode}, {seconds:.1f} CPU seconds", flush=True)
-    failure = FAILURE.search(result.stdout + result.stderr)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit code {result.returncode}"
+    print(f"ngspice finished with code {code}, {seconds:.1f} CPU seconds", flush=True)
+    failure = FAILURE.search(output)
+    if code != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit code {code}"
         raise detector.DetectorError(f"ngspice failed ({reason}), see {log}")
     return seconds
 
@@ -313,27 +323,12 @@ class Session:
         except BrokenPipeError:
             pass
         code = self.process.wait()
-        after = os.times()
-        seconds = (after.children_user + after.children_system) - (self.before.children_user +
-                                                                    self.before.children_system)
-        print(f"ngspice finished with code {code}, {seconds:.1f} CPU seconds", flush=True)
-        text = self.log_path.read_text()
-        failure = FAILURE.search(text)
-        if code != 0 or failure:
-            reason = failure.group(0).strip() if failure else f"exit code {code}"
-            raise detector.DetectorError(f"ngspice failed ({reason}), see {self.log_path}")
-        return seconds
+        return judged(code, self.log_path.read_text(), self.log_path, self.before)
 
 
 def alter_envelope(run):
     values = " ".join(f"{when:.9g} {volts:.6g}" for when, volts in detector.envelope_points(run.inputs, run.dwells))
     return f"alter @venv_{run.name}[pwl] = [ {values} ]"
-
-
-def conditions(run, names):
-    """Temperature, supply and selector commands of run, without its transient."""
-    return "\n".join(line for line in run_block(run, names).splitlines()
-                     if line and not line.startswith(("tran ", "write ", "*"))) + "\n"
 
 
 def record(session, raw, end):
