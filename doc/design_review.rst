@@ -38,7 +38,7 @@ Findings that are open are listed in ``signoff/pending`` and printed by CI.
      - serious
      - A detector follower whose sink is fixed by IREF loses overdrive with temperature, so the 25 C law reads 0.6 dB high at -40 C and 0.6 dB low at 85 C.
      - The follower sinks come from a replica held at constant overdrive.
-     - ``detector`` bench, trim at 25 C and 1.8 V, reading at the corner's own temperature and supply with 8 mismatch samples at every corner (row ``detector_error``). Run without mismatch on the extracted core of this version, outside CI (``signoff sim signoff/telmar-drive.toml detector --corner ss_cold,ss_hot --samples 0``), the temperature term alone is 0.217 dB at ss_cold and 0.210 dB at ss_hot, inside the 0.4 dB budget.
+     - ``detector`` bench, trim at 25 C and 1.8 V, reading at the corner's own temperature and supply with 8 mismatch samples at every corner (row ``detector_error``). Run without mismatch on the extracted core, with the detector's on-chip filter capacitors removed, outside CI (``signoff sim signoff/telmar-drive.toml detector --corner ss_cold,ss_hot --samples 0``), the temperature term alone is 0.191 dB at ss_cold and 0.180 dB at ss_hot, inside the 0.4 dB budget.
    * - R6
      - serious
      - The bond wire and 30 pF resonate at 919 MHz, and the feed coil returns 26 to 47 mA of carrier into VDD, which closes a loop around both stages.
@@ -47,8 +47,8 @@ Findings that are open are listed in ``signoff/pending`` and printed by CI.
    * - R7
      - serious
      - At tt an RC filter of 10 kohm and 2 pF sees about 120 ns with the tester's 10 pF, so a 100 ns point keeps 43% of its step and the trim is read 1 dB off.
-     - RC filter of 115 ohm into 10 pF on chip plus the 10 pF pin, points taken rising, trim point not the first after RF turns on. The follower sinks draw 300 uA, so the held peak follows a step with a time constant near 11 ns.
-     - ``detector`` bench prints ``settle_db``, the change still expected at each point, extrapolated from the last three windows of that point. The direct comparison with a run 1 us longer was run once on the first chain, at ff_cold for two points (0.003 and 0.012 dB). On the extracted core of this version, with the tripled detector sinks and the shorter dwells, it was run at tt and ss_hot without mismatch, outside CI, when the bench still stepped at 10 ps (``signoff sim build/crossings.toml detector_held --corner tt --samples 0``, 1527 CPU s, and the same at ``--corner ss_hot``, 1526 CPU s). Holding every point 1 us longer moved the five points at tt by -0.059, -0.019, -0.008, +0.001 and +0.005 dB, against -0.036 dB extrapolated at the first point, and at ss_hot by -0.053, +0.004, +0.017, +0.026 and +0.033 dB, against +0.073 dB extrapolated at the last, all inside the 0.1 dB settling budget. With mismatch the extrapolation reaches 0.075 dB (ss_hot, 40 samples, CI run of version b10d5c4, whose bench steps at 14 ps).
+     - RC filter of 115 ohm into the 10 pF pin with no capacitor on chip, points taken rising, trim point not the first after RF turns on. The follower sinks draw 300 uA and the gate feeds are 15 kohm, so the held peak follows a step with a time constant near 6 ns at ss_hot. This departs from the review's 20 pF counting the pin: the carrier on DET is 4.0 mV peak to peak at 15 dBm (ss_hot), against 2.5 mV with 10 pF on chip, which doubled the settling time.
+     - ``detector`` bench prints ``settle_db``, the change still expected at each point, extrapolated from the last three windows of that point. The direct comparison with a run 1 us longer was run once on the first chain, at ff_cold for two points (0.003 and 0.012 dB). On the extracted core without the on-chip filter capacitors it was run at tt and ss_hot without mismatch, outside CI (``signoff sim build/crossings.toml detector_held --corner tt --samples 0``, 635 CPU s, and the same at ``--corner ss_hot``, 727 CPU s). Holding every point 1 us longer moved the five points at tt by -0.012, 0.000, -0.002, +0.009 and +0.013 dB, and at ss_hot by -0.010, +0.006, +0.012, +0.018 and +0.022 dB, against +0.030 dB extrapolated at the last, all inside the 0.1 dB settling budget. With mismatch the extrapolation reaches 0.040 dB (ss_hot_bcs, 40 samples, worktree run before the commit).
    * - R8
      - serious, reported
      - At ff_cold and 1.98 V the drain peaks near 3.7 V while the gate is near -0.8 V, so VGD exceeds the model's 3.0 V limit and the 3.3 V rating.
@@ -102,7 +102,7 @@ Findings that are open are listed in ``signoff/pending`` and printed by CI.
    * - F6
      - moderate
      - The detector's filter MIMs were over the kit's single-device limit (MIM.g) inside the drawn core.
-     - Every MIM in the IP is an array of repeated units within MIM.g.
+     - Every MIM in the IP is an array of repeated units within MIM.g. The detector's filter units were later removed, so that its reading settles in half the time.
      - ``signoff run signoff/core.toml`` (KLayout DRC of the drawn core).
    * - F7
      - moderate

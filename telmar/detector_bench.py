@@ -24,11 +24,14 @@ PROBE_INPUTS_DBM = tuple(float(level) for level in np.arange(-27.0, 0.5, 3.0))
 TRIM_PROBE_INPUTS_DBM = tuple(float(level) for level in np.arange(-24.0, -11.5, 3.0))
 PROBE_DWELL = 8e-9
 TRIM_TARGETS_DBM = (7.5, detector.TRIM_DBM)
-# The held peak follows a step with a time constant near 11 ns. The first point of a run also
-# carries the chain's start, whose gate bias recovers more slowly: with 80 ns at the corner's
-# first point, one of 8 mismatch samples at tt still moved by 0.004 and then 0.005 dB a window.
-TRIM_DWELLS = (45e-9, 65e-9)
-CORNER_DWELLS = (120e-9, 60e-9, 60e-9, 60e-9, 60e-9)
+# The held peak follows a step with a time constant near 6 ns (ss_hot), so three windows of
+# 16 periods fit in 40 ns with about 0.03 dB still to come, which the settle estimate reports.
+# Every point is read against the trim point window by window, so the trim point is held until
+# its first window has settled too: with 40 ns there, the two tails nearly cancelled and their
+# difference failed the settling check at ss_hot_bcs. The first point of a run also carries the
+# chain's start from no carrier.
+TRIM_DWELLS = (45e-9, 60e-9)
+CORNER_DWELLS = (45e-9, 40e-9, 40e-9, 40e-9, 40e-9)
 # The bench runs in one ngspice process in pipe mode and pauses the probe at the end of each
 # level: the probe stops one level after its output first reaches the run's highest target, so
 # that target lies between two probe levels as before, and the top levels, the costliest to
@@ -422,6 +425,21 @@ def held_longer(session, names, law, coefficient, run, errors, extra):
     return changes
 
 
+def bench_plan(temp, vdd):
+    """Runs as (name, temp, vdd, targets, dwells), and the probe levels of each condition.
+
+    Where the corner is the trim's own condition (tt), its 10 dBm point is the trim.
+    """
+    slot = detector.TARGETS_DBM.index(detector.TRIM_DBM)
+    levels = {(temp, vdd): PROBE_INPUTS_DBM}
+    if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
+        held = CORNER_DWELLS[:slot] + TRIM_DWELLS[-1:] + CORNER_DWELLS[slot + 1:]
+        return [("corner", temp, vdd, detector.TARGETS_DBM, held)], levels
+    levels[(TRIM_TEMP, TRIM_VDD)] = TRIM_PROBE_INPUTS_DBM
+    return [("trim", TRIM_TEMP, TRIM_VDD, TRIM_TARGETS_DBM, TRIM_DWELLS),
+            ("corner", temp, vdd, detector.TARGETS_DBM, CORNER_DWELLS)], levels
+
+
 def parser():
     main = argparse.ArgumentParser(description="Detector error after the one-point trim")
     main.add_argument("--longer", type=float, default=0.0, metavar="SECONDS",
@@ -449,13 +467,7 @@ def main(argv=None):
         law = detector.read_law()
 
         # Probe the chain, then trim at 10 dBm and step through the targets
-        # Where the corner is the trim's own condition (tt), its 10 dBm point is the trim.
-        trim, reading = (TRIM_TEMP, TRIM_VDD), (temp, vdd)
-        plan = [("corner", temp, vdd, detector.TARGETS_DBM, CORNER_DWELLS)]
-        levels = {reading: PROBE_INPUTS_DBM}
-        if reading != trim:
-            plan.insert(0, ("trim", TRIM_TEMP, TRIM_VDD, TRIM_TARGETS_DBM, TRIM_DWELLS))
-            levels[trim] = TRIM_PROBE_INPUTS_DBM
+        plan, levels = bench_plan(temp, vdd)
         names = [name for name, *_ in plan]
         placeholders = [Run(name, temp, vdd, (-99.0,), (PROBE_DWELL,)) for name in names]
         circuit = chain_circuit(includes, root, placeholders, parents(Path(includes[1]).read_text(), root))
@@ -467,9 +479,9 @@ def main(argv=None):
                 curves[(run_temp, run_vdd)] = climb(session, probe_run, names, max(targets))
             runs, results = place_and_measure(folder, includes, root, plan, curves,
                                               lambda runs, _: session_steps(session, names, runs))
-            if reading == trim:
-                last = detector.TARGETS_DBM.index(detector.TRIM_DBM) + 1
-                results["trim"] = tuple(values[:last] for values in results["corner"])
+            if "trim" not in results:
+                slot = detector.TARGETS_DBM.index(detector.TRIM_DBM)
+                results["trim"] = tuple(values[:slot + 1] for values in results["corner"])
             coefficient, errors, changes = report(law, runs, results)
             write_points(folder / "points.csv", results, errors, changes)
             error_db, settle_db = detector.worst(errors), detector.worst(changes)

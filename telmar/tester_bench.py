@@ -20,7 +20,7 @@ EARLY_WINDOW = (100e-9, 150e-9)
 LATE_WINDOW = (150e-9, 200e-9)
 SETTLED = 1e-3
 # One 10 dBm point from no RF, read after 120 ns. At tt the coefficient read then is within
-# 0.0016 (0.01 dB) of the one read after 250 ns, at half the CPU time.
+# 0.0002 (0.002 dB) of the one read after 250 ns, at about 60% of the CPU time.
 TRIM_DWELL = 120e-9
 
 

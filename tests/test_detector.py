@@ -326,3 +326,17 @@ def test_altered_envelope_is_the_decks_own():
     values = detector_bench.alter_envelope(run).split("[")[2].split("]")[0].split()
     points = detector.envelope_points(run.inputs, run.dwells)
     assert np.allclose([float(value) for value in values], np.ravel(points), rtol=1e-6)
+
+
+def test_plan_holds_the_trim_point_longer():
+    plan, levels = detector_bench.bench_plan(85.0, 1.62)
+    assert [run[0] for run in plan] == ["trim", "corner"]
+    assert plan[0][4] == detector_bench.TRIM_DWELLS and plan[1][4] == detector_bench.CORNER_DWELLS
+    assert set(levels) == {(85.0, 1.62), (25.0, 1.8)}
+
+    plan, levels = detector_bench.bench_plan(25.0, 1.8)
+    assert [run[0] for run in plan] == ["corner"] and list(levels) == [(25.0, 1.8)]
+    slot = detector.TARGETS_DBM.index(detector.TRIM_DBM)
+    dwells = plan[0][4]
+    assert dwells[slot] == detector_bench.TRIM_DWELLS[-1]
+    assert dwells[:slot] + dwells[slot + 1:] == detector_bench.CORNER_DWELLS[:slot] + detector_bench.CORNER_DWELLS[slot + 1:]

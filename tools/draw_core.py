@@ -417,7 +417,7 @@ class OutputStage:
 
 
 def draw_detector_devices(drawing, x, y):
-    """Followers and sinks interdigitated between dummies, then the gate feeds and output filters."""
+    """Followers and sinks interdigitated between dummies, then the gate feeds and output resistors."""
     ptap = Unit("ptap1", ["vss"])
     follower = {"w": "20u", "l": "0.45u", "ng": 2}
     sink = {"w": "24u", "l": "1u", "ng": 6}
@@ -430,7 +430,7 @@ def draw_detector_devices(drawing, x, y):
              dummy_s, sd, sr, ptap, sr, sd, ptap, sr, sd, ptap, sd, sr, dummy_s, ptap]
     devices = Row(drawing, x, y, units, ["vdd", "sd", "sr", "vss"], ["gd", "vss", "gr", "vsnk"])
     feeds = Row(drawing, x, devices.top + 1.0,
-                [Unit("rhigh", ["vdb", "gd"], w="0.5u", l="18u"), Unit("rhigh", ["vdb", "gr"], w="0.5u", l="18u"),
+                [Unit("rhigh", ["vdb", "gd"], w="0.5u", l="4.5u"), Unit("rhigh", ["vdb", "gr"], w="0.5u", l="4.5u"),
                  Unit("rppd", ["sd", "det"], w="4u", l="1.5u"), Unit("rppd", ["sr", "dref"], w="4u", l="1.5u")],
                 ["gd", "vdb", "gr", "dref", "sr", "sd", "det"], [])
     return devices, feeds
@@ -474,7 +474,7 @@ def draw_detector(drawing, x, y):
     reach["sr"] = [connect(drawing, columns["sr"], hold.inner_top_exit(hold.y - 3.4), hold.y - 2.6, 6)]
     reach["sd"] = [connect(drawing, columns["sd"], hold.x0 + 1.2, hold.top_bus + 1.0, 6)]
     reach["vss"].append(connect(drawing, columns["vss"], hold.x1 + 1.2, hold.y + 1.0, 5))
-    return rows, columns, reach, (shunt, series, hold), rfout
+    return rows, columns, reach, rfout
 
 
 PORTS = ["d2", "g2", "vg2", "vg1", "iqleg", "rfout", "det", "dref", "vdd", "vss", "iref", "trim2", "trim1", "trim0"]
@@ -494,7 +494,7 @@ def draw_core(drawing):
     top, bottom, resistors = draw_bias(drawing, 0.0, stage.drain_bus[1] + 1.0 + below_depth(8))
     spine = max(top.x1, bottom.x1, resistors.x1, stage.x1) + 1.5
     spine_x = {net: spine + index * TRACK_PITCH for index, net in enumerate(SPINE)}
-    detector_rows, columns, reach, caps, rfout = draw_detector(drawing, spine_x[SPINE[-1]] + 3.0, base - 9.0)
+    detector_rows, columns, reach, rfout = draw_detector(drawing, spine_x[SPINE[-1]] + 3.0, base - 9.0)
 
     # spine joins the bias rows, the replica row's upper tracks and the detector rows
     spans = {}
@@ -502,14 +502,6 @@ def draw_core(drawing):
         rows = [top, bottom, resistors, replicas] + detector_rows
         spans[net] = column(drawing, spine_x[net], net, rows, upper=(replicas,))
 
-    # filter units across the top, detector output on the outer pair and its replica on the inner pair
-    shunt, series, hold = caps
-    filter_row = MimRow(drawing, 0.0, max(resistors.top, hold.top_bus + 2.0) + 8.0, 57.685)
-    filter_row.shared_bottoms()
-    reach["det"] = [connect(drawing, columns["det"], filter_row.x1 - 1.2, filter_row.top_bus + 1.0, 6)]
-    reach["dref"] = [connect(drawing, columns["dref"], filter_row.inner_top_exit(filter_row.y - 3.4),
-                             filter_row.y - 2.6, 6)]
-    reach["vss"].append(connect(drawing, columns["vss"], filter_row.x1 + 1.2, filter_row.y + 1.0, 5))
 
     # source bus to the spine on Metal4
     ground = spine_x["vss"]
@@ -519,18 +511,21 @@ def draw_core(drawing):
     drawing.metal(3, ground - TRACK / 2, middle - 1.0, ground + TRACK / 2, spans["vss"][0])
 
     # detector columns join its rows and plate nets
+    tops = {}
     for net, x in columns.items():
         low, high = column(drawing, x, net, detector_rows)
         points = reach.get(net, [])
-        drawing.metal(3, x - TRACK / 2, min([low] + points) - TRACK / 2, x + TRACK / 2, max([high] + points) + TRACK / 2)
+        tops[net] = max([high] + points)
+        drawing.metal(3, x - TRACK / 2, min([low] + points) - TRACK / 2, x + TRACK / 2, tops[net] + TRACK / 2)
 
     # port labels
     drawing.label(7, "d2", stage.x1 - 3.0, stage.drain_bus[0], stage.x1 - 1.0, stage.drain_bus[1])
     drawing.label(2, "g2", stage.x1 - 3.0, base - 2.8, stage.x1 - 1.0, base - 1.0)
     drawing.label(6, "vss", stage.x0 + 1.0, stage.source_bus[0], stage.x0 + 3.0, stage.source_bus[1])
     drawing.label(7, "rfout", *rfout)
-    drawing.label(6, "det", filter_row.x0 + 1.0, filter_row.top_bus, filter_row.x0 + 3.0, filter_row.top_bus + 2.0)
-    drawing.label(6, "dref", filter_row.inner[0], filter_row.y - 3.4, filter_row.inner[1], filter_row.y - 1.4)
+    for net in ("det", "dref"):
+        x, high = columns[net], tops[net]
+        drawing.label(3, net, x - TRACK / 2, high - 0.5, x + TRACK / 2, high + TRACK / 2)
     for net in ("vdd", "vg2", "iqleg", "vg1", "iref", "trim0", "trim1", "trim2"):
         x, high = spine_x[net], spans[net][1]
         drawing.label(3, net, x - TRACK / 2, high - 0.5, x + TRACK / 2, high + TRACK / 2)

@@ -68,15 +68,15 @@ Every row holds at every crossing at code 110. At every crossing and both suppli
 
 ## Detector
 
-The detector was trimmed at 25 C and 1.8 V with each crossing's devices and passives, and read at the crossing, without mismatch. These runs are of the detector with its 300 uA sinks and the bench's shorter dwells and probe to 0 dBm, at trim code 100; the detector reads the output node and takes no bias from the trim. Command: `signoff sim build/crossings.toml detector --corner x_ss_cold_hv,x_ss_cold_bcs,x_ff_hot_wcs,x_ff_hot_bcs,x_ff_cold_wcs --samples 0 -j 2 --out build/xdet_new`. In the run in build/xrun the probe still went to +9 dBm and stopped with "Timestep too small" at x_ff_hot_bcs and x_ff_cold_wcs; doc/design-notes.md has the cause.
+The detector was trimmed at 25 C and 1.8 V with each crossing's devices and passives, and read at the crossing, without mismatch. These runs are of the detector without its on-chip filter capacitors and with 15 kohm gate feeds, on the bench's 40 ns points, at trim code 110; the detector reads the output node and takes no bias from the trim. Command: `python3 tools/crossings.py --bench detector`, which runs `signoff sim build/crossings.toml detector --corner CROSSING --samples 0` at each crossing in turn. The earlier detector, with 10 pF on chip, gave errors of 0.125 to 0.261 dB and settling of 0.020 to 0.062 dB at the same crossings, at trim code 100.
 
 | Crossing | Detector error, 5 to 15 dBm (dB) | Settling still expected (dB) |
 |---|---|---|
 | Limit | 1 | 0.1 (budget) |
-| x_ss_cold_hv | 0.143 | 0.029 |
-| x_ss_cold_bcs | 0.261 | 0.030 |
-| x_ff_hot_wcs | 0.217 | 0.062 |
-| x_ff_hot_bcs | 0.223 | 0.056 |
-| x_ff_cold_wcs | 0.125 | 0.020 |
+| x_ss_cold_hv | 0.115 | 0.010 |
+| x_ss_cold_bcs | 0.229 | 0.011 |
+| x_ff_hot_wcs | 0.194 | 0.021 |
+| x_ff_hot_bcs | 0.219 | 0.030 |
+| x_ff_cold_wcs | 0.104 | 0.016 |
 
 Output power, PAE, HD2, S21, stability and the detector hold with margin at every crossing. At code 110 the lowest output is 15.86 dBm, with fast devices at 85 C, 1.62 V and wcs passives, and the highest HD2 -38.6 dBc at the same crossing. The second harmonic that the first versions showed with slow devices at -40 C, 1.62 V and bcs passives (-31.0 dBc) is gone with the trap at M2's gate (-44.4 dBc there). Two findings stay open in signoff/pending. The knee row, unmet at ss_hot, comes to 0.2504 V with fast devices at 85 C. M2's drain and gate-to-drain peaks at 1.98 V reach 4.95 V and 4.82 V with fast devices at -40 C and wcs passives, over the model's 3.0 V limits and under the 5.3 V minimum BVDSS.

@@ -177,3 +177,26 @@ Tried and not kept:
 - **A corner probe ending as soon as it passed 15.3 dBm** placed the top point of tt sample 6 at 15.15 dBm, against 15.10 from the full probe. The settling check then stopped that sample: its error moved +0.0050 and then +0.0056 dB in consecutive windows, just above the 0.005 dB floor. The check stays as it is. It rests on three windows, and it sits near its floor at tt, where the trim is the run's own 10 dBm point and the two points' tails nearly cancel.
 
 The clean-clone CI run of version b10d5c4, with the probe that pauses, passed in 1342 s (exit 0, SIGNOFF OPEN with only the knee row open, both faults of each configuration caught). A detector sample took 72 CPU seconds on average at tt, 110 at ss_hot, 108 at ss_hot_bcs, 100 at ss_cold and 96 at ff_cold, 119 s at most (ss_hot_bcs sample 1), 3889 CPU seconds in all, with no second placement. The aim of 2 CPU minutes a sample was met in these two CI runs, by 5 s and 1 s at the slowest sample, but not in the local run above (124 s), nor in the clean-clone CI run of version 0cd339e, which changed only documents: it passed in 1444 s, and a detector sample took 87 CPU seconds on average at tt, 116 at ss_hot, 117 at ss_hot_bcs, 103 at ss_cold and 97 at ff_cold, 129 s at most (ss_hot_bcs sample 5). The aim therefore stays open in signoff/pending (detector_cpu_time). The margin left is the machine's load, not the bench's: with nothing else running, a sample at ss_hot takes about 77 CPU seconds. Further cuts would come from the detector's settling, about a 14 ns time constant at ss_hot, which sets every dwell.
+
+## Detector response and the on-chip filter
+With a sample at ss_hot near 77 CPU seconds alone and up to 129 s in CI, the detector's own response set the bench's cost. The follower charges every capacitor on its source at each power step: the 2 pF hold capacitor, the 10 pF on chip behind the 115 ohm filter and the tester's 10 pF. A bench of the bias generator and detector alone (scratch deck after the detector law's, ss_hot without mismatch, RFOUT from 50 ohm into 50 ohm, 2.5 dB steps every 150 ns) gave the reading below against its value at the end of the 12.5 to 15 dBm step, each from a window of 16 periods ending at the time given.
+
+| Detector | 20 ns (dB) | 30 ns (dB) | 40 ns (dB) | 50 ns (dB) | 60 ns (dB) | 80 ns (dB) |
+|---|---|---|---|---|---|---|
+| 10 pF on chip, 59 kohm gate feeds (as drawn) | -1.048 | -0.520 | -0.259 | -0.125 | -0.055 | -0.002 |
+| 10 pF on chip, 15 kohm | -1.045 | -0.526 | -0.274 | -0.145 | -0.077 | -0.021 |
+| sinks twice as wide, 59 kohm | -0.816 | -0.324 | -0.124 | -0.040 | -0.005 | +0.013 |
+| 5 pF on chip, 15 kohm | -0.758 | -0.313 | -0.133 | -0.057 | -0.024 | -0.003 |
+| no capacitor on chip, 59 kohm | -0.408 | -0.092 | -0.001 | +0.024 | +0.028 | +0.020 |
+| no capacitor on chip, 15 kohm | -0.415 | -0.114 | -0.030 | -0.006 | +0.001 | +0.002 |
+
+The held peak settles with a time constant near 14 ns as drawn. Without the on-chip capacitor it is near 6 ns, but the gate feeds then show: the follower's Cgs pumps its gate at each step, and the gate recovers through 59 kohm and about 0.7 pF in some 40 ns, so the reading overshot by up to 0.045 dB. Cause: the filter capacitor on chip doubled the load that the follower charges, and its slow tail hid the gate's. Fix: the on-chip filter capacitors are gone, so DET and DREF are filtered by 115 ohm into the pin's own 10 pF, and the gate feeds are 15 kohm. The carrier on DET rose from 2.5 to 4.0 mV peak to peak at 15 dBm, and RFOUT sees 55 kohm in parallel with 159 fF instead of 573 kohm (tt), about 30 uW at 15 dBm. This departs from design review R7's fix of at least 20 pF counting the pin, whose aim was a low filter resistance, and the drawn core loses its four 3330 um2 filter units (110 um tall instead of 180 um). The typical law moved by under 0.1% (regenerated).
+
+The bench's points are now 40 ns and each run's first point 45 ns, against 60 and 120 ns. The trim point is held 60 ns, because every point is read against it window by window. With 40 ns there the trim's tail and each point's nearly cancelled, and their difference failed the settling check in all 8 samples at ss_hot_bcs and 3 at tt. All 40 samples run eight at a time (`signoff sim signoff/telmar-drive.toml detector -j 8`, worktree runs on one machine) gave these CPU seconds a sample:
+
+| Detector and bench | tt | ss_hot | ss_hot_bcs | ss_cold | ff_cold | Most | Wall time |
+|---|---|---|---|---|---|---|---|
+| as drawn, version babe551 | 42.3 | 66.8 | 68.4 | 68.8 | 60.7 | 76.2 | 5 min 33 s |
+| without the on-chip capacitor | 36.3 | 50.4 | 47.9 | 43.3 | 45.2 | 54.4 | 4 min 1 s |
+
+The error reaches 0.311 dB at most (ss_hot_bcs sample 1) against 0.252 dB, and the settling still expected 0.040 dB at most against 0.075 dB. The mismatch draws differ between the two versions, because the kit draws each device's mismatch in netlist order and four MIMs left the netlist, so the errors compare only as spreads. Holding every point 1 us longer moved the five points at tt by -0.012, 0.000, -0.002, +0.009 and +0.013 dB and at ss_hot by -0.010, +0.006, +0.012, +0.018 and +0.022 dB (`signoff sim build/crossings.toml detector_held --corner tt --samples 0`, and the same at ss_hot, extracted core, 635 and 727 CPU seconds).
