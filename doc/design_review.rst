@@ -48,7 +48,7 @@ Findings that are open are listed in ``signoff/pending`` and printed by CI.
      - serious
      - At tt an RC filter of 10 kohm and 2 pF sees about 120 ns with the tester's 10 pF, so a 100 ns point keeps 43% of its step and the trim is read 1 dB off.
      - RC filter of 115 ohm into the 10 pF pin with no capacitor on chip, points taken rising, trim point not the first after RF turns on. The follower sinks draw 300 uA and the gate feeds are 15 kohm, so the held peak follows a step with a time constant near 6 ns at ss_hot. This departs from the review's 20 pF counting the pin: the carrier on DET is 4.0 mV peak to peak at 15 dBm (ss_hot), against 2.5 mV with 10 pF on chip, which doubled the settling time.
-     - ``detector`` bench prints ``settle_db``, the change still expected at each point, extrapolated from the last three windows of that point. The direct comparison with a run 1 us longer was run once on the first chain, at ff_cold for two points (0.003 and 0.012 dB). On the extracted core without the on-chip filter capacitors it was run at tt and ss_hot without mismatch, outside CI (``signoff sim build/crossings.toml detector_held --corner tt --samples 0``, 635 CPU s, and the same at ``--corner ss_hot``, 727 CPU s). Holding every point 1 us longer moved the five points at tt by -0.012, 0.000, -0.002, +0.009 and +0.013 dB, and at ss_hot by -0.010, +0.006, +0.012, +0.018 and +0.022 dB, against +0.030 dB extrapolated at the last, all inside the 0.1 dB settling budget. With mismatch the extrapolation reaches 0.040 dB (ss_hot_bcs, 40 samples, worktree run before the commit).
+     - ``detector`` bench prints ``settle_db``, the change still expected at each point, extrapolated from the last three windows of that point. The direct comparison with a run 1 us longer was run once on the first chain, at ff_cold for two points (0.003 and 0.012 dB). On the extracted core without the on-chip filter capacitors it was run at tt and ss_hot without mismatch, outside CI (``signoff sim build/crossings.toml detector_held --corner tt --samples 0``, 635 CPU s, and the same at ``--corner ss_hot``, 727 CPU s). Holding every point 1 us longer moved the five points at tt by -0.012, 0.000, -0.002, +0.009 and +0.013 dB, and at ss_hot by -0.010, +0.006, +0.012, +0.018 and +0.022 dB, against +0.030 dB extrapolated at the last, all inside the 0.1 dB settling budget. With mismatch the extrapolation reaches 0.040 dB (ss_hot_bcs, 40 samples, CI run of version a8098a2).
    * - R8
      - serious, reported
      - At ff_cold and 1.98 V the drain peaks near 3.7 V while the gate is near -0.8 V, so VGD exceeds the model's 3.0 V limit and the 3.3 V rating.

@@ -11,33 +11,33 @@ telmar-drive is a two-stage class AB transmit driver amplifier for the DCS1800 u
 
 ## Results
 
-The output stage, bias generator and detector are drawn as one core (tools/draw_core.py), and every chain bench simulates that core as Magic extracted it, with each PCell's fingers regrouped into one device (tools/merge_fingers.py). The networks, driver, test mux, supply network, coils and pads are simulated from their schematics. The figures below come from the CI run of version b10d5c4, the version that these documents describe (`make test`, which runs `signoff run signoff/telmar-drive.toml` with every row's own corners, supplies and mismatch samples; logs in build/signoff/telmar-drive). The worst column is the worst of tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold. Power and PAE are the lower of 1710 and 1785 MHz. The full `signoff run` in CI judges every row at every corner, and signoff/pending lists what is not met.
+The output stage, bias generator and detector are drawn as one core (tools/draw_core.py), and every chain bench simulates that core as Magic extracted it, with each PCell's fingers regrouped into one device (tools/merge_fingers.py). The networks, driver, test mux, supply network, coils and pads are simulated from their schematics. The figures below come from the CI run of version a8098a2, the version that these documents describe (`make test`, which runs `signoff run signoff/telmar-drive.toml` with every row's own corners, supplies and mismatch samples; logs in build/signoff/telmar-drive). The worst column is the worst of tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold. Power and PAE are the lower of 1710 and 1785 MHz. The full `signoff run` in CI judges every row at every corner, and signoff/pending lists what is not met.
 
 | Figure | Limit | tt | Worst | Worst at | Bench and figure's supply | Netlist |
 |---|---|---|---|---|---|---|
 | Output power at -2 dBm input, 1.62 V | at least 14 dBm | 16.73 dBm | 15.66 dBm | ss_hot_bcs | power, 1.62 V | extracted core |
-| PAE at -2 dBm input, 1.62 V, all supply current | at least 25% | 36.4% | 34.3% | ss_hot | power, 1.62 V | extracted core |
+| PAE at -2 dBm input, 1.62 V, all supply current | at least 25% | 36.4% | 34.2% | ss_hot | power, 1.62 V | extracted core |
 | PAE at tt, 1.62 V (stretch) | at least 35% | 36.4% | | | power, 1.62 V | extracted core |
 | S21, 1710 to 1785 MHz | at least 17 dB | 25.7 dB | 21.3 dB | ss_hot | sparam | extracted core |
 | S11, 1710 to 1785 MHz (stretch) | at most -10 dB | -15.6 dB | -13.8 dB | ff_cold | sparam | extracted core |
-| Rollett K, 0.1 to 10 GHz | above 1 | 10.5 | 7.54 | ss_cold | sparam | extracted core |
+| Rollett K, 0.1 to 10 GHz | above 1 | 10.4 | 7.51 | ss_cold | sparam | extracted core |
 | Rollett delta, 0.1 to 10 GHz | below 1 | 0.824 | 0.835 | ff_cold | sparam | extracted core |
-| Quiescent current, 1.8 V, 25 C, code 110 | at most 45 mA | 42.2 mA | 43.1 mA (16 mismatch samples) | tt | idle | extracted core |
-| Detector error, 5 to 15 dBm, after the trim, 8 mismatch samples | at most 1 dB | 0.08 dB | 0.25 dB | ss_hot_bcs | detector | extracted core |
+| Quiescent current, 1.8 V, 25 C, code 110 | at most 45 mA | 42.2 mA | 43.2 mA (16 mismatch samples) | tt | idle | extracted core |
+| Detector error, 5 to 15 dBm, after the trim, 8 mismatch samples | at most 1 dB | 0.13 dB | 0.31 dB | ss_hot_bcs | detector | extracted core |
 | IMD3, two tones 200 kHz apart, each 6 dB below OP1dB | at most -28 dBc | -29.4 dBc | -29.4 dBc | tt | model | model |
 | OP1dB of the model against the transistors | at most 0.5 dB | 0.09 dB | 0.34 dB | ff_cold | model | model against extracted core |
 | HD2 at RFOUT, 1.62 V | at most -35 dBc | -50.8 dBc | -36.6 dBc | ff_cold | power, 1.62 V | extracted core |
 | Carrier on on-chip VDD, 1.62 V | at most 20 mV | 9.1 mV | 11.6 mV | ff_cold | power, 1.62 V | extracted core |
 | Carrier on M2R, 1.62 V | at most 10 mV | 3.4 mV | 4.6 mV | ff_cold | power, 1.62 V | extracted core |
 | Carrier on the driver supply, 1.62 V | at most 20 mV | 4.9 mV | 6.4 mV | ff_cold | power, 1.62 V | extracted core |
-| ATEST ratio error, 40 mismatch samples | within 10% | | +7.8% | ss_hot_bcs | atest | extracted core |
-| Peak drain voltage of M2, ff_cold, 1.98 V (reported) | | | 5.07 V | ff_cold | power, 1.98 V | extracted core |
+| ATEST ratio error, 40 mismatch samples | within 10% | | +7.3% | ss_hot_bcs | atest | extracted core |
+| Peak drain voltage of M2, ff_cold, 1.98 V (reported) | | | 5.08 V | ff_cold | power, 1.98 V | extracted core |
 | Peak gate-to-drain voltage of M2, ff_cold, 1.98 V (reported) | | | 5.06 V | ff_cold | power, 1.98 V | extracted core |
 | Knee of M2 at 125 mA, gate at the delivered 1.83 V | at most 0.25 V | | 0.340 V (unmet) | ss_hot | knee | extracted core |
 | Output network loss | at most 0.9 dB | 0.72 dB | 0.78 dB | ss_hot | netloss | schematic |
 | On-chip VDD impedance, 0.1 to 10 GHz | at most 3 ohm | 2.29 ohm | 2.55 ohm | ss_hot_bcs | vddz | schematic and extracted core |
 
-The drain and gate-to-drain peaks exceed the model's 3.0 V limits at every supply, and M2's drain peak at 1.98 V comes within 0.23 V of the 5.3 V minimum BVDSS. The SWSOA run and its counts are in doc/design-notes.md. The crossings of the specification's ranges are in doc/crossings.md.
+The drain and gate-to-drain peaks exceed the model's 3.0 V limits at every supply, and M2's drain peak at 1.98 V comes within 0.22 V of the 5.3 V minimum BVDSS. The SWSOA run and its counts are in doc/design-notes.md. The crossings of the specification's ranges are in doc/crossings.md.
 
 IMD3 and the OP1dB agreement come from the Python two-stage model (telmar/model.py), which the model bench builds at each corner from block simulations and compares with the chain's own power sweep. doc/datasheet.md is the user's datasheet, and doc/tester_procedure.md the production test through the DC pins.
 

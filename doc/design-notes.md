@@ -200,3 +200,5 @@ The bench's points are now 40 ns and each run's first point 45 ns, against 60 an
 | without the on-chip capacitor | 36.3 | 50.4 | 47.9 | 43.3 | 45.2 | 54.4 | 4 min 1 s |
 
 The error reaches 0.311 dB at most (ss_hot_bcs sample 1) against 0.252 dB, and the settling still expected 0.040 dB at most against 0.075 dB. The mismatch draws differ between the two versions, because the kit draws each device's mismatch in netlist order and four MIMs left the netlist, so the errors compare only as spreads. Holding every point 1 us longer moved the five points at tt by -0.012, 0.000, -0.002, +0.009 and +0.013 dB and at ss_hot by -0.010, +0.006, +0.012, +0.018 and +0.022 dB (`signoff sim build/crossings.toml detector_held --corner tt --samples 0`, and the same at ss_hot, extracted core, 635 and 727 CPU seconds).
+
+The clean-clone CI run of version a8098a2 passed in 822 s (exit 0, SIGNOFF OPEN with only the knee row open, both faults of each configuration caught). A detector sample took 29.8 CPU seconds on average at tt, 44.0 at ss_hot, 50.3 at ss_hot_bcs, 43.9 at ss_cold and 45.1 at ff_cold, 53.2 s at most (ss_hot_bcs sample 4), with no second placement, and the errors and settling equal those of the worktree run above. That run and the CI run were made on a machine with a 32 MiB cache, where the bench of version babe551 took 76.2 s at most, against 129 s in the CI run of version 0cd339e on the earlier machine with 8 MiB. Scaled by that ratio, the slowest sample would take about 90 s there, an estimate that no run on that machine has checked. The aim of 2 CPU minutes a sample is met, and detector_cpu_time is off the pending list.
