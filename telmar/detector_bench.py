@@ -48,6 +48,7 @@ LAW_TIME_STEP = 10e-12
 # KLU solves the same points with about 4% less CPU than SPARSE (ss_hot sample 1).
 SOLVER = "klu"
 TRIM_TEMP, TRIM_VDD = 25.0, 1.8
+TRIM_SLOT = detector.TARGETS_DBM.index(detector.TRIM_DBM)
 PARENTS = ("ip/core.sp", "ip/telmar_drive.sp")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
                      r"interrupted due to error|unable to open|unknown subckt", re.I | re.M)
@@ -430,10 +431,9 @@ def bench_plan(temp, vdd):
 
     Where the corner is the trim's own condition (tt), its 10 dBm point is the trim.
     """
-    slot = detector.TARGETS_DBM.index(detector.TRIM_DBM)
     levels = {(temp, vdd): PROBE_INPUTS_DBM}
     if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
-        held = CORNER_DWELLS[:slot] + TRIM_DWELLS[-1:] + CORNER_DWELLS[slot + 1:]
+        held = CORNER_DWELLS[:TRIM_SLOT] + TRIM_DWELLS[-1:] + CORNER_DWELLS[TRIM_SLOT + 1:]
         return [("corner", temp, vdd, detector.TARGETS_DBM, held)], levels
     levels[(TRIM_TEMP, TRIM_VDD)] = TRIM_PROBE_INPUTS_DBM
     return [("trim", TRIM_TEMP, TRIM_VDD, TRIM_TARGETS_DBM, TRIM_DWELLS),
@@ -480,8 +480,7 @@ def main(argv=None):
             runs, results = place_and_measure(folder, includes, root, plan, curves,
                                               lambda runs, _: session_steps(session, names, runs))
             if "trim" not in results:
-                slot = detector.TARGETS_DBM.index(detector.TRIM_DBM)
-                results["trim"] = tuple(values[:slot + 1] for values in results["corner"])
+                results["trim"] = tuple(values[:TRIM_SLOT + 1] for values in results["corner"])
             coefficient, errors, changes = report(law, runs, results)
             write_points(folder / "points.csv", results, errors, changes)
             error_db, settle_db = detector.worst(errors), detector.worst(changes)

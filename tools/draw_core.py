@@ -523,11 +523,10 @@ def draw_core(drawing):
     drawing.label(2, "g2", stage.x1 - 3.0, base - 2.8, stage.x1 - 1.0, base - 1.0)
     drawing.label(6, "vss", stage.x0 + 1.0, stage.source_bus[0], stage.x0 + 3.0, stage.source_bus[1])
     drawing.label(7, "rfout", *rfout)
-    for net in ("det", "dref"):
-        x, high = columns[net], tops[net]
-        drawing.label(3, net, x - TRACK / 2, high - 0.5, x + TRACK / 2, high + TRACK / 2)
-    for net in ("vdd", "vg2", "iqleg", "vg1", "iref", "trim0", "trim1", "trim2"):
-        x, high = spine_x[net], spans[net][1]
+    ends = {net: (columns[net], tops[net]) for net in ("det", "dref")}
+    ends.update((net, (spine_x[net], spans[net][1]))
+                for net in ("vdd", "vg2", "iqleg", "vg1", "iref", "trim0", "trim1", "trim2"))
+    for net, (x, high) in ends.items():
         drawing.label(3, net, x - TRACK / 2, high - 0.5, x + TRACK / 2, high + TRACK / 2)
 
 
