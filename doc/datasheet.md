@@ -54,7 +54,7 @@ Only trim code 110 is characterised. The figures below are given at five corners
 
 Drive RFIN from a 50 ohm source and load RFOUT with 50 ohm. Both pins are DC-blocked on chip. Feed VDD through one bond wire, draw 50 uA from VDD into IREF, and tie the trim pins to code 110 and TEST to ground, each through 1 kohm. Output power, PAE and HD2 are specified at -2 dBm of available input power and 1.62 V.
 
-The detector's reading is V(DET) - V(DREF). DREF comes from a replica detector with no RF, so the difference carries only the envelope. The reading follows a stored typical law, and each part's gain coefficient comes from the one-point trim of the tester procedure. After the trim the estimate is specified within 1 dB of the true output power from 5 to 15 dBm. DET and DREF leave the chip through 115 ohm with no capacitor on chip, so your meter's capacitance completes the filter. With 10 pF there the carrier on DET is about 4 mV peak to peak at 15 dBm, and the reading follows a power step with a time constant near 6 ns (ss_hot, schematic of the detector and bias generator alone).
+The detector's reading is V(DET) - V(DREF). DREF comes from a replica detector with no RF, so the difference carries only the envelope. The reading follows a stored typical law, and each part's gain coefficient comes from the one-point trim of the tester procedure. After the trim the estimate is specified within 1 dB of the true output power from 5 to 15 dBm. DET and DREF leave the chip through 115 ohm with no capacitor on chip, so your meter's capacitance completes the filter. With 10 pF there the carrier on DET is about 4 mV peak to peak at 15 dBm, and the reading follows a power step with a time constant near 6 ns (ss_hot, schematic of the detector and bias generator alone, from the run in the document "Design notes", section "Detector response and the on-chip filter").
 
 ## Electrical characteristics
 
