@@ -8,12 +8,13 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 all: power
 
-# Python packages
+# Python packages, and gdstk for the layout Python
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(LAYOUT_PYTHON) -c "import gdstk" 2>/dev/null || $(LAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check gdstk
 
-# Main job: the power bench at the typical corner
-power: setup
+# Main job: the power bench at the typical corner, on the extracted core
+power: setup extract
 	signoff sim signoff/telmar-drive.toml power --corner tt
 
 # Unit tests, core layout, whole sign-off, open items
@@ -25,7 +26,7 @@ unit:
 	$(PYTHON) -m pytest -v tests
 
 # Core layout from the kit's PCells, and its picture
-gds:
+gds: setup
 	$(LAYOUT_PYTHON) tools/draw_core.py --out build/gds/core.gds
 
 # Extracted core with each PCell's fingers regrouped, simulated by every chain bench

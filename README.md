@@ -60,7 +60,7 @@ IMD3 and the OP1dB agreement come from the Python two-stage model (telmar/model.
 
 You need ngspice, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, and SIGNOFF FAIL means that something failed that is not listed there.
 
-Both commands below install the Python packages they need (numpy, scipy, scikit-rf, pytest, matplotlib) first. The layout is drawn by $PYTHON_EXE, which must hold the klayout module, with gdstk installed in it (`$PYTHON_EXE -m pip install gdstk`).
+Both commands below install the Python packages they need (numpy, scipy, scikit-rf, pytest, matplotlib) first, and gdstk into $PYTHON_EXE, which must hold the klayout module and draws the layout. Both then draw and extract the core, because every chain bench simulates it extracted.
 
 Run the power bench at the typical corner:
 
