@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all setup power test unit gds extract core-picture signoff pending tables detector-law crossings datasheet clean
+.PHONY: all setup power test unit gds extract core-picture signoff pending tables detector-law crossings input-rating datasheet clean
 
 all: power
 
@@ -15,7 +15,7 @@ setup:
 
 # Main job: the power bench at the typical corner, on the extracted core
 power: setup extract
-	signoff sim signoff/telmar-drive.toml power --corner tt
+	signoff sim signoff/telmar-drive.toml power --corner tt -j 4
 
 # Unit tests, core layout, whole sign-off, open items
 test: setup unit extract
@@ -57,6 +57,10 @@ detector-law: extract
 # Each block's shortest bench at the crossings, outside CI; results go in doc/crossings.md
 crossings: setup
 	$(PYTHON) tools/crossings.py
+
+# Highest input power under M2's drain rating at 1.98 V, outside CI
+input-rating: setup extract
+	$(PYTHON) tools/input_rating.py -j 6
 
 # Datasheet tables and plots from one signoff run, named in every caption
 RUN ?= build/signoff/telmar-drive
