@@ -6,6 +6,10 @@ telmar-drive output stage knee at the delivered gate peak
 Vd d 0 {vdd}
 Vg g 0 {vgpeak}
 
+* M2's drain and source straps, which the capacitance-only extraction leaves out
+* 0.108 ohm is the mean per-finger series resistance of both, printed as strap_series_ohm by tools/strap_check.py.
+Rstrap d dcore 0.108
+
 * core at its own supply and reference, M2 alone on the drain
 Vsup vdd 0 {vdd}
 Iref vdd iref 50u
@@ -16,7 +20,7 @@ Rdet det 0 10meg
 Rdref dref 0 10meg
 Rq vdd iqleg 1k
 Rout rfout 0 50
-Xcore d g vg2 vg1 iqleg rfout det dref vdd 0 iref trim2 trim1 trim0 core
+Xcore dcore g vg2 vg1 iqleg rfout det dref vdd 0 iref trim2 trim1 trim0 core
 
 .control
 * sweep the drain

@@ -398,16 +398,17 @@ class OutputStage:
         draw.metal(2, self.x0, self.gate_bus[0], self.x1, y - 1.0)
         draw.vias(1, self.x0, self.gate_bus[0], self.x1, y - 1.0)
 
-        # source plate down over the gate bus to a bus from Metal3 to TopMetal1, taps under it
-        self.source_bus = (y - 10.0, y - 4.0)
+        # source plate down over the gate bus, stacked to TopMetal2 over all of it, taps under it
+        # The top metals stop 1 um short of the plates' split to keep TopMetal2's 2 um spacing.
+        self.source_bus = (y - 10.0, y + height / 2 - 1.4)
         draw.metal(3, self.x0, self.source_bus[0], self.x1, y + height / 2 - 0.4)
-        draw.stack(3, 6, self.x0, self.source_bus[0], self.x1, self.source_bus[1])
+        draw.stack(3, 7, self.x0, self.source_bus[0], self.x1, self.source_bus[1])
         tap = drawing.device("ptap1", w=f"{self.x1 - self.x0:.2f}u", l="1u")
         draw.place(tap, self.x0, y - 7.5)
         draw.stack(1, 3, self.x0 + 0.1, y - 7.5 + 0.1, self.x1 - 0.1, y - 6.5 - 0.1)
 
-        # drain plate up to a bus from Metal3 to TopMetal2
-        self.drain_bus = (y + height + 1.0, y + height + 7.0)
+        # drain plate up to its bus, stacked to TopMetal2 from the plates' split
+        self.drain_bus = (y + height / 2 + 1.4, y + height + 7.0)
         draw.metal(3, self.x0, y + height / 2 + 0.4, self.x1, self.drain_bus[1])
         draw.stack(3, 7, self.x0, self.drain_bus[0], self.x1, self.drain_bus[1])
 
@@ -487,6 +488,7 @@ def draw_core(drawing):
     base = 11.0
     replicas = draw_replicas(drawing, 0.0, base)
     stage = OutputStage(drawing, replicas.x1 + 2.0, base)
+    drawing.stage = stage
     for index, net in enumerate(("vss", "vg2")):
         column(drawing, replicas.x0 - 1.0 - index * TRACK_PITCH, net, [replicas])
 
@@ -521,7 +523,7 @@ def draw_core(drawing):
     # port labels
     drawing.label(7, "d2", stage.x1 - 3.0, stage.drain_bus[0], stage.x1 - 1.0, stage.drain_bus[1])
     drawing.label(2, "g2", stage.x1 - 3.0, base - 2.8, stage.x1 - 1.0, base - 1.0)
-    drawing.label(6, "vss", stage.x0 + 1.0, stage.source_bus[0], stage.x0 + 3.0, stage.source_bus[1])
+    drawing.label(7, "vss", stage.x0 + 1.0, stage.source_bus[0], stage.x0 + 3.0, stage.source_bus[1])
     drawing.label(7, "rfout", *rfout)
     ends = {net: (columns[net], tops[net]) for net in ("det", "dref")}
     ends.update((net, (spine_x[net], spans[net][1]))
