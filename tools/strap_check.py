@@ -99,7 +99,14 @@ def finish(job, runs):
     output, _ = process.communicate()
     if process.returncode != 0:
         sys.exit(f"strap_check: power bench at {label} failed ({process.returncode}):\n{output}")
-    runs[label] = drain_current(out)
+    # scipy lives in the project's Python, not the layout Python, so the raw files are read there
+    reader = [os.environ.get("PYTHON", "python3"), str(Path(__file__).resolve()), "--drain-current", str(out)]
+    result = subprocess.run(reader, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout, end="")
+    if result.returncode != 0:
+        sys.exit(f"strap_check: cannot read M2's drain current in {out}:\n{result.stderr}")
+    dc, rms, frequency = (float(word) for word in result.stdout.split("\n")[-2].split())
+    runs[label] = (dc, rms, frequency)
 
 
 # process specification targets: sheet resistance (ohm/sq) by metal level, resistance (ohm) by via level
@@ -390,7 +397,11 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=1.98)
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--out", help="Markdown file for the current-density table")
+    parser.add_argument("--drain-current", metavar="RUN", help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
+    if args.drain_current:
+        print(*drain_current(Path(args.drain_current)))
+        return 0
 
     # drawn geometry and its resistance
     print("drawing the core")
