@@ -21,6 +21,7 @@ WORST = {
     "vdd_ripple_mv": max,
     "vd_min_v": min,
     "vg2_peak_v": min,
+    "vg2_min_v": min,
     "vg2_dc_v": min,
     "vd1_peak_v": max,
     "vgd1_peak_v": max,

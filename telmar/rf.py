@@ -128,6 +128,7 @@ def amplifier_figures(window, load, supplies, input_node="rfin", input_source="v
         "vgd_peak_v": gate_drain_peak,
         "vd_min_v": drain_min,
         "vg2_peak_v": np.max(window.raw(f"v({gate})")),
+        "vg2_min_v": np.min(window.raw(f"v({gate})")),
         "vg2_dc_v": window.mean(f"v({gate})"),
         "vd1_peak_v": driver_peak,
         "vgd1_peak_v": driver_gate_drain_peak,

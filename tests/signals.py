@@ -9,7 +9,7 @@ POWER_NAMES = ["time", "v(rfin)", "i(vin)", "v(rfout)", "v(vdd)", "i(vsup)", "v(
                "v(d1)", "v(g1)", "v(m2r)", "v(vddd)"]
 
 
-def power_record(path, f0, start, periods, output=2.0, second=0.02, drain=1.5, seed=1):
+def power_record(path, f0, start, periods, output=2.0, second=0.02, drain=1.5, gate=0.3, seed=1):
     """Write a power-bench transient on an uneven time grid; return its expected figures."""
     rng = np.random.default_rng(seed)
     period = 1 / f0
@@ -27,7 +27,7 @@ def power_record(path, f0, start, periods, output=2.0, second=0.02, drain=1.5, s
         1.8 + 0.01 * np.sin(phase),
         -(0.06 + 0.01 * np.cos(phase)) - settling,
         1.8 + drain * np.cos(phase),
-        0.6 - 0.3 * np.cos(phase),
+        0.6 - gate * np.cos(phase),
         1.75 + 0.005 * np.cos(phase + 1) + 0.002 * np.cos(2 * phase),
         1.6 - 0.9 * np.cos(phase - 0.2),
         0.75 + 0.4 * np.cos(phase),
@@ -47,10 +47,11 @@ def power_record(path, f0, start, periods, output=2.0, second=0.02, drain=1.5, s
         "gain_db": 10 * np.log10(pout / pin),
         "hd2_dbc": 20 * np.log10(second / output),
         "vd_peak_v": 1.8 + drain,
-        "vgd_peak_v": 1.2 + drain + 0.3,
+        "vgd_peak_v": 1.2 + drain + gate,
         "vdd_ripple_mv": 5.0,
         "vd_min_v": 1.8 - drain,
-        "vg2_peak_v": 0.9,
+        "vg2_peak_v": 0.6 + gate,
+        "vg2_min_v": 0.6 - gate,
         "vg2_dc_v": 0.6,
         "vd1_peak_v": 2.5,
         "vgd1_peak_v": 0.85 + abs(0.9 * np.exp(-0.2j) + 0.4),

@@ -66,6 +66,20 @@ def test_power_takes_the_worst(power_folder):
     assert figures["vg2_drop_mv"] == pytest.approx(50.0, abs=0.1)
 
 
+@pytest.mark.parametrize("swings", [(0.9, 0.4), (0.4, 0.9)])
+def test_power_takes_the_lowest_gate(tmp_path, swings):
+    print(f"gate swings {swings[0]} V at 1710 MHz and {swings[1]} V at 1785 MHz")
+    idle_record(tmp_path / "power_op.raw", 0.65)
+    for (frequency, seed), gate in zip(((1710, 1), (1785, 2)), swings):
+        power_record(tmp_path / f"power_{frequency}.raw", frequency * 1e6, START, PERIODS, gate=gate, seed=seed)
+    run, figures = post(tmp_path, *POWER)
+    assert run.returncode == 0, run.stderr
+    assert figures["vg2_min_v"] == pytest.approx(0.6 - max(swings), abs=0.01)
+    assert figures["vg2_min_1710_v"] == pytest.approx(0.6 - swings[0], abs=0.01)
+    assert figures["vg2_min_1785_v"] == pytest.approx(0.6 - swings[1], abs=0.01)
+    assert figures["vg2_peak_v"] == pytest.approx(0.6 + min(swings), abs=0.01)
+
+
 def test_power_idle_gate_garbled(power_folder):
     folder, _ = power_folder
     path = folder / "power_op.raw"

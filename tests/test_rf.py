@@ -40,11 +40,20 @@ def test_known_figures(record):
         assert measured[name] == pytest.approx(expected[name], abs=0.002), name
     for name in ("pdc_mw", "idd_ma", "pae_pct", "vdd_ripple_mv"):
         assert measured[name] == pytest.approx(expected[name], rel=1e-3), name
-    for name in ("vd_peak_v", "vgd_peak_v", "vd_min_v", "vg2_peak_v", "vd1_peak_v", "vgd1_peak_v", "vd1_min_v"):
+    for name in ("vd_peak_v", "vgd_peak_v", "vd_min_v", "vg2_peak_v", "vg2_min_v", "vd1_peak_v", "vgd1_peak_v",
+                 "vd1_min_v"):
         assert measured[name] == pytest.approx(expected[name], abs=0.01), name
     assert measured["vg2_dc_v"] == pytest.approx(expected["vg2_dc_v"], abs=1e-4)
     for name in ("m2r_carrier_mv", "vddd_carrier_mv"):
         assert measured[name] == pytest.approx(expected[name], rel=1e-3), name
+
+
+def test_gate_minimum_below_ground(tmp_path):
+    path = tmp_path / "power.raw"
+    power_record(path, F0, START, PERIODS, gate=1.6)
+    measured = figures(path)
+    assert measured["vg2_min_v"] == pytest.approx(-1.0, abs=0.01)
+    assert measured["vg2_peak_v"] == pytest.approx(2.2, abs=0.01)
 
 
 def test_window_on_uniform_grid(record):
