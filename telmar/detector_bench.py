@@ -54,19 +54,41 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\
                      r"interrupted due to error|unable to open|unknown subckt", re.I | re.M)
 
 
-# Bench supply and static pins, shared by every command bench of the chain; trim code 110 is nominal
+# Bench supply and static pins, shared by every command bench of the chain; trim code 100 is nominal
+NOMINAL_CODE = 0b100
 BOND_WIRE = """* bench supply through the bond wire
 Vsup vsrc_n 0 {vdd}
 Rbw vsrc_n bw 0.1
 Lbw bw vdd 1n
 """
-STATIC_PINS = """* reference current, static pins through 1 kohm
-Iref vdd iref 50u
-Vt2 t2 0 {vdd}
-Rt2 t2 trim2 1k
-Rt1 t2 trim1 1k
-Rt0 trim0 0 1k
-"""
+
+
+def static_pins(code=NOMINAL_CODE):
+    """Reference current and the trim pins, each tied high or low through 1 kohm."""
+    lines = ["* reference current, static pins through 1 kohm", "Iref vdd iref 50u", "Vt2 t2 0 {vdd}"]
+    for bit in (2, 1, 0):
+        high = (code >> bit) & 1
+        lines.append(f"Rt{bit} t2 trim{bit} 1k" if high else f"Rt{bit} trim{bit} 0 1k")
+    return "\n".join(lines) + "\n"
+
+
+def trim_code(text):
+    """Trim code from a bench parameter, an integer from 0 to 7; None gives the nominal code."""
+    if text is None:
+        return NOMINAL_CODE
+    try:
+        value = float(text)
+    except ValueError:
+        raise SetupError(f"trim code {text!r} is not an integer from 0 to 7") from None
+    if not value.is_integer():
+        raise SetupError(f"trim code {text!r} is not an integer from 0 to 7")
+    code = int(value)
+    if not 0 <= code <= 7:
+        raise SetupError(f"trim code {code} is outside 0 to 7")
+    return code
+
+
+STATIC_PINS = static_pins()
 
 @dataclass
 class Run:

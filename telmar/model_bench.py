@@ -62,7 +62,7 @@ NOISE_CHECK_HZ = 10e6
 NOISE_CHECK_LIMITS = (0.9, 1.1)
 OP_FALLBACK = re.compile(r"transient op started|source stepping failed", re.I)
 
-BENCH_PINS = "\n" + detector_bench.BOND_WIRE + "\n" + detector_bench.STATIC_PINS + """Rtest test 0 1k
+TESTER_PINS = """Rtest test 0 1k
 
 * tester loads
 Rdet det 0 10meg
@@ -71,6 +71,13 @@ Rdref dref 0 10meg
 Cdref dref 0 10p
 Vat atest 0 {vdd-0.2}
 """
+
+
+def bench_pins(code):
+    return "\n" + detector_bench.BOND_WIRE + "\n" + detector_bench.static_pins(code) + TESTER_PINS
+
+
+BENCH_PINS = bench_pins(detector_bench.NOMINAL_CODE)
 
 CORE = """
 XSUP vdd vdda vddd 0 supply
@@ -534,12 +541,17 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         folder, includes, temp, vdd = detector_bench.environment("model bench")
+        code = detector_bench.trim_code(os.environ.get("SIGNOFF_CODE"))
     except detector_bench.SetupError as error:
-        print(error, file=sys.stderr)
+        print(f"model bench: {error}", file=sys.stderr)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     root = Path.cwd()
-    print(f"model bench at {corner}: {temp:g} C and {vdd:g} V", flush=True)
+    print(f"model bench at {corner}: {temp:g} C and {vdd:g} V, trim code {code:03b}", flush=True)
+
+    # Tie the trim pins of every block run to the code
+    global BENCH_PINS
+    BENCH_PINS = bench_pins(code)
     started = os.times()
 
     try:

@@ -340,3 +340,32 @@ def test_plan_holds_the_trim_point_longer():
     dwells = plan[0][4]
     assert dwells[slot] == detector_bench.TRIM_DWELLS[-1]
     assert dwells[:slot] + dwells[slot + 1:] == detector_bench.CORNER_DWELLS[:slot] + detector_bench.CORNER_DWELLS[slot + 1:]
+
+
+# Trim pins of the command benches
+
+@pytest.mark.parametrize("code, ties", [(0b100, ("Rt2 t2 trim2", "Rt1 trim1 0", "Rt0 trim0 0")),
+                                        (0b011, ("Rt2 trim2 0", "Rt1 t2 trim1", "Rt0 t2 trim0")),
+                                        (0b001, ("Rt2 trim2 0", "Rt1 trim1 0", "Rt0 t2 trim0"))])
+def test_static_pins_follow_the_code(code, ties):
+    print(f"trim code {code:03b}")
+    pins = detector_bench.static_pins(code)
+    for tie in ties:
+        assert tie + " 1k" in pins
+    assert pins.count(" 1k") == 3
+
+
+def test_nominal_pins_are_the_default():
+    assert detector_bench.STATIC_PINS == detector_bench.static_pins(0b100)
+    assert detector_bench.trim_code(None) == 0b100
+
+
+@pytest.mark.parametrize("text, code", [("3", 3), ("5", 5), ("6.0", 6), (" 0", 0)])
+def test_trim_code_read(text, code):
+    assert detector_bench.trim_code(text) == code
+
+
+@pytest.mark.parametrize("text", ["", "abc", "2.5", "8", "-1", "0b100", "nan"])
+def test_garbled_trim_code_fails(text):
+    with pytest.raises(detector_bench.SetupError, match="trim code"):
+        detector_bench.trim_code(text)

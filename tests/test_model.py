@@ -190,6 +190,15 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
     assert "is not set" in capsys.readouterr().err
 
 
+def test_bench_with_a_garbled_trim_code_fails(monkeypatch, capsys, tmp_path):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_TEMP", "25"), ("SIGNOFF_VDD", "1.8"),
+                        ("SIGNOFF_CODE", "1o1")):
+        monkeypatch.setenv(name, value)
+    assert model_bench.main([]) == 2
+    assert "trim code '1o1'" in capsys.readouterr().err
+
+
 # Chain settling
 
 def test_settle_time_of_a_known_tail():
