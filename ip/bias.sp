@@ -10,22 +10,23 @@ XMN1 vbp iref vss vss sg13_hv_nmos w=48u l=2u ng=12
 XMP0 vbp vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=4
 
 * driver replica
-* 43 units: 0.40 mA, M1 near 14 mA (four driver cells)
-XMP1 vg1 vbp vdd vdd sg13_hv_pmos w=172u l=1u ng=43
+* 30 units: 0.28 mA, M1 near 9.8 mA (four driver cells)
+XMP1 vg1 vbp vdd vdd sg13_hv_pmos w=120u l=1u ng=30
 * M1R is one 12 um finger, M1/33 for the driver's four 100 um cells
 XM1R vg1 vg1 vss vss sg13_hv_nmos w=12u l=0.45u ng=1
 
 * output replica and trim legs
-* base 5 units, legs 2, 4 and 8 units, the nominal code 110 gives 17 units (159.4 uA)
-XMPB vg2 vbp vdd vdd sg13_hv_pmos w=20u l=1u ng=5
-XMPT0 leg0 vbp vdd vdd sg13_hv_pmos w=8u l=1u ng=2
-XMPT1 leg1 vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=4
-XMPT2 leg2 vbp vdd vdd sg13_hv_pmos w=32u l=1u ng=8
+* base 14 units, legs 1, 2 and 4 units: the nominal code 100 gives 18 units (168.8 uA) and
+* one step either side 17 and 19 units, so that both meet the quiescent and IMD3 rows
+XMPB vg2 vbp vdd vdd sg13_hv_pmos w=56u l=1u ng=14
+XMPT0 leg0 vbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1
+XMPT1 leg1 vbp vdd vdd sg13_hv_pmos w=8u l=1u ng=2
+XMPT2 leg2 vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=4
 * switches scaled with their legs, so each drops the same 0.10 to 0.23 V and the legs keep their binary weights
-XMS0 vg2 trimb0 leg0 vdd sg13_hv_pmos w=10u l=0.45u ng=1
-XMS1 vg2 trimb1 leg1 vdd sg13_hv_pmos w=20u l=0.45u ng=2
-XMS2 vg2 trimb2 leg2 vdd sg13_hv_pmos w=40u l=0.45u ng=4
-* M2R is one finger of M2 (M2/150), so M2 idles near 27 mA at code 110 and 21 mA at code 100
+XMS0 vg2 trimb0 leg0 vdd sg13_hv_pmos w=5u l=0.45u ng=1
+XMS1 vg2 trimb1 leg1 vdd sg13_hv_pmos w=10u l=0.45u ng=1
+XMS2 vg2 trimb2 leg2 vdd sg13_hv_pmos w=20u l=0.45u ng=2
+* M2R is one finger of M2 (M2/150), so M2 idles near 28.5 mA at code 100, 1.6 mA a step
 * DIBL of M2 at VDD against M2R near 0.91 V adds about 14%, carried in the quiescent budget
 XM2R vg2 vg2 vss vss sg13_hv_nmos w=10u l=0.45u ng=1
 

@@ -2,7 +2,9 @@
 .subckt driver in out vg vss
 
 * M1 as four cells of 100 um, so each cell keeps its own gate resistance
-* 400 um against the bias generator's 12 um replica runs M1 near 14 mA, class A at idle.
+* 400 um against the bias generator's 12 um replica runs M1 near 9.8 mA, class A at idle.
+* At 14 mA the chain drove M2's gate to -1.63 V at ff_cold, 1.98 V and +2 dBm; at 9.8 mA
+* it reaches -1.44 V, for 0.04 V less gate peak at ss_hot.
 * Four cells make up the drive that the interstage's gate trap costs (1.8 to 2.1 V gate
 * peak at ss_hot). Five cells gave a 2.03 V peak at ss_hot_bcs but an HD2 of -35.0 dBc at
 * ff_cold and 1.62 V, where M2 is overdriven.

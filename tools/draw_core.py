@@ -262,18 +262,18 @@ def draw_bias(drawing, x, y):
                  ["iref", "vss", "vg1", "vdb", "vt", "trim0", "trim1", "trim2"])
 
     # replica group, mirrored about its middle unit so each device shares one centroid
-    drains = ["vdb", "leg2", "vbp", "leg1", "leg2", "vg2", "leg0", "leg2", "vbp", "leg1", "vg2", "leg2", "vsnk"]
+    drains = ["vdb", "vg2", "leg2", "vg2", "vbp", "vg2", "leg1", "vg2", "vbp", "vg2", "leg2", "vg2", "vg2", "vsnk"]
     dummy_p = pmos_unit(["vdd", "vdd"], "vdd")
     half = [ntap, dummy_p] + [pmos_unit(["vdd", net], "vbp") for net in drains[:7]] + [ntap]
     half += [pmos_unit(["vdd", net], "vbp") for net in drains[7:]]
-    mirror = half + [pmos_unit(["vdd", "vg2"], "vbp")] + half[::-1]
+    mirror = half + [pmos_unit(["vdd", "leg0"], "vbp")] + half[::-1]
 
     # driver replica in two halves so that every finger lies near a tap
-    driver = [Unit("pmosHV", ["vdd" if index % 2 == 0 else "vg1" for index in range(23)], "vbp", "88u", "1u", 22), ntap,
-              Unit("pmosHV", ["vdd" if index % 2 == 0 else "vg1" for index in range(22)], "vbp", "84u", "1u", 21), ntap]
-    switches = [Unit("pmosHV", ["vg2", "leg0"], "trimb0", "10u", "0.45u", 1),
-                Unit("pmosHV", ["vg2", "leg1", "vg2"], "trimb1", "20u", "0.45u", 2),
-                Unit("pmosHV", ["vg2", "leg2", "vg2", "leg2", "vg2"], "trimb2", "40u", "0.45u", 4)]
+    driver = [Unit("pmosHV", ["vdd" if index % 2 == 0 else "vg1" for index in range(16)], "vbp", "60u", "1u", 15), ntap,
+              Unit("pmosHV", ["vdd" if index % 2 == 0 else "vg1" for index in range(16)], "vbp", "60u", "1u", 15), ntap]
+    switches = [Unit("pmosHV", ["vg2", "leg0"], "trimb0", "5u", "0.45u", 1),
+                Unit("pmosHV", ["vg2", "leg1"], "trimb1", "10u", "0.45u", 1),
+                Unit("pmosHV", ["vg2", "leg2", "vg2"], "trimb2", "20u", "0.45u", 2)]
     inverters_p = [Unit("pmosHV", ["vdd", f"trimb{bit}"], f"trim{bit}", "1u", "0.45u", 1) for bit in range(3)]
     top = Row(drawing, x, bottom.top + 0.6 + below_depth(8), mirror + driver + switches + inverters_p + [ntap],
               ["vdd", "vbp", "vg2", "leg0", "leg1", "leg2", "vdb", "vsnk", "vg1", "trimb0", "trimb1", "trimb2"],
