@@ -1,5 +1,5 @@
 telmar-drive core quiescent current
-* supply, reference and trim code 100
+* supply, reference and the nominal trim code 100
 Vsup vdd 0 {vdd}
 Iref vdd iref 50u
 Vt2 trim2 0 {vdd}
