@@ -1,10 +1,10 @@
 telmar-drive core quiescent current
-* supply, reference and the nominal trim code 100
+* supply, reference and the nominal trim code 011
 Vsup vdd 0 {vdd}
 Iref vdd iref 50u
-Vt2 trim2 0 {vdd}
-Vt1 trim1 0 0
-Vt0 trim0 0 0
+Vt2 trim2 0 0
+Vt1 trim1 0 {vdd}
+Vt0 trim0 0 {vdd}
 
 * M2 drain from the supply through an ammeter, gate biased from vg2 as the interstage shunt does at DC
 Vd vdd d2 0

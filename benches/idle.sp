@@ -12,8 +12,8 @@ Vrf src 0 dc 0
 Rs src s1 50
 Vin s1 rfin 0
 
-* trim code, nominal 100
-.param code=4
+* trim code, nominal 011
+.param code=3
 Vcode code 0 {code}
 Rcode code 0 1meg
 

@@ -27,9 +27,9 @@ Vin s1 rfin 0
 * reference current, static pins through 1 kohm
 Iref vdd iref 50u
 Vt2 t2 0 {vdd}
-Rt2 t2 trim2 1k
-Rt1 trim1 0 1k
-Rt0 trim0 0 1k
+Rt2 trim2 0 1k
+Rt1 t2 trim1 1k
+Rt0 t2 trim0 1k
 Rtest test 0 1k
 
 * tester loads

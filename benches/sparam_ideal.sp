@@ -20,15 +20,15 @@ Vp4 rfouti 0 dc 0 ac 0 portnum 4 z0 50
 * reference currents, static pins through 1 kohm
 Iref vdd iref 50u
 Vt2 t2 0 {vdd}
-Rt2 t2 trim2 1k
-Rt1 trim1 0 1k
-Rt0 trim0 0 1k
+Rt2 trim2 0 1k
+Rt1 t2 trim1 1k
+Rt0 t2 trim0 1k
 Rtest test 0 1k
 Irefi vddi irefi 50u
 Vt2i t2i 0 {vdd}
-Rt2i t2i trim2i 1k
-Rt1i trim1i 0 1k
-Rt0i trim0i 0 1k
+Rt2i trim2i 0 1k
+Rt1i t2i trim1i 1k
+Rt0i t2i trim0i 1k
 Rtesti testi 0 1k
 
 * tester loads

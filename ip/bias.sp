@@ -16,8 +16,9 @@ XMP1 vg1 vbp vdd vdd sg13_hv_pmos w=120u l=1u ng=30
 XM1R vg1 vg1 vss vss sg13_hv_nmos w=12u l=0.45u ng=1
 
 * output replica and trim legs
-* base 14 units, legs 1, 2 and 4 units: the nominal code 100 gives 18 units (168.8 uA) and
-* one step either side 17 and 19 units, so that both meet the quiescent and IMD3 rows
+* base 14 units, legs 1, 2 and 4 units: the nominal code 011 gives 17 units (159.4 uA) and
+* one step either side 16 and 18 units, so that both meet the quiescent and IMD3 rows.
+* At 18 units nominal the ATEST ratio error reached 9.6% at ss_cold over 8 samples.
 XMPB vg2 vbp vdd vdd sg13_hv_pmos w=56u l=1u ng=14
 XMPT0 leg0 vbp vdd vdd sg13_hv_pmos w=4u l=1u ng=1
 XMPT1 leg1 vbp vdd vdd sg13_hv_pmos w=8u l=1u ng=2
@@ -26,7 +27,7 @@ XMPT2 leg2 vbp vdd vdd sg13_hv_pmos w=16u l=1u ng=4
 XMS0 vg2 trimb0 leg0 vdd sg13_hv_pmos w=5u l=0.45u ng=1
 XMS1 vg2 trimb1 leg1 vdd sg13_hv_pmos w=10u l=0.45u ng=1
 XMS2 vg2 trimb2 leg2 vdd sg13_hv_pmos w=20u l=0.45u ng=2
-* M2R is one finger of M2 (M2/150), so M2 idles near 28.5 mA at code 100, 1.6 mA a step
+* M2R is one finger of M2 (M2/150), so M2 idles near 27 mA at code 011, 1.6 mA a step
 * DIBL of M2 at VDD against M2R near 0.91 V adds about 14%, carried in the quiescent budget
 XM2R vg2 vg2 vss vss sg13_hv_nmos w=10u l=0.45u ng=1
 

@@ -54,8 +54,8 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\
                      r"interrupted due to error|unable to open|unknown subckt", re.I | re.M)
 
 
-# Bench supply and static pins, shared by every command bench of the chain; trim code 100 is nominal
-NOMINAL_CODE = 0b100
+# Bench supply and static pins, shared by every command bench of the chain; trim code 011 is nominal
+NOMINAL_CODE = 0b011
 BOND_WIRE = """* bench supply through the bond wire
 Vsup vsrc_n 0 {vdd}
 Rbw vsrc_n bw 0.1

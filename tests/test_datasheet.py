@@ -298,7 +298,7 @@ def test_generator(tmp_path, reverse):
     assert table_row(text, "characteristics", "S21, least")[2:8] == ["20.00", "21.00", "22.00", "23.00", "17.50",
                                                                     "sparam, extracted core"]
     assert table_row(text, "characteristics", "Detector error")[2:7] == ["0.30", "0.31", "0.32", "0.33", "0.91"]
-    quiescent = table_row(text, "characteristics", "Quiescent current, 1.8 V, 25 C, code 100, worst of 3")
+    quiescent = table_row(text, "characteristics", "Quiescent current, 1.8 V, 25 C, code 011, worst of 3")
     assert quiescent[2:4] == ["37.7", datasheet.NOT_RUN]
     assert table_row(text, "characteristics", "OP1dB of the model")[2] == "21.40"
     assert table_row(text, "characteristics", "IMD3")[6:8] == ["-28.5", "model"]

@@ -356,8 +356,8 @@ def test_static_pins_follow_the_code(code, ties):
 
 
 def test_nominal_pins_are_the_default():
-    assert detector_bench.STATIC_PINS == detector_bench.static_pins(0b100)
-    assert detector_bench.trim_code(None) == 0b100
+    assert detector_bench.STATIC_PINS == detector_bench.static_pins(0b011)
+    assert detector_bench.trim_code(None) == 0b011
 
 
 @pytest.mark.parametrize("text, code", [("3", 3), ("5", 5), ("6.0", 6), (" 0", 0)])
