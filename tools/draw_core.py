@@ -264,8 +264,8 @@ def draw_bias(drawing, x, y):
     # replica group, mirrored about its middle unit so each device shares one centroid
     drains = ["vdb", "vg2", "leg2", "vg2", "vbp", "vg2", "leg1", "vg2", "vbp", "vg2", "leg2", "vg2", "vg2", "vsnk"]
     dummy_p = pmos_unit(["vdd", "vdd"], "vdd")
-    half = [ntap, dummy_p] + [pmos_unit(["vdd", net], "vbp") for net in drains[:7]] + [ntap]
-    half += [pmos_unit(["vdd", net], "vbp") for net in drains[7:]]
+    half = [ntap, dummy_p] + [pmos_unit(["vdd", net], "vbp") for net in drains[:8]] + [ntap]
+    half += [pmos_unit(["vdd", net], "vbp") for net in drains[8:]]
     mirror = half + [pmos_unit(["vdd", "leg0"], "vbp")] + half[::-1]
 
     # driver replica in two halves so that every finger lies near a tap
