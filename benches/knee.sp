@@ -1,5 +1,5 @@
 telmar-drive output stage knee at the delivered gate peak
-.param vgpeak=1.80
+.param vgpeak=1.79
 
 * hold the gate at the lowest peak that the chain delivers at ss_hot and ss_hot_bcs, 1.62 V
 * Taken from vg2_peak_v of the power bench, and lowered with it whenever the chain changes.
