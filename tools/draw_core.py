@@ -90,8 +90,9 @@ class Drawing:
     def metal(self, level, x0, y0, x1, y1, target=None):
         self.box(METALS[level], x0, y0, x1, y1, target)
 
-    def vias(self, level, x0, y0, x1, y1, target=None):
-        size, pitch, lower, upper = VIA_RULES[level]
+    def vias(self, level, x0, y0, x1, y1, target=None, pitch=None):
+        size, rule_pitch, lower, upper = VIA_RULES[level]
+        pitch = pitch or rule_pitch
         x0, x1 = sorted((x0, x1))
         y0, y1 = sorted((y0, y1))
         inset = max(lower, upper)
@@ -361,6 +362,11 @@ class OutputStage:
 
     CELLS = 15
     GAP = 1.0
+    # strip widths by metal level, and the via pitch along a strip
+    # Metal2 is as wide as Mn.e's 0.24 um spacing allows on the 0.83 um finger pitch, and the vias
+    # along a strip sit 0.23 um apart against Vn.b's 0.22 um.
+    STRIP = {1: 0.21, 2: 0.58}
+    STRIP_VIA_PITCH = 0.42
 
     def __init__(self, drawing, x, y):
         self.drawing = drawing
@@ -382,15 +388,16 @@ class OutputStage:
                 draw.box(CONT, middle - 0.08, y - 0.56, middle + 0.08, y - 0.40)
 
             # strips lifted to Metal2, sources to the lower half of Metal3, drains to the upper half
+            half1, half2, spacing = self.STRIP[1] / 2, self.STRIP[2] / 2, self.STRIP_VIA_PITCH
             for number, strip in enumerate(device.strips):
                 middle = left + strip
-                draw.metal(1, middle - 0.105, y, middle + 0.105, y + height)
-                draw.metal(2, middle - 0.15, y, middle + 0.15, y + height)
-                draw.vias(1, middle - 0.105, y, middle + 0.105, y + height)
+                draw.metal(1, middle - half1, y, middle + half1, y + height)
+                draw.metal(2, middle - half2, y, middle + half2, y + height)
+                draw.vias(1, middle - half1, y, middle + half1, y + height, pitch=spacing)
                 if number % 2 == 0:
-                    draw.vias(2, middle - 0.15, y + 0.3, middle + 0.15, y + height / 2 - 0.4)
+                    draw.vias(2, middle - half2, y, middle + half2, y + height / 2 - 0.4, pitch=spacing)
                 else:
-                    draw.vias(2, middle - 0.15, y + height / 2 + 0.4, middle + 0.15, y + height - 0.3)
+                    draw.vias(2, middle - half2, y + height / 2 + 0.4, middle + half2, y + height, pitch=spacing)
 
         # gate bus on Metal1 and Metal2 under the row
         self.gate_bus = (y - 2.8, y - 0.33)
@@ -524,6 +531,8 @@ def draw_core(drawing):
     drawing.label(7, "d2", stage.x1 - 3.0, stage.drain_bus[0], stage.x1 - 1.0, stage.drain_bus[1])
     drawing.label(2, "g2", stage.x1 - 3.0, base - 2.8, stage.x1 - 1.0, base - 1.0)
     drawing.label(7, "vss", stage.x0 + 1.0, stage.source_bus[0], stage.x0 + 3.0, stage.source_bus[1])
+    # The source bus is tapped at both ends, as the strap resistance assumes.
+    drawing.label(7, "vss", stage.x1 - 3.0, stage.source_bus[0], stage.x1 - 1.0, stage.source_bus[1])
     drawing.label(7, "rfout", *rfout)
     ends = {net: (columns[net], tops[net]) for net in ("det", "dref")}
     ends.update((net, (spine_x[net], spans[net][1]))

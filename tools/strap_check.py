@@ -207,7 +207,7 @@ class Geometry:
 def strip_model(geometry, x, fingers):
     """One strip: Metal1 fed by the contacts, Metal2 over it on Via1, out on Via2 to the plate, per ampere."""
     y, height = geometry.y, geometry.height
-    levels = {1: 0.21, 2: 0.3}
+    levels = dict(geometry.stage.STRIP)
     nodes = np.linspace(y, y + height, 201)
     dy = nodes[1] - nodes[0]
     size = 2 * len(nodes)
@@ -356,8 +356,9 @@ def density_rows(geometry, parts, currents):
         busiest = max(strips, key=lambda model: model["fingers"])
         share = busiest["fingers"] / FINGERS
         paths = len(strips)
-        add(f"{net} strip", "Metal1", 0.21, paths, share * busiest["Metal1"], line_limit(1, 0.21))
-        add(f"{net} strip", "Metal2", 0.3, paths, share * busiest["Metal2"], line_limit(2, 0.3))
+        widths = geometry.stage.STRIP
+        add(f"{net} strip", "Metal1", widths[1], paths, share * busiest["Metal1"], line_limit(1, widths[1]))
+        add(f"{net} strip", "Metal2", widths[2], paths, share * busiest["Metal2"], line_limit(2, widths[2]))
         add(f"{net} contacts, one", "Contact", "-", paths * contacts, share / contacts, VIA_LIMIT[0])
         add(f"{net} strip Via1, one", "Via1", "-", paths * busiest["via1"], share * busiest["Via1"], VIA_LIMIT[1])
         add(f"{net} strip Via2, one", "Via2", "-", paths * busiest["via2"], share * busiest["Via2"], VIA_LIMIT[2])

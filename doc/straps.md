@@ -4,67 +4,67 @@ M2 straps at ff_cold, 1.98 V, against the process specification's maximum curren
 
 | Strap | Layer | Width (um) | Parallel paths | Drive | DC (mA) | RMS (mA) | Limit (mA) | DC margin | RMS margin |
 |---|---|---|---|---|---|---|---|---|---|
-| drain strip | Metal1 | 0.21 | 75 | -2 dBm | 0.134 | 0.201 | 0.36 | 2.69 | 1.79 |
-| drain strip | Metal1 | 0.21 | 75 | +2 dBm | 0.150 | 0.236 | 0.36 | 2.40 | 1.53 |
-| drain strip | Metal2 | 0.3 | 75 | -2 dBm | 0.503 | 0.756 | 0.60 | 1.19 | 0.79 |
-| drain strip | Metal2 | 0.3 | 75 | +2 dBm | 0.562 | 0.885 | 0.60 | 1.07 | 0.68 |
-| drain contacts, one | Contact | - | 2175 | -2 dBm | 0.037 | 0.055 | 0.30 | 8.17 | 5.44 |
-| drain contacts, one | Contact | - | 2175 | +2 dBm | 0.041 | 0.065 | 0.30 | 7.31 | 4.64 |
-| drain strip Via1, one | Via1 | - | 1575 | -2 dBm | 0.064 | 0.096 | 0.40 | 6.23 | 4.15 |
-| drain strip Via1, one | Via1 | - | 1575 | +2 dBm | 0.072 | 0.113 | 0.40 | 5.57 | 3.54 |
-| drain strip Via2, one | Via2 | - | 675 | -2 dBm | 0.133 | 0.201 | 0.40 | 3.00 | 1.99 |
-| drain strip Via2, one | Via2 | - | 675 | +2 dBm | 0.149 | 0.235 | 0.40 | 2.68 | 1.70 |
-| drain plate | Metal3 | 143.0 | 1 | -2 dBm | 79.851 | 119.987 | 286.00 | 3.58 | 2.38 |
-| drain plate | Metal3 | 143.0 | 1 | +2 dBm | 89.278 | 140.537 | 286.00 | 3.20 | 2.04 |
-| drain bus | Metal3 | 11.6 | 1 | -2 dBm | 3.905 | 5.868 | 23.20 | 5.94 | 3.95 |
-| drain bus | Metal3 | 11.6 | 1 | +2 dBm | 4.366 | 6.873 | 23.20 | 5.31 | 3.38 |
-| drain bus | Metal4 | 10.6 | 1 | -2 dBm | 3.091 | 4.645 | 21.20 | 6.86 | 4.56 |
-| drain bus | Metal4 | 10.6 | 1 | +2 dBm | 3.456 | 5.440 | 21.20 | 6.13 | 3.90 |
-| drain bus | Metal5 | 10.6 | 1 | -2 dBm | 3.452 | 5.187 | 21.20 | 6.14 | 4.09 |
-| drain bus | Metal5 | 10.6 | 1 | +2 dBm | 3.860 | 6.075 | 21.20 | 5.49 | 3.49 |
-| drain bus | TopMetal1 | 10.6 | 1 | -2 dBm | 16.943 | 25.459 | 159.00 | 9.38 | 6.25 |
-| drain bus | TopMetal1 | 10.6 | 1 | +2 dBm | 18.943 | 29.819 | 159.00 | 8.39 | 5.33 |
-| drain bus | TopMetal2 | 10.6 | 1 | -2 dBm | 74.552 | 112.024 | 169.60 | 2.27 | 1.51 |
-| drain bus | TopMetal2 | 10.6 | 1 | +2 dBm | 83.353 | 131.211 | 169.60 | 2.03 | 1.29 |
-| drain bus Via3, one | Via3 | - | 6556 | -2 dBm | 0.016 | 0.025 | 0.40 | 24.50 | 16.30 |
-| drain bus Via3, one | Via3 | - | 6556 | +2 dBm | 0.018 | 0.029 | 0.40 | 21.91 | 13.92 |
-| drain bus Via4, one | Via4 | - | 6556 | -2 dBm | 0.019 | 0.029 | 0.40 | 20.73 | 13.80 |
-| drain bus Via4, one | Via4 | - | 6556 | +2 dBm | 0.022 | 0.034 | 0.40 | 18.54 | 11.78 |
-| drain bus TopVia1, one | TopVia1 | - | 2028 | -2 dBm | 0.082 | 0.123 | 1.40 | 17.11 | 11.39 |
-| drain bus TopVia1, one | TopVia1 | - | 2028 | +2 dBm | 0.091 | 0.144 | 1.40 | 15.30 | 9.72 |
-| drain bus TopVia2, one | TopVia2 | - | 360 | -2 dBm | 1.065 | 1.600 | 10.00 | 9.39 | 6.25 |
-| drain bus TopVia2, one | TopVia2 | - | 360 | +2 dBm | 1.191 | 1.874 | 10.00 | 8.40 | 5.34 |
-| drain feed at the d2 pin | TopMetal2 | 10.6 | 1 | -2 dBm | 79.851 | 119.987 | 169.60 | 2.12 | 1.41 |
-| drain feed at the d2 pin | TopMetal2 | 10.6 | 1 | +2 dBm | 89.278 | 140.537 | 169.60 | 1.90 | 1.21 |
-| source strip | Metal1 | 0.21 | 90 | -2 dBm | 0.134 | 0.201 | 0.36 | 2.69 | 1.79 |
-| source strip | Metal1 | 0.21 | 90 | +2 dBm | 0.150 | 0.236 | 0.36 | 2.40 | 1.53 |
-| source strip | Metal2 | 0.3 | 90 | -2 dBm | 0.503 | 0.756 | 0.60 | 1.19 | 0.79 |
-| source strip | Metal2 | 0.3 | 90 | +2 dBm | 0.562 | 0.885 | 0.60 | 1.07 | 0.68 |
-| source contacts, one | Contact | - | 2610 | -2 dBm | 0.037 | 0.055 | 0.30 | 8.17 | 5.44 |
-| source contacts, one | Contact | - | 2610 | +2 dBm | 0.041 | 0.065 | 0.30 | 7.31 | 4.64 |
-| source strip Via1, one | Via1 | - | 1890 | -2 dBm | 0.064 | 0.096 | 0.40 | 6.23 | 4.15 |
-| source strip Via1, one | Via1 | - | 1890 | +2 dBm | 0.072 | 0.113 | 0.40 | 5.57 | 3.54 |
-| source strip Via2, one | Via2 | - | 810 | -2 dBm | 0.133 | 0.201 | 0.40 | 3.00 | 1.99 |
-| source strip Via2, one | Via2 | - | 810 | +2 dBm | 0.149 | 0.235 | 0.40 | 2.68 | 1.70 |
-| source plate | Metal3 | 143.0 | 1 | -2 dBm | 79.851 | 119.987 | 286.00 | 3.58 | 2.38 |
-| source plate | Metal3 | 143.0 | 1 | +2 dBm | 89.278 | 140.537 | 286.00 | 3.20 | 2.04 |
-| source bus | Metal3 | 14.6 | 1 | -2 dBm | 3.826 | 5.749 | 29.20 | 7.63 | 5.08 |
-| source bus | Metal3 | 14.6 | 1 | +2 dBm | 4.278 | 6.734 | 29.20 | 6.83 | 4.34 |
-| source bus | Metal4 | 13.6 | 1 | -2 dBm | 3.064 | 4.604 | 27.20 | 8.88 | 5.91 |
-| source bus | Metal4 | 13.6 | 1 | +2 dBm | 3.425 | 5.392 | 27.20 | 7.94 | 5.04 |
-| source bus | Metal5 | 13.6 | 1 | -2 dBm | 3.414 | 5.130 | 27.20 | 7.97 | 5.30 |
-| source bus | Metal5 | 13.6 | 1 | +2 dBm | 3.817 | 6.009 | 27.20 | 7.13 | 4.53 |
-| source bus | TopMetal1 | 13.6 | 1 | -2 dBm | 16.960 | 25.484 | 204.00 | 12.03 | 8.00 |
-| source bus | TopMetal1 | 13.6 | 1 | +2 dBm | 18.962 | 29.849 | 204.00 | 10.76 | 6.83 |
-| source bus | TopMetal2 | 13.6 | 1 | -2 dBm | 74.690 | 112.231 | 217.60 | 2.91 | 1.94 |
-| source bus | TopMetal2 | 13.6 | 1 | +2 dBm | 83.507 | 131.453 | 217.60 | 2.61 | 1.66 |
-| source bus Via3, one | Via3 | - | 8344 | -2 dBm | 0.013 | 0.019 | 0.40 | 31.37 | 20.88 |
-| source bus Via3, one | Via3 | - | 8344 | +2 dBm | 0.014 | 0.022 | 0.40 | 28.06 | 17.82 |
-| source bus Via4, one | Via4 | - | 8344 | -2 dBm | 0.015 | 0.023 | 0.40 | 26.69 | 17.76 |
-| source bus Via4, one | Via4 | - | 8344 | +2 dBm | 0.017 | 0.026 | 0.40 | 23.87 | 15.16 |
-| source bus TopVia1, one | TopVia1 | - | 2535 | -2 dBm | 0.065 | 0.097 | 1.40 | 21.66 | 14.41 |
-| source bus TopVia1, one | TopVia1 | - | 2535 | +2 dBm | 0.072 | 0.114 | 1.40 | 19.37 | 12.30 |
-| source bus TopVia2, one | TopVia2 | - | 432 | -2 dBm | 0.864 | 1.299 | 10.00 | 11.57 | 7.70 |
-| source bus TopVia2, one | TopVia2 | - | 432 | +2 dBm | 0.966 | 1.521 | 10.00 | 10.35 | 6.57 |
-| source feed at the vss pin | TopMetal2 | 13.6 | 1 | -2 dBm | 79.851 | 119.987 | 217.60 | 2.73 | 1.81 |
-| source feed at the vss pin | TopMetal2 | 13.6 | 1 | +2 dBm | 89.278 | 140.537 | 217.60 | 2.44 | 1.55 |
+| drain strip | Metal1 | 0.21 | 75 | -2 dBm | 0.086 | 0.134 | 0.36 | 4.17 | 2.69 |
+| drain strip | Metal1 | 0.21 | 75 | +2 dBm | 0.097 | 0.160 | 0.36 | 3.72 | 2.25 |
+| drain strip | Metal2 | 0.58 | 75 | -2 dBm | 0.486 | 0.753 | 1.16 | 2.39 | 1.54 |
+| drain strip | Metal2 | 0.58 | 75 | +2 dBm | 0.546 | 0.902 | 1.16 | 2.12 | 1.29 |
+| drain contacts, one | Contact | - | 2175 | -2 dBm | 0.035 | 0.054 | 0.30 | 8.54 | 5.51 |
+| drain contacts, one | Contact | - | 2175 | +2 dBm | 0.039 | 0.065 | 0.30 | 7.60 | 4.61 |
+| drain strip Via1, one | Via1 | - | 1800 | -2 dBm | 0.050 | 0.078 | 0.40 | 7.99 | 5.16 |
+| drain strip Via1, one | Via1 | - | 1800 | +2 dBm | 0.056 | 0.093 | 0.40 | 7.11 | 4.31 |
+| drain strip Via2, one | Via2 | - | 825 | -2 dBm | 0.103 | 0.159 | 0.40 | 3.90 | 2.52 |
+| drain strip Via2, one | Via2 | - | 825 | +2 dBm | 0.115 | 0.190 | 0.40 | 3.47 | 2.10 |
+| drain plate | Metal3 | 143.0 | 1 | -2 dBm | 76.381 | 118.328 | 286.00 | 3.74 | 2.42 |
+| drain plate | Metal3 | 143.0 | 1 | +2 dBm | 85.827 | 141.602 | 286.00 | 3.33 | 2.02 |
+| drain bus | Metal3 | 11.6 | 1 | -2 dBm | 3.735 | 5.787 | 23.20 | 6.21 | 4.01 |
+| drain bus | Metal3 | 11.6 | 1 | +2 dBm | 4.197 | 6.925 | 23.20 | 5.53 | 3.35 |
+| drain bus | Metal4 | 10.6 | 1 | -2 dBm | 2.957 | 4.580 | 21.20 | 7.17 | 4.63 |
+| drain bus | Metal4 | 10.6 | 1 | +2 dBm | 3.322 | 5.481 | 21.20 | 6.38 | 3.87 |
+| drain bus | Metal5 | 10.6 | 1 | -2 dBm | 3.302 | 5.115 | 21.20 | 6.42 | 4.14 |
+| drain bus | Metal5 | 10.6 | 1 | +2 dBm | 3.710 | 6.121 | 21.20 | 5.71 | 3.46 |
+| drain bus | TopMetal1 | 10.6 | 1 | -2 dBm | 16.207 | 25.107 | 159.00 | 9.81 | 6.33 |
+| drain bus | TopMetal1 | 10.6 | 1 | +2 dBm | 18.211 | 30.045 | 159.00 | 8.73 | 5.29 |
+| drain bus | TopMetal2 | 10.6 | 1 | -2 dBm | 71.312 | 110.476 | 169.60 | 2.38 | 1.54 |
+| drain bus | TopMetal2 | 10.6 | 1 | +2 dBm | 80.131 | 132.204 | 169.60 | 2.12 | 1.28 |
+| drain bus Via3, one | Via3 | - | 6556 | -2 dBm | 0.016 | 0.024 | 0.40 | 25.61 | 16.53 |
+| drain bus Via3, one | Via3 | - | 6556 | +2 dBm | 0.018 | 0.029 | 0.40 | 22.79 | 13.82 |
+| drain bus Via4, one | Via4 | - | 6556 | -2 dBm | 0.018 | 0.029 | 0.40 | 21.68 | 13.99 |
+| drain bus Via4, one | Via4 | - | 6556 | +2 dBm | 0.021 | 0.034 | 0.40 | 19.29 | 11.69 |
+| drain bus TopVia1, one | TopVia1 | - | 2028 | -2 dBm | 0.078 | 0.121 | 1.40 | 17.89 | 11.55 |
+| drain bus TopVia1, one | TopVia1 | - | 2028 | +2 dBm | 0.088 | 0.145 | 1.40 | 15.92 | 9.65 |
+| drain bus TopVia2, one | TopVia2 | - | 360 | -2 dBm | 1.019 | 1.578 | 10.00 | 9.82 | 6.34 |
+| drain bus TopVia2, one | TopVia2 | - | 360 | +2 dBm | 1.145 | 1.889 | 10.00 | 8.74 | 5.29 |
+| drain feed at the d2 pin | TopMetal2 | 10.6 | 1 | -2 dBm | 76.381 | 118.328 | 169.60 | 2.22 | 1.43 |
+| drain feed at the d2 pin | TopMetal2 | 10.6 | 1 | +2 dBm | 85.827 | 141.602 | 169.60 | 1.98 | 1.20 |
+| source strip | Metal1 | 0.21 | 90 | -2 dBm | 0.086 | 0.134 | 0.36 | 4.17 | 2.69 |
+| source strip | Metal1 | 0.21 | 90 | +2 dBm | 0.097 | 0.160 | 0.36 | 3.72 | 2.25 |
+| source strip | Metal2 | 0.58 | 90 | -2 dBm | 0.486 | 0.753 | 1.16 | 2.39 | 1.54 |
+| source strip | Metal2 | 0.58 | 90 | +2 dBm | 0.546 | 0.902 | 1.16 | 2.12 | 1.29 |
+| source contacts, one | Contact | - | 2610 | -2 dBm | 0.035 | 0.054 | 0.30 | 8.54 | 5.51 |
+| source contacts, one | Contact | - | 2610 | +2 dBm | 0.039 | 0.065 | 0.30 | 7.60 | 4.61 |
+| source strip Via1, one | Via1 | - | 2160 | -2 dBm | 0.050 | 0.078 | 0.40 | 7.99 | 5.16 |
+| source strip Via1, one | Via1 | - | 2160 | +2 dBm | 0.056 | 0.093 | 0.40 | 7.11 | 4.31 |
+| source strip Via2, one | Via2 | - | 990 | -2 dBm | 0.103 | 0.159 | 0.40 | 3.90 | 2.52 |
+| source strip Via2, one | Via2 | - | 990 | +2 dBm | 0.115 | 0.190 | 0.40 | 3.47 | 2.10 |
+| source plate | Metal3 | 143.0 | 1 | -2 dBm | 76.381 | 118.328 | 286.00 | 3.74 | 2.42 |
+| source plate | Metal3 | 143.0 | 1 | +2 dBm | 85.827 | 141.602 | 286.00 | 3.33 | 2.02 |
+| source bus | Metal3 | 14.6 | 1 | -2 dBm | 1.639 | 2.539 | 29.20 | 17.82 | 11.50 |
+| source bus | Metal3 | 14.6 | 1 | +2 dBm | 1.841 | 3.038 | 29.20 | 15.86 | 9.61 |
+| source bus | Metal4 | 13.6 | 1 | -2 dBm | 0.904 | 1.401 | 27.20 | 30.07 | 19.41 |
+| source bus | Metal4 | 13.6 | 1 | +2 dBm | 1.016 | 1.677 | 27.20 | 26.76 | 16.22 |
+| source bus | Metal5 | 13.6 | 1 | -2 dBm | 1.245 | 1.929 | 27.20 | 21.84 | 14.10 |
+| source bus | Metal5 | 13.6 | 1 | +2 dBm | 1.399 | 2.309 | 27.20 | 19.44 | 11.78 |
+| source bus | TopMetal1 | 13.6 | 1 | -2 dBm | 6.164 | 9.549 | 204.00 | 33.10 | 21.36 |
+| source bus | TopMetal1 | 13.6 | 1 | +2 dBm | 6.926 | 11.427 | 204.00 | 29.45 | 17.85 |
+| source bus | TopMetal2 | 13.6 | 1 | -2 dBm | 35.441 | 54.904 | 217.60 | 6.14 | 3.96 |
+| source bus | TopMetal2 | 13.6 | 1 | +2 dBm | 39.824 | 65.703 | 217.60 | 5.46 | 3.31 |
+| source bus Via3, one | Via3 | - | 8344 | -2 dBm | 0.011 | 0.017 | 0.40 | 37.54 | 24.23 |
+| source bus Via3, one | Via3 | - | 8344 | +2 dBm | 0.012 | 0.020 | 0.40 | 33.41 | 20.25 |
+| source bus Via4, one | Via4 | - | 8344 | -2 dBm | 0.011 | 0.017 | 0.40 | 35.60 | 22.98 |
+| source bus Via4, one | Via4 | - | 8344 | +2 dBm | 0.013 | 0.021 | 0.40 | 31.68 | 19.20 |
+| source bus TopVia1, one | TopVia1 | - | 2535 | -2 dBm | 0.044 | 0.069 | 1.40 | 31.53 | 20.35 |
+| source bus TopVia1, one | TopVia1 | - | 2535 | +2 dBm | 0.050 | 0.082 | 1.40 | 28.06 | 17.00 |
+| source bus TopVia2, one | TopVia2 | - | 432 | -2 dBm | 0.460 | 0.713 | 10.00 | 21.73 | 14.03 |
+| source bus TopVia2, one | TopVia2 | - | 432 | +2 dBm | 0.517 | 0.853 | 10.00 | 19.34 | 11.72 |
+| source feed at the vss pin | TopMetal2 | 13.6 | 1 | -2 dBm | 76.381 | 118.328 | 217.60 | 2.85 | 1.84 |
+| source feed at the vss pin | TopMetal2 | 13.6 | 1 | +2 dBm | 85.827 | 141.602 | 217.60 | 2.54 | 1.54 |
