@@ -92,5 +92,15 @@ ac lin 7 5.13g 5.355g
 let z3band = mag(rline*v(d)/(v(src) - v(d)))
 let z3f0_band_ohm = vecmax(z3band)
 echo "z3f0_band_ohm = $&z3f0_band_ohm"
+
+* find the drain peak above the traps, 4f0 of 1710 MHz to 7f0 of 1785 MHz
+* The 2.8 MHz step resolves a peak with a Q of several hundred at 10 GHz.
+ac lin 2001 6.84g 12.5g
+let zhigh = mag(rline*v(d)/(v(src) - v(d)))
+let zdrain_high_ohm = vecmax(zhigh)
+let athigh = zhigh ge zdrain_high_ohm
+let zdrain_high_mhz = vecmax(real(frequency)*athigh)/1e6
+echo "zdrain_high_ohm = $&zdrain_high_ohm"
+echo "zdrain_high_mhz = $&zdrain_high_mhz"
 .endc
 .end
