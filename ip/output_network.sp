@@ -2,8 +2,9 @@
 .subckt output_network d vdd rfout vss
 
 * feed the drain
-* 3 nH is about 33 ohm at 1.75 GHz, with 2.2 ohm of DC resistance
-XLF vdd d coil l=3n
+* 2.8 nH is about 31 ohm at 1.75 GHz, with 2.05 ohm of DC resistance
+* Shortened from 3 nH to take up the damper's capacitance at the carrier.
+XLF vdd d coil l=2.8n
 
 * return the carrier locally, 500 pF in 60 MIM units
 * Sized to hold the carrier on VDD under 20 mV at ff_cold and 1.98 V.
@@ -72,19 +73,27 @@ XCR60 vdd vss cap_cmim w=74.4u l=74.4u
 * Both traps use a low L/C ratio so that a 10% MIM shift still leaves them
 * low across their harmonic band.
 XLT d t coil l=1.18n
-XCT t vss cap_cmim w=34.1u l=34.1u
+XCT t vss cap_cmim w=34u l=34u         $ recentred on the band against the damper
 
-* trap the third harmonic at 5.12 GHz
-* At 1.75 GHz the two traps look like 3.6 pF at the drain, which is the first
-* shunt capacitor of the match together with the drain and the feed coil.
-* Above 3f0 both are inductive and resonate the drain capacitance near 8 GHz,
-* where the device's own output loss holds the drain near 30 ohm.
-XLT3 d t3 coil l=0.86n
-XCT3 t3 vss cap_cmim w=27.3u l=27.3u
+* trap the third harmonic at 5.19 GHz
+* At 1.75 GHz the two traps look like 3.7 pF at the drain, which is the first
+* shunt capacitor of the match together with the drain, the damper and the feed coil.
+XLT3 d t3 coil l=0.75n           $ lower L/C, holds the band under the damper's pull at both MIM corners
+XCT3 t3 vss cap_cmim w=28.9u l=28.9u
+
+* damp the drain above 3f0
+* Above 3f0 both traps are inductive and resonate the drain capacitance near
+* 10 GHz, about 1.2 kohm undamped, since M2's output loss is far too small to
+* damp it. The damper is a capacitor in series with a coil shunted by a resistor:
+* the coil shorts the resistor at the carrier, and the resistor takes over above
+* 7 GHz, so it loads the carrier very little.
+XCD d dd cap_cmim w=17u l=17u    $ 0.43 pF, 37 ohm at 10 GHz, and a small shunt at the carrier
+XLD dd vss coil l=0.89n          $ 56 ohm at 10 GHz, 10 ohm at the carrier
+XRD dd vss vss rppd w=10u l=2.53u b=0   $ 73 ohm, flattest drain from 7 to 12.5 GHz over the MIM corners
 
 * transform to 50 ohm, series coil with the 80 pF DC block in ten MIM units
 * The large block keeps its reactance out of the series arm, so the coil and its loss stay small.
-XLS d s coil l=2.7n
+XLS d s coil l=2.76n             $ holds the real drain load with the damper in
 XCB1 s rfout cap_cmim w=73u l=73u
 XCB2 s rfout cap_cmim w=73u l=73u
 XCB3 s rfout cap_cmim w=73u l=73u
@@ -98,7 +107,7 @@ XCB10 s rfout cap_cmim w=73u l=73u
 
 * add the shunt at the 50 ohm side, loaded Q 1.35
 * Sized for the pad, the wire load and about 0.16 pF of detector attenuator at rfout.
-XC2 rfout vss cap_cmim w=37.5u l=37.5u
+XC2 rfout vss cap_cmim w=37.25u l=37.25u
 XPAD rfout vss pad
 XCW rfout vss cparasitic c=50f
 .ends output_network
