@@ -41,7 +41,7 @@ echo "netloss_1785_db = $&loss_1785"
 
 * split the loss between feed coil, traps and pi
 * Each coil's loss comes from its voltage and the current of its inductor.
-* The pi takes the rest, its MIMs and the DC block included.
+* The pi takes the rest, its MIMs, the DC block and the drain damper included.
 let feed = real((v(vdd) - v(d))*conj(i(l.xnet.xlf.l1)))/2
 let trap2 = real((v(d) - v(xnet.t))*conj(i(l.xnet.xlt.l1)))/2
 let trap3 = real((v(d) - v(xnet.t3))*conj(i(l.xnet.xlt3.l1)))/2
