@@ -3,7 +3,7 @@
 
 * feed the drain
 * 2.8 nH is about 31 ohm at 1.75 GHz, with 2.05 ohm of DC resistance
-* Shortened from 3 nH to take up the damper's capacitance at the carrier.
+* Sized to resonate the damper's capacitance at the carrier as well.
 XLF vdd d coil l=2.8n
 
 * return the carrier locally, 500 pF in 60 MIM units
