@@ -41,7 +41,7 @@ echo "netloss_1785_db = $&loss_1785"
 
 * split the loss between feed coil, traps and pi
 * Each coil's loss comes from its voltage and the current of its inductor.
-* The pi takes the rest, its MIMs and the DC block included.
+* The pi takes the rest, its MIMs, the DC block and the drain damper included.
 let feed = real((v(vdd) - v(d))*conj(i(l.xnet.xlf.l1)))/2
 let trap2 = real((v(d) - v(xnet.t))*conj(i(l.xnet.xlt.l1)))/2
 let trap3 = real((v(d) - v(xnet.t3))*conj(i(l.xnet.xlt3.l1)))/2
@@ -92,5 +92,15 @@ ac lin 7 5.13g 5.355g
 let z3band = mag(rline*v(d)/(v(src) - v(d)))
 let z3f0_band_ohm = vecmax(z3band)
 echo "z3f0_band_ohm = $&z3f0_band_ohm"
+
+* find the drain peak above the traps, 4f0 of 1710 MHz to 7f0 of 1785 MHz
+* The 2.8 MHz step resolves a peak with a Q of several hundred at 10 GHz.
+ac lin 2001 6.84g 12.5g
+let zhigh = mag(rline*v(d)/(v(src) - v(d)))
+let zdrain_high_ohm = vecmax(zhigh)
+let athigh = zhigh ge zdrain_high_ohm
+let zdrain_high_mhz = vecmax(real(frequency)*athigh)/1e6
+echo "zdrain_high_ohm = $&zdrain_high_ohm"
+echo "zdrain_high_mhz = $&zdrain_high_mhz"
 .endc
 .end
