@@ -48,6 +48,9 @@ def value_lines(model=True):
         if model:
             lines += [f"imd3,{corner},{-28.5 if extreme else -31 - index},dBc,schematic",
                       f"model_op1db,{corner},{0.45 if extreme else 0.1 * index},dB,schematic"]
+        lines += [f"m2_drain_peak,{corner} vdd=1.98,{4.15 if extreme else 3.7 + index / 20},V,schematic",
+                  f"m2_drain_peak_overdrive,{corner} vdd=1.98 vsrc=0.795,{4.4 if extreme else 3.9 + index / 20},V,"
+                  "schematic"]
         for vdd in datasheet.SUPPLIES:
             for name, _, _ in datasheet.STRESS_ROWS:
                 peak = (5.07 if extreme else 3.5 + index / 10) * vdd / 1.98
@@ -55,6 +58,9 @@ def value_lines(model=True):
                     peak *= 0.6
                 lines.append(f"{name},{corner} vdd={vdd:g},{peak:.4f},V,schematic")
     lines += ["idle_current,tt,36.0,mA,schematic"]
+    lines += [f"idle_current_codes,tt code={code:.1f},{34.5 + code},mA,schematic" for code in datasheet.TRIM_STEPS]
+    if model:
+        lines += [f"imd3_codes,tt code={code:.1f},{-27.0 - code},dBc,schematic" for code in datasheet.TRIM_STEPS]
     lines += [f"idle_current_mismatch,tt sample {sample},{value},mA,schematic"
               for sample, value in ((1, 35.2), (2, 37.7), (3, 36.1))]
     return lines
@@ -303,6 +309,10 @@ def test_generator(tmp_path, reverse):
     assert table_row(text, "characteristics", "OP1dB of the model")[2] == "21.40"
     assert table_row(text, "characteristics", "IMD3")[6:8] == ["-28.5", "model"]
     assert table_row(text, "characteristics", "S21 at 1747.5 MHz")[2] == "18.16"
+    assert table_row(text, "characteristics", "Quiescent current at trim code 100")[2:4] == ["38.5", datasheet.NOT_RUN]
+    assert table_row(text, "characteristics", "Two-tone IMD3 at trim code 010")[2] == "-29.0"
+    assert table_row(text, "characteristics", "M2 drain peak at -2 dBm")[2:7] == ["3.70", "3.75", "3.80", "3.85", "4.15"]
+    assert table_row(text, "characteristics", "M2 drain peak at +2 dBm")[6] == "4.40"
     stress = [line for line in section(text, "stress").splitlines() if line.startswith("| M2 drain | 1.98 V")]
     assert stress == ["| M2 drain | 1.98 V | 3.50 V | 5.07 V | ff_cold | 2.07 V (VDS_MAX) | 1.77 V | 0.23 V |"]
     assert "M2 drain peak exceeds the model's 3.0 V VDS_MAX and the 3.3 V rating at every supply." in text
@@ -382,3 +392,12 @@ def test_detector_errors_before_the_trim():
     assert np.all(datasheet.detector_errors(law, doubled)[0] > 2.0)
     with pytest.raises(detector.DetectorError):
         datasheet.detector_errors(law, {**points, "reading_v": readings * 20})
+
+
+def test_generator_fails_without_a_trim_step(tmp_path, capsys):
+    run, doc, pending = make_run(tmp_path)
+    values = run / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("idle_current_codes,tt code=2.0")))
+    assert generate(tmp_path, run, doc, pending) == 1
+    assert "row idle_current_codes has no value at tt and code 2" in capsys.readouterr().err

@@ -23,7 +23,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from PIL import Image  # noqa: E402
 from PIL.PngImagePlugin import PngInfo  # noqa: E402
 
-from telmar import detector, sparam  # noqa: E402
+from telmar import detector, detector_bench, sparam  # noqa: E402
 from telmar.rawfile import RawFileError, load  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ss_hot_bcs", "ff_cold")
@@ -40,6 +40,10 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 POINTS_HEADER = ["pout_dbm", "reading_v", "error_db", "settle_db"]
 CURVE_HEADER = ["pin_dbm", "pout_dbm", "gain_db", "phase_deg", "pae_pct"]
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+NOMINAL_CODE = detector_bench.NOMINAL_CODE
+TRIM_STEPS = (NOMINAL_CODE - 1, NOMINAL_CODE, NOMINAL_CODE + 1)
+OVERDRIVE_VSRC = 0.795
 
 MODEL_LIMIT_V = 3.0
 RATING_V = 3.3
@@ -122,7 +126,7 @@ def read_values(path):
     return values
 
 
-def entries(values, row, corner=None, vdd=None):
+def entries(values, row, corner=None, vdd=None, settings=None):
     if row not in values:
         raise DatasheetError(f"row {row} is not in the run's values")
     found = values[row]
@@ -130,7 +134,19 @@ def entries(values, row, corner=None, vdd=None):
         found = [entry for entry in found if entry["corner"] == corner]
     if vdd is not None:
         found = [entry for entry in found if entry["vdd"] is not None and abs(entry["vdd"] - vdd) < 1e-6]
+    for key, wanted in (settings or {}).items():
+        found = [entry for entry in found if same_setting(entry.get(key), wanted)]
     return found
+
+
+def same_setting(text, wanted):
+    """Whether a place's parameter, as values.csv writes it ('2.0'), is the wanted number."""
+    if text is None:
+        return False
+    try:
+        return abs(float(text) - wanted) < 1e-9
+    except ValueError:
+        raise DatasheetError(f"garbled parameter value {text!r}") from None
 
 
 def worst(found, sense):
@@ -378,7 +394,8 @@ class Line:
         return f"| {self.label}{unit} | {self.limit} | " + " | ".join(cells) + f" | {self.source} |"
 
 
-def row_line(run, rows, name, label, unit, decimals, vdd=None, samples=False, source=None, part=None):
+def row_line(run, rows, name, label, unit, decimals, vdd=None, samples=False, source=None, part=None,
+             settings=None):
     if name not in rows:
         raise DatasheetError(f"the configuration has no row {name}")
     row = rows[name]
@@ -391,9 +408,10 @@ def row_line(run, rows, name, label, unit, decimals, vdd=None, samples=False, so
         if corner not in corners:
             values.append(NOT_RUN)
             continue
-        found = entries(run.values, name, corner, vdd)
+        found = entries(run.values, name, corner, vdd, settings)
         if not found:
-            raise DatasheetError(f"row {name} has no value at {corner}{f' and {vdd:g} V' if vdd else ''}")
+            where = "".join(f" and {key} {value:g}" for key, value in (settings or {}).items())
+            raise DatasheetError(f"row {name} has no value at {corner}{f' and {vdd:g} V' if vdd else ''}{where}")
         if not samples and len(found) > 1:
             raise DatasheetError(f"row {name} has {len(found)} values at {corner} where one was expected")
         counts.add(len(found))
@@ -422,13 +440,24 @@ def characteristics(run, rows):
         row_line(run, rows, "pout", "Output power at -2 dBm input, 1.62 V", "dBm", 2, vdd=1.62),
         row_line(run, rows, "pae", "PAE at -2 dBm input, 1.62 V", "%", 1, vdd=1.62),
         row_line(run, rows, "second_harmonic", "HD2 at RFOUT, -2 dBm input, 1.62 V", "dBc", 1, vdd=1.62),
-        row_line(run, rows, "idle_current", "Quiescent current, 1.8 V, 25 C, code 011", "mA", 1),
-        row_line(run, rows, "idle_current_mismatch", "Quiescent current, 1.8 V, 25 C, code 011", "mA", 1,
-                 samples=True),
+        row_line(run, rows, "idle_current", f"Quiescent current, 1.8 V, 25 C, code {code_text(NOMINAL_CODE)}", "mA", 1),
+        row_line(run, rows, "idle_current_mismatch", f"Quiescent current, 1.8 V, 25 C, code {code_text(NOMINAL_CODE)}",
+                 "mA", 1, samples=True),
+    ]
+    lines += [row_line(run, rows, "idle_current_codes", f"Quiescent current at trim code {code_text(code)}, 1.8 V, 25 C",
+                       "mA", 1, settings={"code": code}) for code in TRIM_STEPS]
+    lines += [
+        row_line(run, rows, "m2_drain_peak", "M2 drain peak at -2 dBm input, 1.98 V", "V", 2, vdd=1.98),
+        row_line(run, rows, "m2_drain_peak_overdrive", "M2 drain peak at +2 dBm input, 1.98 V", "V", 2, vdd=1.98,
+                 settings={"vsrc": OVERDRIVE_VSRC}),
         row_line(run, rows, "detector_error", "Detector error after the trim, 5 to 15 dBm", "dB", 2,
                  samples=True),
         row_line(run, rows, "imd3", "IMD3, two tones 200 kHz apart, each 6 dB below OP1dB", "dBc", 1,
                  source="model", part="model"),
+    ]
+    lines += [row_line(run, rows, "imd3_codes", f"Two-tone IMD3 at trim code {code_text(code)}", "dBc", 1,
+                       source="model", part="model", settings={"code": code}) for code in TRIM_STEPS]
+    lines += [
         model_line(run, "op1db_model_dbm", "OP1dB of the model", "dBm", 2, "model"),
         model_line(run, "op1db_chain_dbm", "OP1dB of the transistors", "dBm", 2,
                    f"model bench, {run.netlist('model')}" if run.has("model") else ABSENT),
@@ -442,6 +471,10 @@ def characteristics(run, rows):
                    f".noise, {run.netlist('model')}" if run.has("model") else ABSENT),
     ]
     return lines
+
+
+def code_text(code):
+    return format(code, "03b")
 
 
 def s21_line(run):
