@@ -10,11 +10,11 @@ Lbw bw vdd 1n
 * drive the drain from the load line
 * The source sits at VDD so that no DC current flows through the feed coil.
 * Cdevice stands in for M2 (small signal, 15 mA, 1.62 V, 1.75 GHz) and XCWD
-* for the output stage's drain wire load.
+* for the drawn drain's wiring, 563 fF on d2 in the extracted core (495 fF of it to VSS).
 Vdrv src 0 dc {vdd} ac 1
 Rline src d {rline}
 Cdev d 0 {cdevice}
-XCWD d 0 cparasitic c=150f
+XCWD d 0 cparasitic c=560f
 
 Xnet d vdd rfout 0 output_network
 
