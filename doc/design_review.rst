@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the kit's process specification and model parameters, and no simulation was run for the review itself. The cases S1 and S2 came from a second reading of the plan, and F1 to F9 from a review of the first whole chain, which ran it at the crossings of the specification's ranges as well as at its corners. The table keeps each finding with its failing case, its fix and the bench or run that now covers it. Bench names are those of ``signoff/telmar-drive.toml``. Figures of the first chain are from its schematic; figures of this version are from the power, sparam and other benches with the core extracted, as each row says.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the kit's process specification and model parameters, and no simulation was run for the review itself. The cases S1 and S2 came from a second reading of the plan, and F1 to F9 from a review of the first whole chain, which ran it at the crossings of the specification's ranges as well as at its corners. G1 to G5 came from a review of the finished chain with its extracted core, and H3 and H5 from the review of the plan for hardening it. The table keeps each finding with its failing case, its fix and the bench or run that now covers it. Bench names are those of ``signoff/telmar-drive.toml``. Figures of the first chain are from its schematic; figures of this version are from the power, sparam and other benches with the core extracted, as each row says.
 
 Findings that are open are listed in ``signoff/pending`` and printed by CI.
 
@@ -119,3 +119,38 @@ Findings that are open are listed in ``signoff/pending`` and printed by CI.
      - Rollett delta peaked at 0.9925 at ss_cold, because both ports were nearly lossless near 10 GHz.
      - 100 ohm through 0.2 pF loads the input pad above the band. Delta is at most 0.84 on the extracted core.
      - ``sparam`` row ``stability_delta`` at every corner.
+   * - G1
+     - serious
+     - At ff_cold, 1.98 V and 1785 MHz M2's drain peaked at 5.08 V at -2 dBm and 5.61 V at +2 dBm of input, past the 5.3 V minimum BVDSS. Above their resonances the 2f0 and 3f0 traps were inductive and resonated the drain capacitance (about 1.25 kohm near 10 GHz), so the 4th to 7th harmonics added 1.55 V. The 7.6 dB gain spread over the corners drove the fast cold corner 8 dB into compression, with M2's gate at -1.0 V.
+     - A damper (MIM in series with a coil shunted by an rppd) and a 4f0 trap beside the 2f0 and 3f0 traps, tuned together with the feed coil and the pi. The drain sees at most 26.5 ohm from 6.84 to 12.5 GHz at every corner, with the extracted drain wiring. M1's class-A current was cut from 14 to 9.8 mA, which lowered M2's gate minimum at ff_cold. M2's drain peaks at 3.94 V at -2 dBm and 4.15 V at +2 dBm at ff_cold and 1.98 V (power bench, extracted core, version ea45450). A source-degenerated driver that holds M1's mean current was tried and not kept (design notes, "Drive bounded by the driver's current"). The datasheet states the highest input power at which M2's drain stays under 4.5 V.
+     - ``netloss`` row ``drain_high_harmonics`` at every corner; ``power`` rows ``m2_drain_peak`` (1.98 V, -2 dBm) and ``m2_drain_peak_overdrive`` (1.98 V, +2 dBm) at every corner; ``power`` prints ``vg2_min_v`` at every corner and supply; ``sparam`` row ``s21`` and the datasheet's S21 at 1747.5 MHz at every corner; crossings and the input rating sweep (``make input-rating``) in ``doc/crossings.md`` and the datasheet.
+   * - G2
+     - moderate
+     - At tt and 1.8 V code 111 drew 45.06 mA against the 45 mA quiescent row, and IMD3 was -26.97 dBc at code 100 and -28.0 dBc at code 101, so only the nominal code 110 met both rows. M1 idled near 14 mA.
+     - M1 idles at 9.8 mA. The output replica has a base of 14 units and legs of 1, 2 and 4 units, and the nominal code is 011 (the same M2 current as the old 110). Codes 010, 011 and 100 draw 36.6, 38.1 and 39.5 mA (idle bench, extracted core, version ea45450).
+     - ``idle`` row ``idle_current_codes`` and ``model`` row ``imd3_codes``, both at tt at codes 010, 011 and 100; ``idle_current_mismatch`` at the nominal code.
+   * - G3
+     - minor
+     - The drawn core's row ``m2_idle`` and its bench ran at trim code 100, not the nominal code.
+     - The core row runs at code 011, with its band derived again from the core-alone current at tt, ss_hot and ff_cold widened by four mismatch standard deviations (22 to 32 mA).
+     - ``signoff run signoff/core.toml``.
+   * - G4
+     - minor
+     - M2's drain and source buses added about 0.15 ohm in series, fed from opposite ends, and the straps had been sized for 44 mA DC against about 82 mA at ff_cold and 1.98 V under drive. No current-density check had been made.
+     - Both plates are stacked from Metal3 to TopMetal2, the source bus has a pin at each end, and the Metal2 strips are 0.58 um. The straps add 0.0835 ohm in series, computed from the drawing, and the knee bench carries that resistance. Every strap holds the process specification's maximum current density at DC and, held to the same figure, at RMS, with a lowest margin of 1.20 at ff_cold, 1.98 V and +2 dBm.
+     - ``tools/strap_check.py`` and its table ``doc/straps.md``; ``knee`` bench; ``signoff run signoff/core.toml``.
+   * - G5
+     - minor
+     - PAE takes the supply power as on-chip VDD times the source current, which leaves the bond wire's 0.1 ohm loss outside the figure.
+     - The definition is stated in the datasheet and the README. Taken at the bench's source instead, PAE is 0.13 to 0.15 points lower at ss_hot and ss_hot_bcs and 1.62 V (power bench, extracted core, version ea45450).
+     - ``power`` rows ``pae`` and ``pae_typical``.
+   * - H3
+     - serious
+     - A gm-tracking reference makes the driver's gm follow 1/R of its rppd, which moves with the passive corner on the same side as the devices, so it cannot close the gain spread between ss_hot and ff_cold alone.
+     - No gm-tracking reference was added, so there is no self-biased loop and no start-up to show. The drive is bounded by M1's lower class-A current, and the drain-peak rows bind. S21 still spreads from 20.0 dB (ss_hot) to 27.5 dB (ff_cold).
+     - ``power`` prints ``vg2_min_v`` at every corner and supply, rows ``m2_drain_peak`` and ``m2_drain_peak_overdrive``; ``sparam`` row ``s21`` at every corner.
+   * - H5
+     - moderate
+     - A plain series RC at the drain that holds 30 ohm near 8 GHz costs the network loss row (about 1.10 dB at ss_hot against 0.9 dB).
+     - A damper that the carrier sees as a small capacitance (the coil shorts its resistor there), tuned with the traps and a 4f0 trap. The network loss is 0.856 dB at ss_hot, the tightest of the network's rows.
+     - ``netloss`` rows ``network_loss`` and ``drain_high_harmonics`` at every corner (wcs and bcs MIM); the drain-peak rows.

@@ -85,7 +85,7 @@ Table: electrical characteristics, CI run of version a8098a2. Each corner runs a
 | Output noise estimate at 1842.5 MHz (dBm/Hz) | reported | -145.2 | -148.6 | -147.5 | -144.0 | -142.1 | .noise, extracted core |
 <!-- end -->
 
-S21 and S11 are the least and greatest across 1710 to 1785 MHz, and output power, PAE and HD2 the worse of 1710 and 1785 MHz. PAE counts all the supply current. The detector error is the largest magnitude over its points from 5 to 15 dBm and over the mismatch samples at each corner. The quiescent current is stated at tt alone, without and with mismatch.
+S21 and S11 are the least and greatest across 1710 to 1785 MHz, and output power, PAE and HD2 the worse of 1710 and 1785 MHz. PAE counts all the supply current, and takes the supply power as the on-chip VDD times the current of the bench's source, so the 0.1 ohm of the bond wire and its loss (0.13 to 0.15 points of PAE at ss_hot and ss_hot_bcs and 1.62 V, power bench, extracted core, `signoff sim` run of version ea45450) lie outside the IP. The detector error is the largest magnitude over its points from 5 to 15 dBm and over the mismatch samples at each corner. The quiescent current is stated at tt alone, without and with mismatch.
 
 ## Figures
 

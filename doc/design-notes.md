@@ -35,6 +35,8 @@ In the first whole run, every ff_cold sample of the detector bench stopped on it
 ## Third harmonic on the drain
 The first output network showed the drain 1.4 + j20.8 ohm at 3f0, because the 2f0 trap is inductive above its resonance. At 1785 MHz and 1.98 V the drain carried 0.24 to 0.26 V of 3f0 and 0.37 to 0.52 V of 4f0, which added 0.4 to 0.9 V to its peak. A plain MIM at the drain could not reach a few ohms at 5.2 GHz, because the 2f0 trap still looks like +j18 ohm there and about 12 pF would have been needed, at about 0.6 dB of feed loss. A second series trap (0.86 nH and 1.12 pF, 5.12 GHz) now sits beside the 2f0 trap (1.18 nH and 1.75 pF, 3.50 GHz), and the two together form the pi's first shunt capacitance at f0. The drain sees 2.3 to 4.2 ohm across 5130 to 5355 MHz (netloss bench, every corner), and the drain peak at 1.62 V fell by 0.14 to 0.34 V.
 
+That network left the drain undamped above 3f0, and its comment said that M2's own output loss held the drain near 30 ohm there. It does not. An .ac of the network alone (the netloss bench's source, 18.5 ohm with 0.66 pF for M2, version 4665e25, schematic) shows about 1.25 kohm near 10 GHz at every corner, and 30 to 130 ohm from 8 to 9.5 GHz, and the power bench at ff_cold and 1.98 V put 0.60 V of 6f0 on the drain (extracted core). The entries "Drain resonance above the traps" and "4f0 and 5f0 on the drain" give the cure.
+
 ## Output power lost to the first trap retune
 The first retune with the 3f0 trap lowered the output at ss_hot_bcs and 1710 MHz from 13.36 to 13.28 dBm, because the drain's real load with bcs MIM fell from 20.6 to 20.0 ohm, and that point is current-limited. The match now holds the drain's real part at each passive corner and band edge at or above its old value, with a loaded Q of 1.35 at the 50 ohm side and an 80 pF DC block.
 
@@ -202,3 +204,40 @@ The bench's points are now 40 ns and each run's first point 45 ns, against 60 an
 The error reaches 0.311 dB at most (ss_hot_bcs sample 1) against 0.252 dB, and the settling still expected 0.040 dB at most against 0.075 dB. The mismatch draws differ between the two versions, because the kit draws each device's mismatch in netlist order and four MIMs left the netlist, so the errors compare only as spreads. Holding every point 1 us longer moved the five points at tt by -0.012, 0.000, -0.002, +0.009 and +0.013 dB and at ss_hot by -0.010, +0.006, +0.012, +0.018 and +0.022 dB (`signoff sim build/crossings.toml detector_held --corner tt --samples 0`, and the same at ss_hot, extracted core, 635 and 727 CPU seconds).
 
 The clean-clone CI run of version a8098a2 passed in 822 s (exit 0, SIGNOFF OPEN with only the knee row open, both faults of each configuration caught). A detector sample took 29.8 CPU seconds on average at tt, 44.0 at ss_hot, 50.3 at ss_hot_bcs, 43.9 at ss_cold and 45.1 at ff_cold, 53.2 s at most (ss_hot_bcs sample 4), with no second placement, and the errors and settling equal those of the worktree run above. That run and the CI run were made on a machine with a 32 MiB cache, where the bench of version babe551 took 76.2 s at most, against 129 s in the CI run of version 0cd339e on the earlier machine with 8 MiB. Scaled by that ratio, the slowest sample would take about 90 s there, an estimate that no run on that machine has checked. The aim of 2 CPU minutes a sample is met, and detector_cpu_time is off the pending list.
+
+## Drain resonance above the traps
+Above their own resonances the 2f0 and 3f0 traps are inductive and resonate the drain capacitance near 10 GHz, where the drain reached about 1.25 kohm (netloss bench, schematic, every corner). At ff_cold and 1.98 V the 4th to 7th harmonics carried M2's drain to 5.08 V at -2 dBm of input and 5.61 V at +2 dBm (power bench, extracted core). A plain series RC low enough there costs the network loss row, so a damper was added: a MIM in series with a coil that is shunted by an rppd. The coil shorts the resistor at the carrier, so the damper dissipates almost nothing there, and above 7 GHz the resistor takes over. A first tune with series R, L and C left 46 to 57 ohm near 12.5 GHz, because such a damper is inductive above its own resonance. The first damper (0.43 pF, 0.89 nH, 73 ohm) held 6.84 to 12.5 GHz at 30 to 34 ohm and brought the ff_cold peak to 4.20 V at -2 dBm, with no margin on the 4.2 V row. The feed coil and the pi's series coil and output capacitor were retuned so that the real drain load stays within 0.1 ohm of its old value at each passive corner, because the ss_hot_bcs point at 1710 MHz is current-limited.
+
+## Third-harmonic trap under the damper
+Across 5130 to 5355 MHz the damper is capacitive. It pulled the 3f0 trap down, and that band rose to 4.6 ohm with wcs MIM. The 3f0 trap now has a lower L/C ratio and sits at 5.24 GHz, and the 2f0 trap was recentred at 3.53 GHz, which evens its band edges over the MIM corners.
+
+## 4f0 and 5f0 on the drain
+The drawn drain carries 563 fF of extracted wiring (495 fF of it between the widened Metal2 strips and VSS), against the 150 fF that the netloss bench assumed. With that capacitance the traps resonated the drain near 7.8 GHz, between the 4f0 and 5f0 bands, and left 25 to 29 ohm at 4f0 and 31 ohm at 5f0. At ff_cold, 1.98 V and 1785 MHz the drain then carried 0.39 V of 4f0 and 0.24 V of 5f0, and peaked at 4.22 V (power bench, extracted core, M1 at 9.8 mA). A series 4f0 trap (1.21 nH and 0.45 pF, 6.8 GHz) now holds 4f0 at 4.5 to 10 ohm, and the damper was retuned (0.63 pF, 0.52 nH, 76 ohm) so that it holds 5f0 at 8.5 to 16.5 ohm and 6.84 to 12.5 GHz at 27 ohm at most. The feed coil went from 2.8 to 2.33 nH to resonate the added capacitance at the carrier. The ff_cold drain's 4f0 fell from 0.39 to 0.04 V and its peak to 3.73 V at 1785 MHz. The netloss bench's drain wire load is now the extracted 560 fF.
+
+A 1.0 pF 4f0 trap held 4f0 under 5 ohm, but once the feed coil was retuned it took the ss_hot network loss to 0.891 dB against the 0.9 dB row. The trap that was kept is 0.45 pF with a 52 ohm L/C ratio, and the loss is 0.856 dB. That is the tightest margin of the network's rows, and it is the price of the trap's 0.48 pF at the carrier. Centred at 7.0 GHz, the trap left 9.5 ohm at the bcs corner and 4.3 ohm at wcs, because the network beside it is inductive at 4f0, so it is centred at 6.8 GHz. The new trap also makes a pole near 6 GHz, between the 3f0 and 4f0 bands, which pulled the 3f0 band's top edge to 4.6 ohm at ss_hot until the 3f0 trap was raised to 5.24 GHz.
+
+At ff_cold, 1710 MHz and +2 dBm the drain still carries 0.23 V of 3f0 and 0.21 V of 4f0, although the chain's own small-signal drain impedance there is only 3.3 and 6.5 ohm. The drain current is that distorted at the fast cold corner, so further trapping buys little, and this carrier is now the binding case of both drain-peak rows.
+
+## Drive bounded by the driver's current
+At 14 mA of class-A current M1 drove M2's gate to -1.01 V at ff_cold and 1.98 V at -2 dBm, and to -1.63 V at +2 dBm. With the driver replica cut from 43 to 30 units, M1 idles at 9.8 mA, the gate minimum is -0.77 and -1.44 V, the drain peak fell from 5.08 to 4.85 V and from 5.61 to 5.46 V (before the drain damping), and HD2 at ff_cold and 1.62 V improved from -36.6 to -40.2 dBc. The cost was 0.04 V of gate peak at ss_hot (1.84 to 1.80 V) and about 0.3 dB of output at ss_hot_bcs (power bench, extracted core). The bound is weak, because M1 is not current-limited under overdrive: its gate DC is held at the replica voltage, so its mean current rises with drive, and when it cuts off, its feed coil flies its drain up to 1.5 V above VDD. A driver feed of 20 ohm in place of 1.4 ohm gave a gate minimum of -1.30 V at ff_cold and +2 dBm, but raised the VDD impedance to 5.75 ohm at ss_hot_bcs, because that feed also damps the bond wire, so it was not kept.
+
+Three drivers with a source resistor bypassed at RF, matched by a resistor under M1R, were then tried to hold M1's mean current under drive (power bench, extracted core, ff_cold and 1.98 V). Four cells with 9.9 ohm and 100 pF held M1's mean current at +2 dBm to 15.5 mA against 18.6 mA, but lowered the drain peak by only 0.05 and 0.07 V, and cost 0.17 dB of output and 0.03 V of gate peak at ss_hot. Five cells with 12.2 ohm and 125 pF raised ss_hot's output by 0.21 dB, but also ff_cold's gate fundamental, so the drain peak at -2 dBm rose from 4.219 to 4.255 V, and the capacitive source node moved S11 at ff_cold to -9.77 dB. None was kept: a stronger bound needs a larger drop, which at 1.62 V comes out of the driver's headroom. The drain-peak rows are met by the drain network instead (entry "4f0 and 5f0 on the drain").
+
+## Schematic core against the extracted core at the drain's harmonics
+The first comparisons of the driver candidates used `--schematic`, so that edits of the bias generator took effect without a new drawing. The schematic core gave 4f0 and 5f0 drain harmonics of 0.318 and 0.157 V at ff_cold, 1.98 V, -2 dBm and 1785 MHz, where the extracted core gave 0.408 and 0.253 V with the same driver current. A gain of 0.20 V in drain peak on the schematic became a loss of 0.04 V extracted. Every candidate that touches the core is now drawn (`make extract`) and compared on the extracted core.
+
+## Trim range
+With legs of 2, 4 and 8 units, one step moved M2 by 3.2 mA and IMD3 by about 1.4 dB, so only code 110 met both the quiescent and the IMD3 rows (code 111 drew 45.06 mA, code 101 gave -28.0 dBc). The output replica now has a base of 14 units and legs of 1, 2 and 4 units, and the nominal code is 011 (17 units, the same M2 current as the old 110). With M1 at 9.8 mA, codes 010, 011 and 100 give 36.6, 38.0 and 39.5 mA at tt, 1.8 V and 25 C (idle bench, extracted core), and the model gives IMD3 of -28.7, -29.4 and -30.1 dBc at tt. Code 100 as the nominal was tried first, but the ATEST ratio error then reached 9.59% over 8 mismatch samples at ss_cold, so the nominal is 011. The drawn core's row m2_idle runs at code 011, with a band of 22 to 32 mA: the core alone draws 26.83 mA at tt, 25.21 at ss_hot and 28.84 at ff_cold, and 16 mismatch samples at tt gave a standard deviation of 0.70 mA, so the band is those currents widened by four standard deviations and rounded outward.
+
+## Latch-up spacing in the replica row
+Widening the output replica's base to 14 units put 15 pMOS units between the middle two well ties of the common-centroid row, which broke LU.a (20 um from P+ in the well to a tie). Each half of the row is now split at eight units, so the longest run between ties is 13 units again.
+
+## M2's straps
+M2's drain bus (Metal3 to TopMetal2) and source bus (Metal3 to TopMetal1) added about 0.15 ohm in series, fed from opposite ends, and all the straps from the Metal1 strips up about 0.2 ohm. Both plates are now stacked from Metal3 to TopMetal2 over their whole area, and the source bus has a pin at each end. tools/strap_check.py reads the strips, vias, plates and buses back from the drawing and solves each as a resistor ladder with the process specification's target sheet and via resistances: the straps now add 0.0835 ohm in series (mean over the fingers, 0.095 ohm at the worst finger). The knee bench adds that resistance in series with the extracted core's drain, since the capacitance-only extraction leaves it out.
+
+The current-density check (`tools/strap_check.py --currents`, table in doc/straps.md) holds each strap against the maximum current densities of the process specification (section 2.15, 11 years at 105 C), at ff_cold and 1.98 V at -2 and +2 dBm, with M2's DC and RMS drain current from the power bench (79.9 and 120.0 mA at -2 dBm, 89.3 and 140.5 mA at +2 dBm). The kit gives one figure for each layer, so the same figure is held against the RMS current, which is the stricter reading. The 0.3 um Metal2 strips carried up to 0.56 mA DC and 0.89 mA RMS against 0.6 mA, because the current that a strip collects on its half without Via2 runs along it. The strips are now 0.58 um (the wide-metal spacing rule leaves 0.25 um on the 0.83 um finger pitch), with Via1 and Via2 at 0.42 um pitch and Via2 run to the strip's end. The lowest margin is now 1.20, RMS at the drain feed at +2 dBm. The wider strips add 166 fF from drain to VSS, which raised the ff_cold drain peak by 17 mV at -2 dBm and 77 mV at +2 dBm before the 4f0 trap.
+
+In the first cut of the wider strips, the new via pitch reused the name of the output stage's cell pitch inside the cell loop, so every cell after the first was placed 0.42 um on and the strips piled up. The strap check's solve then found a singular matrix, because 67 drain strips had no vias where the drawing said they were, and the variable was renamed.
+
+## SWSOA labels on reversed devices
+In the extracted core about half of M2's cells and the follower MD are netlisted with their source terminal on the drain net, and the model then reports each limit from that terminal order: M2's gate-to-drain shows up as VGS and its drain-to-bulk as VSB. tools/swsoa.py reads the terminal order of every M1, M2, MD and MR instance from the run's own netlist and swaps VGS with VGD and VSB with VDB for those devices. The earlier count, which found MD over VSB_MAX, was made by hand without this correction.
