@@ -48,11 +48,15 @@ OSDI(debug) n.xdut.xdrv.xm1_1.nsg13_hv_nmos: PSP103VA: Vgd=3.1 has exceeded Vgd_
 OSDI(debug) n.xdut.xcore.x33.nsg13_hv_nmos: PSP103VA: Vsb=1.98 has exceeded Vsb_max=1.6
 OSDI(debug) n.xdut.xcore.x6.nsg13_hv_nmos: PSP103VA: Vsb=1.7 has exceeded Vsb_max=1.6
 OSDI(debug) n.xdut.xcore.x73.nsg13_hv_nmos: PSP103VA: Vsb=2.03 has exceeded Vsb_max=1.6
+OSDI(debug) n.xdut.xis.xrf.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax
+OSDI(debug) n.xdut.xis.xrf.nr1: WARNING: V(i2,c) voltage is greater than specified by vmax
+OSDI(debug) n.xdut.xcore.x335.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax
 """
 
 
 def parse(text):
-    return swsoa.parse_log(text.splitlines(), swsoa.device_roles(NETLIST))
+    counts, worst, transients, _ = swsoa.parse_log(text.splitlines(), swsoa.device_roles(NETLIST))
+    return counts, worst, transients
 
 
 def test_roles_follow_nets_and_orientation():
@@ -89,6 +93,20 @@ def test_second_analysis_resets_to_operating_point():
     counts, _, transients = parse(TRANSIENT + OP + TRANSIENT)
     assert transients == 2
     assert counts[("VDS_MAX", "M2")] == 4
+
+
+def test_resistor_warnings_counted_apart():
+    text = OP.replace("Note: Dynamic", "OSDI(debug) n.xdut.xis.xrf.nr1: WARNING: V(i1,c) voltage is greater than "
+                      "specified by vmax\nNote: Dynamic") + TRANSIENT
+    counts, _, _, resistors = swsoa.parse_log(text.splitlines(), swsoa.device_roles(NETLIST))
+    assert resistors == {"xdut.xis.xrf": 2, "xdut.xcore.x335": 1}
+    assert sum(counts.values()) == 8
+
+
+def test_unparsed_resistor_warning_fails():
+    text = TRANSIENT + "OSDI(debug) n.xdut.xis.xrf.nr1: WARNING: Irb current density is greater than specified by jmax\n"
+    with pytest.raises(swsoa.SwsoaError, match="cannot parse"):
+        parse(text)
 
 
 def test_unparsed_warning_fails():

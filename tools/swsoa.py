@@ -30,6 +30,9 @@ SWAPPED = {"Vgs": "Vgd", "Vgd": "Vgs", "Vsb": "Vdb", "Vdb": "Vsb", "Vds": "Vds",
 
 WARNING = re.compile(r"OSDI\(debug\) n\.(?P<path>\S+)\.n\w+: PSP103VA: (?P<name>V[gdsb]{2})=(?P<value>\S+) "
                      r"has exceeded (?P=name)_max=(?P<limit>\S+)")
+# the kit's r3_cmc resistors warn of a terminal's voltage to their body, without the value
+RESISTOR = re.compile(r"OSDI\(debug\) n\.(?P<path>\S+)\.nr\d+: WARNING: V\((?P<terminal>i[12]),c\) voltage is "
+                      r"greater than specified by vmax")
 
 
 class SwsoaError(Exception):
@@ -89,8 +92,9 @@ def device_roles(netlist):
 
 
 def parse_log(lines, roles):
-    """Counts and worst values by (limit, device) from the transients of one log, and the number of transients."""
-    counts, worst = {}, {}
+    """Counts and worst values by (limit, device) from the transients of one log, the number of transients,
+    and the count of resistor body-voltage warnings by resistor."""
+    counts, worst, resistors = {}, {}, {}
     transients, in_transient = 0, False
     for number, line in enumerate(lines, 1):
         if line.startswith("Doing analysis at TEMP"):
@@ -100,6 +104,11 @@ def parse_log(lines, roles):
             in_transient, transients = True, transients + 1
             continue
         if "OSDI(debug)" not in line and "has exceeded" not in line:
+            continue
+        resistor = RESISTOR.match(line.strip())
+        if resistor:
+            if in_transient:
+                resistors[resistor["path"]] = resistors.get(resistor["path"], 0) + 1
             continue
         match = WARNING.match(line.strip())
         if not match:
@@ -117,7 +126,7 @@ def parse_log(lines, roles):
         counts[key] = counts.get(key, 0) + 1
         if value > worst.get(key, (0.0, ""))[0]:
             worst[key] = (value, match["path"])
-    return counts, worst, transients
+    return counts, worst, transients, resistors
 
 
 def open_log(path):
@@ -140,10 +149,10 @@ def read_run(folder):
         raise SwsoaError(f"{deck}: deck missing or SWSOA not set")
     roles = device_roles(deck.read_text() + "\n" + log.with_name("cells.spice").read_text())
     with open_log(log) as lines:
-        counts, worst, transients = parse_log(lines, roles)
+        counts, worst, transients, resistors = parse_log(lines, roles)
     if transients != TRANSIENTS:
         raise SwsoaError(f"{log}: {transients} transients in the log, {TRANSIENTS} expected")
-    return counts, worst, log
+    return counts, worst, resistors, log
 
 
 def write_bench(folder):
@@ -178,13 +187,14 @@ def simulate(config, corner, supply, folder, keep):
     (folder / "signoff.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SwsoaError(f"{corner} {supply} V: signoff sim failed ({result.returncode}), see {folder}/signoff.log")
-    counts, worst, log = read_run(folder)
+    counts, worst, resistors, log = read_run(folder)
     if not keep:
         with open(log, "rb") as source, gzip.open(log.with_name("run.log.gz"), "wb", compresslevel=1) as target:
             shutil.copyfileobj(source, target)
         log.unlink()
-    print(f"parsed {corner} {supply} V: {sum(counts.values())} warnings in the transients", flush=True)
-    return counts, worst
+    print(f"parsed {corner} {supply} V: {sum(counts.values())} warnings in the transients, "
+          f"{sum(resistors.values())} of resistors", flush=True)
+    return counts, worst, resistors
 
 
 def cell(counts, worst, limit, device):
@@ -203,7 +213,7 @@ def tables(results, corners, supplies):
             for device in DEVICES:
                 count, best = 0, (0.0, "")
                 for corner in corners:
-                    counts, worst = results[(corner, supply)]
+                    counts, worst, _ = results[(corner, supply)]
                     count += counts.get((limit, device), 0)
                     value = worst.get((limit, device), (0.0, ""))[0]
                     if value > best[0]:
@@ -214,10 +224,16 @@ def tables(results, corners, supplies):
     lines += ["", "| Corner | Supply | Limit | " + " | ".join(DEVICES) + " |", "|---|---|---|" + "---|" * len(DEVICES)]
     for corner in corners:
         for supply in supplies:
-            counts, worst = results[(corner, supply)]
+            counts, worst, _ = results[(corner, supply)]
             for limit in LIMITS:
                 row = [cell(counts, worst, limit, device) for device in DEVICES]
                 lines.append(f"| {corner} | {supply} V | {limit} | " + " | ".join(row) + " |")
+    lines += ["", "| Corner | Supply | Resistor body-voltage warnings (vmax), by instance |", "|---|---|---|"]
+    for corner in corners:
+        for supply in supplies:
+            resistors = results[(corner, supply)][2]
+            text = ", ".join(f"{path} {count:,}" for path, count in sorted(resistors.items())) or "none"
+            lines.append(f"| {corner} | {supply} V | {text} |")
     return "\n".join(lines) + "\n"
 
 

@@ -50,7 +50,7 @@ IMD3 and the OP1dB agreement come from the Python two-stage model (telmar/model.
 | VDD | supply | 1.62 to 1.98 V through one bond wire |
 | VSS | ground | exposed paddle |
 | IREF | input | 50 uA reference current |
-| TRIM2, TRIM1, TRIM0 | input | static trim of the output stage's quiescent current, nominal code 110 |
+| TRIM2, TRIM1, TRIM0 | input | static trim of the output stage's quiescent current, nominal code 011 |
 | TEST | input | high: driver powered down, I_q/500 switched to ATEST |
 | DET | analog output | detector output, RC-filtered |
 | DREF | analog output | replica detector output, the detector's zero |

@@ -20,7 +20,7 @@ The output stage, the bias generator and the detector form one drawn core. Neutr
 | VDD | supply | 1.62 to 1.98 V through one bond wire |
 | VSS | ground | exposed paddle |
 | IREF | input | 50 uA reference current, drawn from VDD |
-| TRIM2, TRIM1, TRIM0 | input | static trim of the output stage's quiescent current, nominal code 110 |
+| TRIM2, TRIM1, TRIM0 | input | static trim of the output stage's quiescent current, nominal code 011 |
 | TEST | input | high: driver powered down, I_q/500 switched to ATEST |
 | DET | analog output | detector output, RC-filtered |
 | DREF | analog output | replica detector output, the detector's zero |
@@ -33,14 +33,14 @@ The output stage, the bias generator and the detector form one drawn core. Neutr
 | Supply VDD | 1.62 to 1.98 V, through 0.1 ohm and a 1 nH bond wire |
 | Ambient temperature | -40 to 85 C |
 | Reference current IREF | 50 uA |
-| Trim code TRIM2..0 | 110 (TRIM2 and TRIM1 at VDD, TRIM0 at ground, each through 1 kohm) |
+| Trim code TRIM2..0 | 011 (TRIM2 at ground, TRIM1 and TRIM0 at VDD, each through 1 kohm) |
 | TEST | ground through 1 kohm in normal operation |
 | Carrier | 1710 to 1785 MHz |
 | Source and load | 50 ohm at RFIN and at RFOUT |
 | DET and DREF load | 10 Mohm in parallel with 10 pF each |
 | ATEST | held at VDD - 0.2 V |
 
-Only trim code 110 is characterised. The figures below are given at five corners, each at its own supply and temperature.
+The nominal trim code 011 is characterised at every corner. One step either side (codes 010 and 100) moves M2's quiescent current by about 1.5 mA, and both are characterised at tt for the quiescent current and the model's IMD3. The figures below are given at five corners, each at its own supply and temperature.
 
 | Corner | Devices | Passives | VDD | Temperature |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ Only trim code 110 is characterised. The figures below are given at five corners
 
 ## Normal operation
 
-Drive RFIN from a 50 ohm source and load RFOUT with 50 ohm. Both pins are DC-blocked on chip. Feed VDD through one bond wire, draw 50 uA from VDD into IREF, and tie the trim pins to code 110 and TEST to ground, each through 1 kohm. Output power, PAE and HD2 are specified at -2 dBm of available input power and 1.62 V.
+Drive RFIN from a 50 ohm source and load RFOUT with 50 ohm. Both pins are DC-blocked on chip. Feed VDD through one bond wire, draw 50 uA from VDD into IREF, and tie the trim pins to code 011 and TEST to ground, each through 1 kohm. Output power, PAE and HD2 are specified at -2 dBm of available input power and 1.62 V.
 
 The detector's reading is V(DET) - V(DREF). DREF comes from a replica detector with no RF, so the difference carries only the envelope. The reading follows a stored typical law, and each part's gain coefficient comes from the one-point trim of the tester procedure. After the trim the estimate is specified within 1 dB of the true output power from 5 to 15 dBm. DET and DREF leave the chip through 115 ohm with no capacitor on chip, so your meter's capacitance completes the filter. With 10 pF there the carrier on DET is about 4 mV peak to peak at 15 dBm, and the reading follows a power step with a time constant near 6 ns (ss_hot, schematic of the detector and bias generator alone, from the run in the document "Design notes", section "Detector response and the on-chip filter").
 

@@ -11,7 +11,7 @@ Both steps use the same fixture. The static pins are driven as below in both ste
 | VDD | 1.8 V, current measured | 1.8 V |
 | VSS | ground (exposed paddle) | ground |
 | IREF | 50 uA, drawn from VDD | 50 uA, drawn from VDD |
-| TRIM2, TRIM1, TRIM0 | code 110: TRIM2 and TRIM1 at VDD, TRIM0 at ground, each through 1 kohm | code 110 |
+| TRIM2, TRIM1, TRIM0 | code 011: TRIM2 at ground, TRIM1 and TRIM0 at VDD, each through 1 kohm | code 011 |
 | TEST | VDD through 1 kohm | ground through 1 kohm |
 | ATEST | held at VDD - 0.2 V, current into the pin measured | held at VDD - 0.2 V |
 | RFIN | 50 ohm, no RF | 1747.5 MHz carrier from 50 ohm |
