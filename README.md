@@ -74,6 +74,6 @@ Draw the core, extract it, run the unit tests, `signoff run` on every configurat
 make test
 ```
 
-`make gds` draws the core into build/gds/core.gds, `make extract` extracts it and regroups its fingers, `make core-picture` draws a picture of it, and `make crossings` runs each block's shortest bench at the crossings outside CI. `make datasheet RUN=build/signoff/telmar-drive LABEL="..."` writes the datasheet's tables and plots from a sign-off run. Other targets are `make tables`, which sweeps the gm/ID and fT tables of sg13_hv_nmos and sg13_hv_pmos into build/gmid, and `make detector-law`, which regenerates the typical detector law in telmar/detector_law.csv. The law must be regenerated whenever the chain changes.
+`make gds` draws the core into build/gds/core.gds, `make extract` extracts it and regroups its fingers, `make core-picture` draws a picture of it, and `make crossings` runs each block's shortest bench at the crossings outside CI. `make input-rating` sweeps the power bench at 1.98 V from -2 to +8 dBm of input at every corner for the datasheet's input rating. `$PYTHON_EXE tools/strap_check.py` computes the series resistance of M2's straps from the drawing, and with `--currents` writes their current-density table (doc/straps.md). `python3 tools/swsoa.py --out FILE` runs the power bench with the kit's safe-operating check at every corner and supply and counts its warnings. `make datasheet RUN=build/signoff/telmar-drive LABEL="..."` writes the datasheet's tables and plots from a sign-off run. Other targets are `make tables`, which sweeps the gm/ID and fT tables of sg13_hv_nmos and sg13_hv_pmos into build/gmid, and `make detector-law`, which regenerates the typical detector law in telmar/detector_law.csv. The law must be regenerated whenever the chain changes.
 
 The blocks are in ip/, one subcircuit a file. Benches are in benches/, and the measurement code that reads their raw files is the Python package telmar/. The review of the plan and its coverage are in doc/design_review.rst, and the failures met while designing are in doc/design-notes.md.

@@ -50,6 +50,22 @@ The nominal trim code 011 is characterised at every corner. One step either side
 | ss_hot_bcs | slow | bcs | 1.62 V | 85 C |
 | ff_cold | fast | bcs | 1.98 V | -40 C |
 
+## Absolute maximum ratings
+
+| Parameter | Rating | Condition |
+|---|---|---|
+| Available input power at RFIN | +8 dBm | VDD up to 1.98 V, every corner |
+
+The input rating keeps M2's drain peak under 4.5 V, 0.8 V below the device's 5.3 V minimum BVDSS. The drain peak grows slowly with input power once the output stage is in compression, and at +8 dBm it reaches 4.33 V at ff_cold, the highest of the five corners. Inputs above +8 dBm were not simulated, so the rating is the highest level that was. The table below gives M2's drain peak at 1.98 V, the worse of 1710 and 1785 MHz, from the input rating sweep (`make input-rating`, power bench, extracted core, version 8e7eef0).
+
+| Corner | -2 dBm | +0 dBm | +2 dBm | +4 dBm | +6 dBm | +8 dBm | Highest input under 4.5 V |
+|---|---|---|---|---|---|---|---|
+| tt | 3.65 V | 3.74 V | 3.82 V | 3.88 V | 3.94 V | 3.98 V | above +8 dBm |
+| ss_hot | 3.50 V | 3.61 V | 3.70 V | 3.78 V | 3.87 V | 3.94 V | above +8 dBm |
+| ss_cold | 3.78 V | 3.87 V | 3.96 V | 4.05 V | 4.12 V | 4.18 V | above +8 dBm |
+| ss_hot_bcs | 3.51 V | 3.58 V | 3.66 V | 3.77 V | 3.86 V | 3.93 V | above +8 dBm |
+| ff_cold | 3.94 V | 4.05 V | 4.15 V | 4.23 V | 4.29 V | 4.33 V | above +8 dBm |
+
 ## Normal operation
 
 Drive RFIN from a 50 ohm source and load RFOUT with 50 ohm. Both pins are DC-blocked on chip. Feed VDD through one bond wire, draw 50 uA from VDD into IREF, and tie the trim pins to code 011 and TEST to ground, each through 1 kohm. Output power, PAE and HD2 are specified at -2 dBm of available input power and 1.62 V.

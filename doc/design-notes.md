@@ -105,6 +105,8 @@ With three driver cells, HD2 at ff_cold, 1.62 V and 1710 MHz was -28.8 dBc, and 
 ## Knee row against the delivered gate peak
 The knee row holds M2's gate at the lowest peak that the chain delivers at ss_hot and ss_hot_bcs, and needs a 2.1 V peak to meet 0.25 V at 125 mA (0.251 V at 2.1 V, knee bench at ss_hot). Three attempts are recorded. Five driver cells without the gate trap gave 2.2 V and 0.228 V, but HD2 of -26.9 dBc at ff_cold. Four cells with the gate trap give 1.84 V and 0.340 V, with HD2 met. Five cells with the gate trap give 2.03 V and 0.266 V, with HD2 of -35.0 dBc at ff_cold and 1.62 V, no margin. The drive level cannot serve both rows, because fast cold devices at 1.62 V take the same gate swing into deep clipping. The output at ss_hot and ss_hot_bcs still meets its row with 1.4 dB to spare (15.42 dBm), so the knee budget of the load line is conservative there; the row stays printed as unmet. A wider M2 (about 2 mm for 0.25 V at 1.84 V, from the knee's inverse scaling with width in triode) would meet it, at the cost of redrawing the core, retuning the neutralisation and the interstage, and a third more gate capacitance for the driver.
 
+A fourth attempt took the cure named there (doc/knee/, attempt 4). With M1 at 9.8 mA for the drain-peak rows, the lowest delivered gate peak fell to 1.79 V, and with the straps' 0.0835 ohm in the bench the knee is 0.375 V at ss_hot (knee bench, extracted core, version ea45450). A 2.0 mm M2 (20 cells, the output replica's base cut to 10 units) on the schematic gave 0.249 V at a 1.79 V gate, but in the chain its third more gate capacitance lowered the gate peak at ss_hot to 1.52 V, and the output at 1.62 V and 1785 MHz to 12.54 dBm with 21.4% PAE (power bench, schematic core, scratch copy of version ea45450, interstage and neutralisation not retuned). The wider device therefore trades the knee row for the locked output power and PAE rows unless the driver delivers a third more swing at the slow hot corner, which the fast cold corner's drain-peak rows forbid. The row stays printed as unmet with its four records named in its out_of_reach list.
+
 ## Detector bench: an overdriven probe, and a probe at another step
 With the fourth driver cell and the gate trap, the detector bench stopped with "Timestep too small" in 3 of 8 mismatch samples at tt and at two crossings (fast devices at 85 C with bcs passives, and at -40 C with wcs passives), always in the probe's last level, +9 dBm at the input. There M2's gate swung from -2.2 to 3.1 V and the ATEST leg, which couples 9.4 fF to M2's drain in the drawing, swung from 1.34 to 2.22 V, above VDD, so the parked ATEST switch conducted a few microamperes into the tester's source. That level is 11 dB beyond the chain's -2 dBm drive, and the probe now stops at +3 dBm, which still lies above 15 dBm of output at every corner. The ATEST leg's swing was seen only in that probe; it was not measured at the operating drive. The same runs took 280 to 490 CPU seconds a sample, because nearly every sample missed its points and ran a second time: the probe stepped at 20 ps and the bench at 10 ps, and Gear integration's damping read the small-signal output 0.35 dB lower at 20 ps than at 10 ps (and 10 ps 0.17 dB lower than 5 ps). The probe now takes the bench's step, the carrier runs use trapezoidal integration (at 10 ps within 0.01 dB of Gear at 5 ps, with 12% less CPU), the trim's probe covers only -24 to -9 dBm, and at tt the corner run's 10 dBm point is the trim. Reading against power is the same at every step to 0.01 dB, and the law regenerated with trapezoidal integration reads within 0.012 dB of the one before (make detector-law). In the full detector run (`signoff sim signoff/telmar-drive.toml detector -j 6`, 40 samples, build/run_det) a sample took 149 CPU seconds on average at tt and 177 to 200 at the other corners, 213 s at most, against 280 to 490 s before, which is still over the aim of 2 CPU minutes a sample. KLU did not shorten the run (144 against 148 s): the PSP devices' evaluation sets the cost, about 0.2 CPU seconds per simulated nanosecond of the chain, and the dwells are held by the detector's 0.1 dB settling budget.
 
