@@ -71,18 +71,11 @@ The extracted M2 carries no fringe term of its own (pre_layout=0) but adds 45 fF
 Once the core was drawn, the planted fault that halved M2R in the bias schematic stopped reaching the simulated netlist, since the benches simulate the extracted core and signoff refuses an extraction that differs from its schematic. The same slip is now planted in the drawing script, where LVS catches it, and the circuit fault moved to the test mux, outside the core.
 
 ## SWSOA check of M1 and M2
-The power bench was run once with the kit's safe-operating check switched on (`.param SWSOA=1` after the model library, in copies of the signoff run decks) at tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold, each at 1.62, 1.8 and 1.98 V, on the output network with both harmonic traps and before the drive rework and the gate trap. It was not rerun on the present chain, whose peaks are lower (M2 at most 5.07 V drain and 5.08 V gate-to-drain, against 5.49 V before; power bench, extracted core, CI run). Warnings from the operating-point solves were dropped, since gmin stepping passes through absurd iterates (up to 1.2 kV on M2). VDB_MAX (1.6 V) flags every drain at VDD at DC and was set aside. VGS_MAX, VGB_MAX and VSB_MAX were never exceeded by M1 or M2. The counts below are model evaluations over both transients, Newton iterates included, so they measure how widely a limit is crossed, not for how long.
+The power bench was run with the kit's safe-operating check switched on at tt, ss_hot, ss_cold, ss_hot_bcs and ff_cold, each at 1.62, 1.8 and 1.98 V and -2 dBm (`python3 tools/swsoa.py --out doc/swsoa.md -j 4`, extracted core, version 3050e6d, whose chain is that of version ea45450). The runner sets `.param SWSOA=1` in a copy of the power deck, drops the warnings of the operating-point solves (gmin stepping passes through absurd iterates), reads each device's terminal order from the run's own netlist, and sets VDB_MAX aside, since it flags every drain held at VDD. Its counts are model evaluations over both transients, Newton iterates included, so they measure how widely a limit is crossed, not for how long. doc/swsoa.md holds its tables.
 
-| Limit | Supply | M1 count, worst | M2 count, worst |
-|---|---|---|---|
-| VDS_MAX 3.0 V | 1.62 V | 193,470, 3.45 V (ff_cold) | 1,135,185, 3.65 V (ss_cold) |
-| VDS_MAX 3.0 V | 1.8 V | 493,932, 3.65 V (ff_cold) | 3,429,045, 4.00 V (ss_cold) |
-| VDS_MAX 3.0 V | 1.98 V | 817,401, 3.84 V (ff_cold) | 5,688,480, 4.34 V (ss_cold) |
-| VGD_MAX 3.0 V | 1.62 V | none | 2,376,300, 4.00 V (ss_cold) |
-| VGD_MAX 3.0 V | 1.8 V | none | 3,829,725, 4.41 V (ss_cold) |
-| VGD_MAX 3.0 V | 1.98 V | 28,671, 3.10 V (ff_cold) | 5,348,550, 4.80 V (ss_cold) |
+M2 crosses VDS_MAX and VGD_MAX at every supply, with worst values of 3.26 and 3.46 V at 1.62 V and 3.94 and 4.17 V at 1.98 V, all at ff_cold. M1 crosses no limit but VDB_MAX. Neither device crosses VGS_MAX, VGB_MAX or VSB_MAX, and neither do the detector followers MD and MR, whose VSB stays within 1.6 V once each device's terminal order is read from the netlist. The first device of the I_q/500 leg crosses VSB_MAX at every supply (1.72 V at 1.62 V, 2.14 V at 1.98 V, ff_cold), because in normal operation the leg is parked at VDD and its upper source sits near VDD. The kit's resistors warn of a body voltage over their vmax only in the operating-point solves, at ff_cold, and never in the transients.
 
-Both devices exceed the model's 3.0 V limits at every supply, M2 by up to 1.8 V at 1.98 V. The detector follower MD also exceeds VSB_MAX (1.69 V at ss_cold, 1.98 V). The self-biased cascode of later work is the cure for the output stage.
+The earlier run of this check, on the output network before its damping and on the former driver, was made by hand on copies of the sign-off decks. It found M2 up to 4.34 V (VDS) and 4.80 V (VGD) at ss_cold and 1.98 V, M1 up to 3.84 V (VDS) and 3.10 V (VGD) at ff_cold and 1.98 V, and MD over VSB_MAX at 1.69 V, a figure that did not correct MD's reversed terminals.
 
 ## Interstage that stepped the gate down
 In the first chain the M2 gate swung only 0.58 to 0.85 times the driver's drain at ss_hot_bcs, and the driver saw 28 to 63 ohm with about +j50 ohm. The 1.06 pF series MIM and the 2.4 nH shunt coil put the arm's resonance near 1.95 GHz, the bcs MIM moved it higher still, and the 450 ohm de-Q resistor took driver current. The interstage is now a low-pass arm (series coil and a 7.9 pF MIM that only blocks DC), which steps the swing up 1.5 to 2 times, and the driver sees 40 to 65 ohm.
