@@ -186,7 +186,7 @@ The M1 drain peak exceeds the model's 3.0 V VDS_MAX at 1.98 V, and stays within 
 
 The sentences under the table state which peaks exceed which limit in this run. The long-term reliability of M1 and M2 at these peaks has not been assessed, and a self-biased cascode output stage is the planned cure for M2's stress.
 
-The kit's SWSOA check was run on this version's chain at all five corners at 1.62, 1.8 and 1.98 V and -2 dBm (document "Design notes", section "SWSOA check of M1 and M2", with its tables in doc/swsoa.md). M2 crosses VDS_MAX and VGD_MAX at every supply (VDS up to 3.26 V at 1.62 V and 3.94 V at 1.98 V, VGD up to 3.46 and 4.17 V, all at ff_cold). M1 crosses none of VGS_MAX, VGD_MAX, VDS_MAX, VGB_MAX and VSB_MAX. The detector followers MD and MR stay within VSB_MAX. The first device of the I_q/500 leg crosses VSB_MAX (up to 2.14 V at ff_cold and 1.98 V), because the leg is parked at VDD in normal operation. VDB_MAX flags every drain held at VDD at DC and was set aside.
+The kit's SWSOA check was run on this version's chain at all five corners at 1.62, 1.8 and 1.98 V and -2 dBm (document "Design notes", section "SWSOA check of M1 and M2", with its tables in doc/swsoa.md). M2 crosses VDS_MAX and VGD_MAX at every supply (VDS up to 3.26 V at 1.62 V and 3.94 V at 1.98 V, VGD up to 3.46 and 4.17 V, all at ff_cold). M1 crosses none of VGS_MAX, VGD_MAX, VDS_MAX, VGB_MAX and VSB_MAX. The detector followers MD and MR stay within VSB_MAX. VDB_MAX flags every drain held at VDD at DC and was set aside, and so was the same junction of the I_q/500 leg's first device, whose extracted terminals name it VSB (up to 2.14 V at ff_cold and 1.98 V), because the leg is parked at VDD in normal operation.
 
 ## Production test
 

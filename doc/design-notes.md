@@ -73,7 +73,7 @@ Once the core was drawn, the planted fault that halved M2R in the bias schematic
 ## SWSOA check of M1 and M2
 The power bench was run with the kit's safe-operating check switched on at tt, ss_hot, ss_cold, ss_hot_bcs and ff_cold, each at 1.62, 1.8 and 1.98 V and -2 dBm (`python3 tools/swsoa.py --out doc/swsoa.md -j 4`, extracted core, version 3050e6d, whose chain is that of version ea45450). The runner sets `.param SWSOA=1` in a copy of the power deck, drops the warnings of the operating-point solves (gmin stepping passes through absurd iterates), reads each device's terminal order from the run's own netlist, and sets VDB_MAX aside, since it flags every drain held at VDD. Its counts are model evaluations over both transients, Newton iterates included, so they measure how widely a limit is crossed, not for how long. doc/swsoa.md holds its tables.
 
-M2 crosses VDS_MAX and VGD_MAX at every supply, with worst values of 3.26 and 3.46 V at 1.62 V and 3.94 and 4.17 V at 1.98 V, all at ff_cold. M1 crosses no limit but VDB_MAX. Neither device crosses VGS_MAX, VGB_MAX or VSB_MAX, and neither do the detector followers MD and MR, whose VSB stays within 1.6 V once each device's terminal order is read from the netlist. The first device of the I_q/500 leg crosses VSB_MAX at every supply (1.72 V at 1.62 V, 2.14 V at 1.98 V, ff_cold), because in normal operation the leg is parked at VDD and its upper source sits near VDD. The kit's resistors warn of a body voltage over their vmax only in the operating-point solves, at ff_cold, and never in the transients.
+M2 crosses VDS_MAX and VGD_MAX at every supply, with worst values of 3.26 and 3.46 V at 1.62 V and 3.94 and 4.17 V at 1.98 V, all at ff_cold. M1 crosses no limit but VDB_MAX. Neither device crosses VGS_MAX, VGB_MAX or VSB_MAX, and neither do the detector followers MD and MR, whose VSB stays within 1.6 V once each device's terminal order is read from the netlist. The VSB_MAX counts under "other" (1.72 V at 1.62 V, 2.14 V at 1.98 V, ff_cold) come from the first device of the I_q/500 leg, whose extracted terminal order puts its source on the leg's drain. In normal operation that node is parked at VDD, so this is the VDB_MAX case of a drain held at VDD, which is set aside; the runner reads the terminal order only of M1, M2, MD and MR. The kit's resistors warn of a body voltage over their vmax only in the operating-point solves, at ff_cold, and never in the transients.
 
 The earlier run of this check, on the output network before its damping and on the former driver, was made by hand on copies of the sign-off decks. It found M2 up to 4.34 V (VDS) and 4.80 V (VGD) at ss_cold and 1.98 V, M1 up to 3.84 V (VDS) and 3.10 V (VGD) at ff_cold and 1.98 V, and MD over VSB_MAX at 1.69 V, a figure that did not correct MD's reversed terminals.
 
