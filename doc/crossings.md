@@ -1,6 +1,6 @@
 # Crossings
 
-The locked corners pair slow devices with slow passives and the high temperature with the low supply. Each block's shortest bench was run once, outside CI, at the crossings below, which the specification's ranges allow (1.62 to 1.98 V, -40 to 85 C, ss and ff devices with wcs and bcs passives). Every run simulates the core extracted and regrouped as in every chain bench, without mismatch. The chain tables below are of the chain of version 6654750, whose power bench then integrated by Gear's method at a 5 ps step over 200 ns (within 0.006 dB of the present bench's trapezoidal rule at 10 ps), with the detector's former 100 uA sinks. Tripling them moved the output power by under 0.02 dB and PAE by under 0.2 points (ss_hot_bcs and tt at 1.62 V). The detector table is of the present detector.
+The locked corners pair slow devices with slow passives and the high temperature with the low supply. Each block's shortest bench was run once, outside CI, at the crossings below, which the specification's ranges allow (1.62 to 1.98 V, -40 to 85 C, ss and ff devices with wcs and bcs passives). Every run simulates the core extracted and regrouped as in every chain bench, without mismatch, at the nominal trim code 011. The tables are of version ea45450's chain: the drain with its damper and 4f0 trap, M1 at 9.8 mA and M2's widened straps.
 
 | Crossing | Devices | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -10,73 +10,64 @@ The locked corners pair slow devices with slow passives and the high temperature
 | x_ff_hot_bcs | ff | 1.62 V | 85 C | bcs |
 | x_ff_cold_wcs | ff | 1.98 V | -40 C | wcs |
 
-`python3 tools/crossings.py --write-only` writes build/crossings.toml, which includes signoff/telmar-drive.toml and adds these corners. `make crossings` runs every bench below at every crossing, one run at a time. The commands that made the figures here are given with each table.
+`python3 tools/crossings.py --write-only` writes build/crossings.toml, which includes signoff/telmar-drive.toml and adds these corners. `make crossings` runs every block's bench at every crossing, one run at a time. The figures here come from `signoff sim build/crossings.toml power sparam netloss knee vddz idle testmode --corner x_ss_cold_hv,x_ss_cold_bcs,x_ff_hot_wcs,x_ff_hot_bcs,x_ff_cold_wcs --samples 0 -j 4 --out build/xrun` and the same command for the detector bench, which run every row's supplies and input levels at each crossing.
 
 ## Output stage, networks, supply and bias
 
-Commands: `signoff sim build/crossings.toml BENCH --corner CROSSING --samples 0`, for BENCH in knee, netloss, vddz and idle (run together with the chain's benches below, in build/xrun). The knee is taken with the gate at 1.83 V, the lowest peak that the chain delivers at ss_hot and ss_hot_bcs, and the idle current at each crossing's own supply and temperature.
+The knee is taken with the gate at 1.79 V, the lowest peak that the chain delivers at ss_hot and ss_hot_bcs, with M2's strap resistance in series, and the idle current at each crossing's own supply and temperature.
 
-| Crossing | Knee (V) | Network loss (dB) | Drain at 2f0 (ohm) | Drain at 3f0 (ohm) | VDD impedance (ohm) | Idle current (mA) |
-|---|---|---|---|---|---|---|
-| Limit | 0.25 | 0.9 | 5 | 5 | 3 | 45 |
-| x_ss_cold_hv | 0.186 | 0.782 | 3.92 | 4.17 | 2.15 | 36.9 |
-| x_ss_cold_bcs | 0.186 | 0.672 | 4.03 | 3.62 | 2.50 | 34.0 |
-| x_ff_hot_wcs | 0.250 (unmet by 0.4 mV) | 0.783 | 3.94 | 4.17 | 2.20 | 35.3 |
-| x_ff_hot_bcs | 0.250 (unmet by 0.4 mV) | 0.672 | 4.02 | 3.60 | 2.56 | 35.2 |
-| x_ff_cold_wcs | 0.145 | 0.782 | 3.92 | 4.17 | 2.13 | 38.7 |
+| Crossing | Knee (V) | Network loss (dB) | Drain at 2f0 (ohm) | Drain at 3f0 (ohm) | Drain 6.84 to 12.5 GHz (ohm) | VDD impedance (ohm) | Idle current (mA) |
+|---|---|---|---|---|---|---|---|
+| Limit | 0.25 | 0.9 | 5 | 5 | 40 | 3 | 45 at tt |
+| x_ss_cold_hv | 0.206 | 0.856 | 4.05 | 4.11 | 26.3 | 2.10 | 39.1 |
+| x_ss_cold_bcs | 0.206 | 0.747 | 3.82 | 3.65 | 20.3 | 2.43 | 36.0 |
+| x_ff_hot_wcs | 0.271 | 0.856 | 4.07 | 4.13 | 26.5 | 2.16 | 37.3 |
+| x_ff_hot_bcs | 0.271 | 0.747 | 3.81 | 3.63 | 20.3 | 2.51 | 37.2 |
+| x_ff_cold_wcs | 0.160 | 0.856 | 4.05 | 4.11 | 26.3 | 2.08 | 41.0 |
 
-The knee row is unmet at its own corner, ss_hot (0.340 V, listed in signoff/pending), and fast devices at 85 C come to 0.2504 V at the same gate. Every other row here holds at every crossing.
+The knee row is unmet at its own corner, ss_hot (0.375 V, listed in signoff/pending), and reaches 0.271 V with fast devices at 85 C. Every other row here holds at every crossing. The network's rows depend on the passives alone, so the wcs crossings repeat ss_hot's figures and the bcs crossings ff_cold's.
 
-## Chain at trim code 100
+## Chain
 
-Command: `signoff sim build/crossings.toml testmode sparam power detector knee netloss vddz idle --corner x_ss_cold_hv,x_ss_cold_bcs,x_ff_hot_wcs,x_ff_hot_bcs,x_ff_cold_wcs --samples 0 -j 4 --out build/xrun`. Power, PAE and HD2 are at 1.62 V and the worse of 1710 and 1785 MHz. The stress columns are the higher of the two frequencies at 1.98 V.
+Output power, PAE and HD2 are at 1.62 V and the worse of 1710 and 1785 MHz. S21, S11, K, delta, the ATEST ratio and the recovery are at each crossing's own supply.
 
-| Crossing | Pout (dBm) | PAE (%) | HD2 (dBc) | S21 (dB) | S11 (dB) | K | Delta | M2 drain, gate-drain peak (V) | M1 drain, gate-drain peak (V) |
+| Crossing | Pout (dBm) | PAE (%) | HD2 (dBc) | S21 (dB) | S11 (dB) | K | Delta | ATEST ratio error (%) | Recovery (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| Limit | 14 | 25 | -35 | 17 | -10 (stretch) | 1 | 1 | reported | reported |
-| x_ss_cold_hv | 16.97 | 39.1 | -41.0 | 24.8 | -16.0 | 6.31 | 0.814 | 4.65, 4.48 | 2.75, 1.96 |
-| x_ss_cold_bcs | 16.58 | 37.7 | -46.9 | 25.6 | -14.1 | 10.68 | 0.833 | 4.75, 4.66 | 2.90, 1.88 |
-| x_ff_hot_wcs | 15.80 | 34.6 | -37.6 | 20.7 | -17.3 | 10.78 | 0.814 | 4.06, 4.04 | 2.59, 1.91 |
-| x_ff_hot_bcs | 15.98 | 35.6 | -48.5 | 23.0 | -15.2 | 12.77 | 0.833 | 4.24, 4.26 | 2.75, 1.88 |
-| x_ff_cold_wcs | 17.07 | 38.3 | -41.6 | 25.4 | -15.9 | 5.88 | 0.815 | 4.91, 4.84 | 2.74, 2.08 |
+| Limit | 14 | 25 | -35 | 17 | -10 (stretch) | 1 | 1 | within 10 | 200 |
+| x_ss_cold_hv | 16.79 | 39.5 | -39.0 | 24.3 | -16.7 | 7.58 | 0.827 | +3.28 | 88.1 |
+| x_ss_cold_bcs | 16.67 | 38.7 | -44.2 | 25.1 | -15.1 | 12.68 | 0.846 | +5.36 | 62.9 |
+| x_ff_hot_wcs | 15.42 | 33.9 | -37.5 | 20.1 | -18.0 | 13.56 | 0.827 | +5.46 | 95.0 |
+| x_ff_hot_bcs | 15.97 | 37.1 | -50.6 | 22.5 | -16.3 | 15.49 | 0.846 | +5.46 | 64.1 |
+| x_ff_cold_wcs | 16.91 | 38.9 | -39.0 | 24.8 | -16.7 | 7.26 | 0.827 | +1.35 | 80.7 |
 
-At every crossing and supply the carrier on VDD is at most 11.1 mV, on M2R at most 4.0 mV and on the driver supply at most 5.7 mV.
+At each crossing's own supply the carrier on VDD is at most 12.5 mV, on M2R at most 4.0 mV and on the driver supply at most 5.2 mV. The quiescent row is stated at tt alone. At the crossings the idle current at the nominal code reaches 41.0 mA with fast devices at -40 C, wcs passives and 1.98 V, and 42.5 mA one step above the nominal code there.
 
-| Crossing | ATEST ratio error (%) | Driver current in test mode (nA) | Recovery (ns) |
-|---|---|---|---|
-| Limit | within 10 | 1000 | 200 |
-| x_ss_cold_hv | +0.10 | 0.00003 | 75.5 |
-| x_ss_cold_bcs | +2.60 | 0.00004 | 49.8 |
-| x_ff_hot_wcs | +3.79 | 11.8 | 79.5 |
-| x_ff_hot_bcs | +3.79 | 11.8 | 53.2 |
-| x_ff_cold_wcs | -1.47 | 0.001 | 70.4 |
+## Drain peaks at 1.98 V
 
-## Chain at trim code 110
+M2's drain and gate-to-drain peaks and M1's peaks at 1.98 V, the higher of 1710 and 1785 MHz, at -2 dBm of input unless the column names +2 dBm.
 
-The nominal trim code moved from 100 to 110 for IMD3 (doc/design-notes.md, entry on IMD3 at trim code 100), so the chain's benches were run again at the crossings at 1.62 and 1.98 V. Command: `signoff sim build/crossings.toml power sparam testmode idle --corner x_ss_cold_hv,x_ss_cold_bcs,x_ff_hot_wcs,x_ff_hot_bcs,x_ff_cold_wcs --at vdd=1.62,1.98 --samples 0 -j 4 --out build/x110`, on the chain with the 300 uA detector sinks and the power bench read from 100 ns of a 150 ns run. Power, PAE, HD2, S21, S11, K, delta, the ATEST ratio, the recovery and the idle current are at 1.62 V, and the stress columns at 1.98 V.
+| Crossing | M2 drain, -2 dBm (V) | M2 drain, +2 dBm (V) | M2 gate-drain, -2 dBm (V) | M1 drain, gate-drain, -2 dBm (V) |
+|---|---|---|---|---|
+| Limit | 4.2 | 4.5 | reported | reported |
+| x_ss_cold_hv | 3.78 | 3.96 | 3.87 | 2.68, 1.96 |
+| x_ss_cold_bcs | 3.76 | 3.97 | 3.86 | 2.83, 1.93 |
+| x_ff_hot_wcs | 3.56 | 3.75 | 3.61 | 2.52, 1.94 |
+| x_ff_hot_bcs | 3.58 | 3.83 | 3.65 | 2.66, 1.91 |
+| x_ff_cold_wcs | 3.85 | 4.01 | 4.07 | 2.66, 2.08 |
 
-| Crossing | Pout (dBm) | PAE (%) | HD2 (dBc) | S21 (dB) | S11 (dB) | K | Delta | M2 drain, gate-drain peak (V) | M1 drain, gate-drain peak (V) | ATEST ratio error (%) | Recovery (ns) | Idle current (mA) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Limit | 14 | 25 | -35 | 17 | -10 (stretch) | 1 | 1 | reported | reported | within 10 | 200 | 45 at tt |
-| x_ss_cold_hv | 17.00 | 38.4 | -41.9 | 24.6 | -16.4 | 7.54 | 0.815 | 4.69, 4.47 | 2.75, 1.95 | +5.52 | 74.4 | 40.0 |
-| x_ss_cold_bcs | 16.67 | 37.0 | -44.4 | 26.5 | -14.3 | 10.36 | 0.834 | 4.78, 4.66 | 2.89, 1.93 | +5.52 | 47.5 | 39.9 |
-| x_ff_hot_wcs | 15.86 | 34.1 | -38.6 | 21.4 | -17.5 | 10.59 | 0.815 | 4.10, 4.03 | 2.58, 1.90 | +5.61 | 79.0 | 41.4 |
-| x_ff_hot_bcs | 16.13 | 35.4 | -52.9 | 24.1 | -15.4 | 12.38 | 0.834 | 4.28, 4.25 | 2.74, 1.89 | +5.61 | 50.4 | 41.3 |
-| x_ff_cold_wcs | 17.10 | 37.6 | -42.6 | 25.1 | -16.3 | 7.71 | 0.816 | 4.95, 4.82 | 2.74, 2.07 | +3.93 | 69.2 | 42.1 |
-
-Every row holds at every crossing at code 110. At every crossing and both supplies the carrier on VDD is at most 11.2 mV, on M2R at most 4.4 mV and on the driver supply at most 5.7 mV. The quiescent row is stated at tt alone; at the crossings the idle current reaches 45.3 mA with fast devices at -40 C, wcs passives and 1.98 V.
+Both drain-peak rows hold at every crossing, with 0.35 V and 0.49 V to spare. The highest peaks lie with fast devices at -40 C and wcs passives (3.85 V at -2 dBm and 4.01 V at +2 dBm), below those of the locked corner ff_cold (3.94 and 4.15 V). On the chain before the drain's damping the same crossing gave 4.95 V at -2 dBm.
 
 ## Detector
 
-The detector was trimmed at 25 C and 1.8 V with each crossing's devices and passives, and read at the crossing, without mismatch. These runs are of the detector without its on-chip filter capacitors and with 15 kohm gate feeds, on the bench's 40 ns points, at trim code 110; the detector reads the output node and takes no bias from the trim. Command: `python3 tools/crossings.py --bench detector`, which runs `signoff sim build/crossings.toml detector --corner CROSSING --samples 0` at each crossing in turn. The earlier detector, with 10 pF on chip, gave errors of 0.125 to 0.261 dB and settling of 0.020 to 0.062 dB at the same crossings, at trim code 100.
+The detector was trimmed at 25 C and 1.8 V with each crossing's devices and passives, and read at the crossing, without mismatch (`signoff sim build/crossings.toml detector --corner CROSSINGS --samples 0 -j 5 --out build/xdet`).
 
 | Crossing | Detector error, 5 to 15 dBm (dB) | Settling still expected (dB) |
 |---|---|---|
 | Limit | 1 | 0.1 (budget) |
-| x_ss_cold_hv | 0.115 | 0.010 |
-| x_ss_cold_bcs | 0.229 | 0.011 |
-| x_ff_hot_wcs | 0.194 | 0.021 |
-| x_ff_hot_bcs | 0.219 | 0.030 |
-| x_ff_cold_wcs | 0.104 | 0.016 |
+| x_ss_cold_hv | 0.112 | 0.009 |
+| x_ss_cold_bcs | 0.231 | 0.011 |
+| x_ff_hot_wcs | 0.198 | 0.022 |
+| x_ff_hot_bcs | 0.216 | 0.030 |
+| x_ff_cold_wcs | 0.109 | 0.015 |
 
-Output power, PAE, HD2, S21, stability and the detector hold with margin at every crossing. At code 110 the lowest output is 15.86 dBm, with fast devices at 85 C, 1.62 V and wcs passives, and the highest HD2 -38.6 dBc at the same crossing. The second harmonic that the first versions showed with slow devices at -40 C, 1.62 V and bcs passives (-31.0 dBc) is gone with the trap at M2's gate (-44.4 dBc there). Two findings stay open in signoff/pending. The knee row, unmet at ss_hot, comes to 0.2504 V with fast devices at 85 C. M2's drain and gate-to-drain peaks at 1.98 V reach 4.95 V and 4.82 V with fast devices at -40 C and wcs passives, over the model's 3.0 V limits and under the 5.3 V minimum BVDSS.
+Output power, PAE, HD2, S21, stability, the drain peaks and the detector hold with margin at every crossing. The lowest output is 15.42 dBm and the highest HD2 -37.5 dBc, both with fast devices at 85 C, 1.62 V and wcs passives. The knee row stays open in signoff/pending, and so does the device stress: M2's drain and gate-to-drain peaks exceed the model's 3.0 V limits at 1.98 V at every crossing.
