@@ -15,29 +15,33 @@ The output stage, bias generator and detector are drawn as one core (tools/draw_
 
 | Figure | Limit | tt | Worst | Worst at | Bench and figure's supply | Netlist |
 |---|---|---|---|---|---|---|
-| Output power at -2 dBm input, 1.62 V | at least 14 dBm | 16.73 dBm | 15.66 dBm | ss_hot_bcs | power, 1.62 V | extracted core |
-| PAE at -2 dBm input, 1.62 V, all supply current | at least 25% | 36.4% | 34.2% | ss_hot | power, 1.62 V | extracted core |
-| PAE at tt, 1.62 V (stretch) | at least 35% | 36.4% | | | power, 1.62 V | extracted core |
-| S21, 1710 to 1785 MHz | at least 17 dB | 25.7 dB | 21.3 dB | ss_hot | sparam | extracted core |
-| S11, 1710 to 1785 MHz (stretch) | at most -10 dB | -15.6 dB | -13.8 dB | ff_cold | sparam | extracted core |
-| Rollett K, 0.1 to 10 GHz | above 1 | 10.4 | 7.51 | ss_cold | sparam | extracted core |
-| Rollett delta, 0.1 to 10 GHz | below 1 | 0.824 | 0.835 | ff_cold | sparam | extracted core |
-| Quiescent current, 1.8 V, 25 C, code 110 | at most 45 mA | 42.2 mA | 43.2 mA (16 mismatch samples) | tt | idle | extracted core |
-| Detector error, 5 to 15 dBm, after the trim, 8 mismatch samples | at most 1 dB | 0.13 dB | 0.31 dB | ss_hot_bcs | detector | extracted core |
-| IMD3, two tones 200 kHz apart, each 6 dB below OP1dB | at most -28 dBc | -29.4 dBc | -29.4 dBc | tt | model | model |
-| OP1dB of the model against the transistors | at most 0.5 dB | 0.09 dB | 0.34 dB | ff_cold | model | model against extracted core |
-| HD2 at RFOUT, 1.62 V | at most -35 dBc | -50.8 dBc | -36.6 dBc | ff_cold | power, 1.62 V | extracted core |
-| Carrier on on-chip VDD, 1.62 V | at most 20 mV | 9.1 mV | 11.6 mV | ff_cold | power, 1.62 V | extracted core |
-| Carrier on M2R, 1.62 V | at most 10 mV | 3.4 mV | 4.6 mV | ff_cold | power, 1.62 V | extracted core |
-| Carrier on the driver supply, 1.62 V | at most 20 mV | 4.9 mV | 6.4 mV | ff_cold | power, 1.62 V | extracted core |
+| Output power at -2 dBm input, 1.62 V | at least 14 dBm | 16.47 dBm | 15.33 dBm | ss_hot | power, 1.62 V | extracted core |
+| PAE at -2 dBm input, 1.62 V, all supply current | at least 25% | 37.6% | 34.0% | ss_hot | power, 1.62 V | extracted core |
+| PAE at tt, 1.62 V (stretch) | at least 35% | 37.6% | | | power, 1.62 V | extracted core |
+| S21, 1710 to 1785 MHz | at least 17 dB | 24.5 dB | 20.0 dB | ss_hot | sparam | extracted core |
+| S11, 1710 to 1785 MHz (stretch) | at most -10 dB | -16.4 dB | -14.7 dB | ff_cold | sparam | extracted core |
+| Rollett K, 0.1 to 10 GHz | above 1 | 13.3 | 9.48 | ss_cold | sparam | extracted core |
+| Rollett delta, 0.1 to 10 GHz | below 1 | 0.836 | 0.846 | ff_cold | sparam | extracted core |
+| Quiescent current, 1.8 V, 25 C, code 011 | at most 45 mA | 38.1 mA | 39.3 mA (16 mismatch samples) | tt | idle | extracted core |
+| Quiescent current at codes 010 and 100 | at most 45 mA | 36.6 and 39.5 mA | | | idle | extracted core |
+| Detector error, 5 to 15 dBm, after the trim, 8 mismatch samples | at most 1 dB | 0.19 dB | 0.36 dB | ff_cold | detector | extracted core |
+| IMD3, two tones 200 kHz apart, each 6 dB below OP1dB | at most -28 dBc | -29.1 dBc | -29.0 dBc | ss_cold | model | model |
+| IMD3 at codes 010 and 100 | at most -28 dBc | -28.4 and -29.8 dBc | | | model | model |
+| OP1dB of the model against the transistors | at most 0.5 dB | 0.19 dB | 0.48 dB | ff_cold | model | model against extracted core |
+| HD2 at RFOUT, 1.62 V | at most -35 dBc | -51.3 dBc | -37.5 dBc | ss_hot | power, 1.62 V | extracted core |
+| Carrier on on-chip VDD | at most 20 mV | 11.7 mV | 15.5 mV | ff_cold | power, corner's supply | extracted core |
+| Carrier on M2R | at most 10 mV | 3.2 mV | 4.3 mV | ff_cold | power, corner's supply | extracted core |
+| Carrier on the driver supply | at most 20 mV | 4.7 mV | 6.2 mV | ff_cold | power, corner's supply | extracted core |
 | ATEST ratio error, 40 mismatch samples | within 10% | | +7.3% | ss_hot_bcs | atest | extracted core |
-| Peak drain voltage of M2, ff_cold, 1.98 V (reported) | | | 5.08 V | ff_cold | power, 1.98 V | extracted core |
-| Peak gate-to-drain voltage of M2, ff_cold, 1.98 V (reported) | | | 5.06 V | ff_cold | power, 1.98 V | extracted core |
-| Knee of M2 at 125 mA, gate at the delivered 1.83 V | at most 0.25 V | | 0.340 V (unmet) | ss_hot | knee | extracted core |
-| Output network loss | at most 0.9 dB | 0.72 dB | 0.78 dB | ss_hot | netloss | schematic |
-| On-chip VDD impedance, 0.1 to 10 GHz | at most 3 ohm | 2.29 ohm | 2.55 ohm | ss_hot_bcs | vddz | schematic and extracted core |
+| M2 drain peak, 1.98 V, -2 dBm input | at most 4.2 V | 3.65 V | 3.94 V | ff_cold | power, 1.98 V | extracted core |
+| M2 drain peak, 1.98 V, +2 dBm input | at most 4.5 V | 3.82 V | 4.15 V | ff_cold | power, 1.98 V | extracted core |
+| M2 gate-to-drain peak, 1.98 V, -2 dBm input (reported) | | 3.69 V | 4.15 V | ff_cold | power, 1.98 V | extracted core |
+| Knee of M2 at 125 mA, gate at the delivered 1.79 V, straps included | at most 0.25 V | | 0.375 V (unmet) | ss_hot | knee | extracted core |
+| Output network loss | at most 0.9 dB | 0.80 dB | 0.86 dB | ss_hot | netloss | schematic |
+| Drain impedance, 6.84 to 12.5 GHz | at most 40 ohm | 23.3 ohm | 26.5 ohm | ss_hot | netloss | schematic |
+| On-chip VDD impedance, 0.1 to 10 GHz | at most 3 ohm | 2.28 ohm | 2.53 ohm | ss_hot_bcs | vddz | schematic and extracted core |
 
-The drain and gate-to-drain peaks exceed the model's 3.0 V limits at every supply, and M2's drain peak at 1.98 V comes within 0.22 V of the 5.3 V minimum BVDSS. The SWSOA run and its counts are in doc/design-notes.md. The crossings of the specification's ranges are in doc/crossings.md.
+PAE takes the supply power as the on-chip VDD times the current of the bench's source, so the bond wire's 0.1 ohm and its loss lie outside the figure (0.13 to 0.15 points at ss_hot and ss_hot_bcs). M2's drain and gate-to-drain peaks exceed the model's 3.0 V limits at every supply, and the highest input power at which M2's drain stays under 4.5 V at every corner is stated in the datasheet as an absolute maximum rating. The SWSOA run and its counts are in doc/design-notes.md and doc/swsoa.md, and the current-density check of M2's straps in doc/straps.md. The crossings of the specification's ranges are in doc/crossings.md.
 
 IMD3 and the OP1dB agreement come from the Python two-stage model (telmar/model.py), which the model bench builds at each corner from block simulations and compares with the chain's own power sweep. doc/datasheet.md is the user's datasheet, and doc/tester_procedure.md the production test through the DC pins.
 
