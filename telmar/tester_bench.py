@@ -12,7 +12,7 @@ from telmar.detector_bench import (BOND_WIRE, STATIC_PINS, TRIM_PROBE_INPUTS_DBM
 from telmar.rawfile import RawFileError, load
 
 # Pass bands of the quiescent check in mA (Tester procedure, section Quiescent check)
-BANDS_MA = {"iq_atest_ma": (23.9, 31.6), "idd_test_ma": (23.2, 32.9)}
+BANDS_MA = {"iq_atest_ma": (23.7, 32.0), "idd_test_ma": (23.2, 32.8)}
 ATEST_RATIO = 500
 QUIESCENT_STOP = 200e-9
 QUIESCENT_STEP = 100e-12

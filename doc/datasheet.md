@@ -194,7 +194,7 @@ The document "Tester procedure" describes the test of each part through its DC p
 
 | Step | Conditions | Reading | Pass |
 |---|---|---|---|
-| Quiescent check | TEST high, no RF, 1.8 V and 25 C or a corner's own supply and temperature | I_q = 500 x I_ATEST, and I_VDD | I_q from 23.9 to 31.6 mA, I_VDD from 23.2 to 32.9 mA |
+| Quiescent check | TEST high, no RF, 1.8 V and 25 C or a corner's own supply and temperature | I_q = 500 x I_ATEST, and I_VDD | I_q from 23.7 to 32.0 mA, I_VDD from 23.2 to 32.8 mA |
 | Detector trim | TEST low, 1747.5 MHz carrier set for 10 dBm at RFOUT, 25 C, 1.8 V | V(DET) - V(DREF) and the meter's power | output within 0.25 dB of 10 dBm, then k is stored |
 
 The band's derivation and the law's interpolation are given in the "Tester procedure" document, sections "Derivation of the band" and "One-point detector trim".

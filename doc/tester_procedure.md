@@ -30,27 +30,27 @@ The reference current is drawn from VDD, so the VDD reading includes its 50 uA. 
 
 | Reading | Low edge | High edge |
 |---|---|---|
-| I_q = 500 x I_ATEST | 23.9 mA | 31.6 mA |
-| I_VDD with TEST high | 23.2 mA | 32.9 mA |
+| I_q = 500 x I_ATEST | 23.7 mA | 32.0 mA |
+| I_VDD with TEST high | 23.2 mA | 32.8 mA |
 
 The band screens the quiescent operating point of the whole part. It is not a measure of the ATEST ratio, which the specification holds within 10% of M2's drain current (testmode and atest benches). No faulted part was simulated against the band.
 
 ### Derivation of the band
 
-Each edge lies four mismatch standard deviations beyond the extreme reading of the five locked corners, rounded outward to 0.1 mA. For I_q the standard deviation is 2.27%, pooled over the atest bench's 40 mismatch samples (8 at every corner, each about its own corner's mean), so the guard is 9.1%. For I_VDD it is 2.57%, pooled over the tester bench's 8 samples (4 each at ss_cold and ff_cold), so the guard is 10.3%.
+Each edge lies four mismatch standard deviations beyond the extreme reading of the five locked corners, rounded outward to 0.1 mA. For I_q the standard deviation is 2.56%, pooled over the atest bench's 40 mismatch samples (8 at every corner, each about its own corner's mean), so the guard is 10.2%. For I_VDD it is 2.56%, pooled over the tester bench's 8 samples (4 each at ss_cold and ff_cold), so the guard is 10.3%.
 
 | Corner | VDD | Temperature | I_q | I_VDD, TEST high |
 |---|---|---|---|---|
-| tt | 1.8 V | 25 C | 27.65 mA | 27.75 mA |
-| ss_hot | 1.62 V | 85 C | 26.53 mA | 26.06 mA |
-| ss_cold | 1.62 V | -40 C | 26.36 mA | 26.30 mA |
-| ss_hot_bcs | 1.62 V | 85 C | 26.55 mA | 25.96 mA |
-| ff_cold | 1.98 V | -40 C | 28.93 mA | 29.76 mA |
-| Band | | | 23.9 to 31.6 mA | 23.2 to 32.9 mA |
+| tt | 1.8 V | 25 C | 27.70 mA | 27.72 mA |
+| ss_hot | 1.62 V | 85 C | 26.62 mA | 26.05 mA |
+| ss_cold | 1.62 V | -40 C | 26.44 mA | 26.29 mA |
+| ss_hot_bcs | 1.62 V | 85 C | 26.64 mA | 25.95 mA |
+| ff_cold | 1.98 V | -40 C | 28.98 mA | 29.74 mA |
+| Band | | | 23.7 to 32.0 mA | 23.2 to 32.8 mA |
 
-The low edges come from ss_cold for I_q (26.36 x 0.909) and ss_hot_bcs for I_VDD (25.96 x 0.897), and the high edges from ff_cold (28.93 x 1.091 and 29.76 x 1.103). Over the atest bench's samples I_q lies between 25.28 and 27.40 mA at ss_cold and between 27.63 and 30.30 mA at ff_cold, and over the tester bench's samples I_VDD lies between 25.74 and 27.16 mA at ss_cold and between 29.12 and 30.92 mA at ff_cold. The nearest a sample comes to an edge is 1.30 mA (I_q at ff_cold, 30.30 mA).
+The low edges come from ss_cold for I_q (26.44 x 0.898) and ss_hot_bcs for I_VDD (25.95 x 0.897), and the high edges from ff_cold (28.98 x 1.102 and 29.74 x 1.103). Over the atest bench's samples I_q lies between 25.57 and 28.00 mA at ss_cold and between 27.51 and 30.72 mA at ff_cold, and over the tester bench's samples I_VDD lies between 25.74 and 27.46 mA at ss_cold and between 28.87 and 31.02 mA at ff_cold. The nearest a sample comes to an edge is 1.28 mA (I_q at ff_cold, 30.72 mA).
 
-The corner readings and the tester samples come from the tester bench (`signoff sim signoff/telmar-drive.toml tester -j 2`, every row's corners and samples), and the 40 samples of I_q from the atest bench (`signoff sim signoff/telmar-drive.toml atest -j 2`, 500 times the ATEST current from its M2 current and ratio error), both at trim code 110 on this version's chain. Every figure here is simulated on the extracted core, with the other blocks from their schematics. No faulted part was simulated against the band.
+The corner readings and the tester samples come from the tester bench (`signoff sim signoff/telmar-drive.toml detector tester -j 8`, every row's corners and samples), and the 40 samples of I_q from the atest bench (`signoff sim signoff/telmar-drive.toml power sparam netloss vddz idle testmode atest knee sparam_ideal -j 8`, 500 times the ATEST current), both at trim code 011 on version ea45450's chain. Every figure here is simulated on the extracted core, with the other blocks from their schematics. The trim's new output replica (a base of 14 units and legs of 1, 2 and 4) draws its mismatch anew, which widened the I_q spread from 2.27% to 2.56% and the band by 0.2 mA at its low edge and 0.4 mA at its high edge. No faulted part was simulated against the band.
 
 ## One-point detector trim
 
