@@ -93,61 +93,82 @@ def table_from_sweeps(sweeps, name):
 
 @dataclass
 class Stage:
-    """One device: its table, quiescent point and DC feed."""
+    """One device: its table, quiescent point and DC feed.
+
+    harmonic_loads holds the drain's impedance at 2 f0, 3 f0 and so on, as the device's current
+    sees it, without the device's own drain conductance. Harmonics beyond it are shorted.
+    """
     name: str
     table: DeviceTable
     gate_bias: float
     drain_bias: float
     feed_ohms: float
+    harmonic_loads: tuple = ()
 
     def __post_init__(self):
+        self.harmonic_loads = tuple(complex(load) for load in self.harmonic_loads)
+        if not all(np.isfinite(load) for load in self.harmonic_loads):
+            raise ModelError(f"{self.name}: non-finite harmonic drain impedance")
         self.current_bias = float(self.table(self.gate_bias, self.drain_bias))
         self.theta = 2 * np.pi * np.arange(SAMPLES_PER_PERIOD) / SAMPLES_PER_PERIOD
-        self.carrier = np.exp(-1j * self.theta)
+        orders = np.arange(1, len(self.harmonic_loads) + 2)
+        self.carriers = np.exp(-1j * np.outer(orders, self.theta))
 
     @property
     def conductance(self):
         return self.table.conductance(self.gate_bias, self.drain_bias)
 
+    def waveform(self, gate_amplitude, drain_phasors, drain_dc):
+        gate = self.gate_bias + gate_amplitude * np.cos(self.theta)
+        drain = drain_dc + (np.asarray(drain_phasors, complex) @ np.conj(self.carriers[:len(drain_phasors)])).real
+        return gate, drain
+
+    def harmonic_currents(self, gate_amplitude, drain_phasors, drain_dc, clip=False):
+        """DC and the phasors at f0, 2 f0 and so on of the drain current, for a gate cosine and a
+        drain that carries the given phasors at the same harmonics."""
+        current = self.table(*self.waveform(gate_amplitude, drain_phasors, drain_dc), clip)
+        return float(np.mean(current)), 2 * (self.carriers @ current) / len(current)
+
     def currents(self, gate_amplitude, drain_phasor, drain_dc, clip=False):
         """DC and fundamental phasor of the drain current for a gate cosine and a drain sinusoid."""
-        gate = self.gate_bias + gate_amplitude * np.cos(self.theta)
-        drain = drain_dc + (drain_phasor * np.conj(self.carrier)).real
-        current = self.table(gate, drain, clip)
-        return float(np.mean(current)), complex(2 * np.mean(current * self.carrier))
+        dc, harmonics = self.harmonic_currents(gate_amplitude, [drain_phasor], drain_dc, clip)
+        return dc, complex(harmonics[0])
 
     def solve(self, gate_amplitude, load, guess=None):
-        """Drain swing on the fundamental load, harmonics shorted, DC through the feed resistance.
+        """Drain swing on the fundamental load and the harmonic loads, DC through the feed resistance.
 
         load is the network's impedance at f0 as the device's current sees it, without the
         device's own drain conductance, which the table carries.
         """
         gm = self.table.transconductance(self.gate_bias, self.drain_bias)
         swing = -load * gm * gate_amplitude
-        linear = (swing.real, swing.imag, self.drain_bias)
+        loads = np.array((load,) + self.harmonic_loads)
+        linear = (swing.real, swing.imag) + (0.0,) * (2 * len(self.harmonic_loads)) + (self.drain_bias,)
         guess = linear if guess is None else guess
 
         # The solver's trial points may leave the table, so they are clipped to it, and only the
         # solution itself must lie inside.
         def residual(unknowns):
-            phasor = complex(unknowns[0], unknowns[1])
-            dc, fundamental = self.currents(gate_amplitude, phasor, unknowns[2], clip=True)
-            error = phasor + load * fundamental
-            return [error.real, error.imag, unknowns[2] - self.drain_bias + self.feed_ohms * (dc - self.current_bias)]
+            phasors = unknowns[:-1:2] + 1j * unknowns[1:-1:2]
+            dc, harmonics = self.harmonic_currents(gate_amplitude, phasors, unknowns[-1], clip=True)
+            error = phasors + loads * harmonics
+            return list(np.column_stack([error.real, error.imag]).ravel()) + [
+                unknowns[-1] - self.drain_bias + self.feed_ohms * (dc - self.current_bias)]
 
         # Judge the solution by its residual, since the solver can stop short of its own step
         # tolerance on a converged point. A failed start from the last point is retried from the
         # small-signal guess.
         for start in (guess, linear):
-            result = root(residual, start, method="hybr", options={"xtol": 1e-10})
+            result = root(residual, np.asarray(start, float), method="hybr", options={"xtol": 1e-10})
             if max(abs(value) for value in residual(result.x)) < 1e-7:
                 break
         else:
             raise ModelError(f"{self.name}: no drain solution at {gate_amplitude:.4f} V gate amplitude "
                              f"({result.message})")
-        phasor = complex(result.x[0], result.x[1])
-        dc, fundamental = self.currents(gate_amplitude, phasor, result.x[2])
-        return StagePoint(gate_amplitude, phasor, float(result.x[2]), dc, fundamental)
+        phasors = result.x[:-1:2] + 1j * result.x[1:-1:2]
+        dc, harmonics = self.harmonic_currents(gate_amplitude, phasors, result.x[-1])
+        return StagePoint(gate_amplitude, complex(phasors[0]), float(result.x[-1]), dc, complex(harmonics[0]),
+                          tuple(complex(value) for value in phasors[1:]))
 
 
 @dataclass
@@ -157,10 +178,14 @@ class StagePoint:
     drain_dc: float
     current_dc: float
     current: complex
+    drain_harmonics: tuple = ()
 
     @property
     def unknowns(self):
-        return (self.drain_phasor.real, self.drain_phasor.imag, self.drain_dc)
+        values = [self.drain_phasor.real, self.drain_phasor.imag]
+        for phasor in self.drain_harmonics:
+            values += [phasor.real, phasor.imag]
+        return tuple(values) + (self.drain_dc,)
 
 
 def without_conductance(impedances, conductance):

@@ -25,6 +25,9 @@ DRIVER_GATE = (-2.0, 3.4, 0.1)
 DRIVER_DRAIN = (-0.6, 5.5, 0.05)
 FEED_SINK = 0.05
 
+# Each drain is solved on its measured impedance up to this harmonic and shorted beyond
+HARMONICS = 5
+
 # Gate admittance steps of M2, each long enough for the device charges alone to settle
 GATE_AMPLITUDES = tuple(float(value) for value in np.concatenate(([0.02], np.arange(0.15, 1.85, 0.15))))
 GATE_FIRST_DWELL = 6e-9
@@ -168,6 +171,21 @@ def feed_resistance(path, node):
 
 # Block simulations
 
+def harmonic_raws(name):
+    return [f"{name}_h{order}.raw" for order in range(2, HARMONICS + 1)]
+
+
+def harmonic_runs(name, node):
+    """AC runs at 2 f0 and up, each written to a file of its own."""
+    return "\n".join(f"ac lin 1 {order * F0:.6g} {order * F0:.6g}\nwrite {raw} {node}"
+                     for order, raw in enumerate(harmonic_raws(name), start=2))
+
+
+def harmonic_loads(impedances, conductance):
+    """Drain impedances at the harmonics as the device's current sees them, its conductance taken out."""
+    return tuple(model.column_without_conductance([impedance], conductance)[0] for impedance in impedances)
+
+
 def quiescent(bench):
     raw = "quiescent.raw"
     body = BENCH_PINS + f"""
@@ -209,7 +227,8 @@ XDRV g1 d1 g1 0 driver
 
 
 def output_network(bench, point):
-    """M2's drain view at f0, with M2 at its quiescent point and its gate held, and the feed's DC resistance."""
+    """M2's drain view at f0 and its harmonics, with M2 at its quiescent point and its gate held, and
+    the feed's DC resistance."""
     body = BENCH_PINS + CORE + f"""
 Vg2 g2 0 {point['xdut.g2']:.6g}
 Iinj 0 d2 dc 0 ac 1
@@ -220,15 +239,19 @@ Rl rfout 0 50
 .control
 ac lin 1 {F0:.6g} {F0:.6g}
 write output_network_ac.raw v(d2) v(rfout)
+* the drain's own impedance at each harmonic
+{harmonic_runs("output_network", "v(d2)")}
 * switch M2 off and sink current from its drain
 alter vg2 dc=0
 dc isink 0 {FEED_SINK:g} {FEED_SINK / 2:g}
 write output_feed.raw v(d2)
 .endc"""
-    ac, feed = bench.run("model_output_network", "telmar-drive model output network at f0", body,
-                         ["output_network_ac.raw", "output_feed.raw"])
+    paths = bench.run("model_output_network", "telmar-drive model output network at f0", body,
+                      ["output_network_ac.raw"] + harmonic_raws("output_network") + ["output_feed.raw"])
+    ac, feed = paths[0], paths[-1]
     column = np.array([one_value(ac, "v(d2)", "ac"), one_value(ac, "v(rfout)", "ac")])
-    return column, feed_resistance(feed, "v(d2)")
+    harmonic = [one_value(path, "v(d2)", "ac") for path in paths[1:-1]]
+    return column, harmonic, feed_resistance(feed, "v(d2)")
 
 
 def interstage(bench, point):
@@ -250,6 +273,8 @@ Rl rfout 0 50
 .control
 ac lin 1 {F0:.6g} {F0:.6g}
 write interstage_drain.raw v(d1) v(g2) v(d2)
+* M1's drain impedance at each harmonic
+{harmonic_runs("interstage", "v(d1)")}
 * drive M2's gate instead
 alter iinj acmag=0
 alter igate acmag=1
@@ -260,20 +285,23 @@ alter vg1 dc=0
 dc isink 0 {FEED_SINK:g} {FEED_SINK / 2:g}
 write interstage_feed.raw v(d1)
 .endc"""
-    drain, gate, feed = bench.run("model_interstage", "telmar-drive model interstage at f0", body,
-                                  ["interstage_drain.raw", "interstage_gate.raw", "interstage_feed.raw"])
+    paths = bench.run("model_interstage", "telmar-drive model interstage at f0", body,
+                      ["interstage_drain.raw"] + harmonic_raws("interstage")
+                      + ["interstage_gate.raw", "interstage_feed.raw"])
+    drain, harmonic, (gate, feed) = paths[0], paths[1:-2], paths[-2:]
     matrix = np.array([[one_value(drain, "v(d1)", "ac"), one_value(gate, "v(d1)", "ac")],
                        [one_value(drain, "v(g2)", "ac"), one_value(gate, "v(g2)", "ac")]])
     gain = one_value(drain, "v(d2)", "ac") / one_value(drain, "v(g2)", "ac")
-    return matrix, gain, feed_resistance(feed, "v(d1)")
+    return matrix, gain, [one_value(path, "v(d1)", "ac") for path in harmonic], feed_resistance(feed, "v(d1)")
 
 
 def gate_admittance(bench, point, output, drain_load, rotation):
     """Change of M2's gate admittance at f0 with gate amplitude, from a stepped transient of the core.
 
     The gate and drain are bench sources at the core's pins. At each step the drain follows the
-    output stage's describing-function swing at that gate amplitude, turned by rotation, the
-    small-signal drain gain of the real device over the table's. The table has no delay, and M2's
+    output stage's describing-function swing at that gate amplitude, with its harmonics on the
+    measured drain loads, turned by rotation, the small-signal drain gain of the real device over
+    the table's. The table has no delay, and M2's
     drain lags its gate 5 to 7 degrees further at f0, which sets the phase of the current that
     Cgd and the neutralisation carry into the gate. The neutralisation carries the drain's swing
     to the gate as well, and the interstage matrix holds it only at the small-signal drain gain,
@@ -295,15 +323,29 @@ def gate_admittance(bench, point, output, drain_load, rotation):
             begin = end
         return detector_bench.pwl(points)
 
+    # Drain harmonics, turned as a delay
+    # The device's lag over the table at f0 is taken as a time delay, so the harmonic of order n
+    # turns n times as far.
+    delay = rotation / abs(rotation)
+    orders = range(2, len(output.harmonic_loads) + 2)
+    harmonics = [[rotation * delay ** (order - 1) * phasor for order, phasor in zip(orders, drain.drain_harmonics)]
+                 for drain in drains]
+    sources = "\n".join(f"""Vdr{order} dr{order} 0 pwl({envelope([swing[index].real for swing in harmonics])})
+Vdi{order} di{order} 0 pwl({envelope([swing[index].imag for swing in harmonics])})"""
+                        for index, order in enumerate(orders))
+    terms = "".join(f" + v(dr{order})*cos({order}*2*pi*{F0:.6g}*time) - v(di{order})*sin({order}*2*pi*{F0:.6g}*time)"
+                    for order in orders)
+
     body = "\n.option method=trap\n" + BENCH_PINS + CORE + f"""
-* gate and drain swings at the core's pins
+* gate and drain swings at the core's pins, the drain's harmonics included
 Vga ga 0 pwl({envelope(amplitudes)})
 Vdr dr 0 pwl({envelope([swing.real for swing in swings])})
 Vdi di 0 pwl({envelope([swing.imag for swing in swings])})
 Vdc dc0 0 pwl({envelope([drain.drain_dc - point['xdut.d2'] for drain in drains])})
+{sources}
 Bg gs 0 v = {point['xdut.g2']:.6g} + v(ga)*cos(2*pi*{F0:.6g}*time)
 Vgm gs g2 0
-Bd d2 0 v = {point['xdut.d2']:.6g} + v(dc0) + v(dr)*cos(2*pi*{F0:.6g}*time) - v(di)*sin(2*pi*{F0:.6g}*time)
+Bd d2 0 v = {point['xdut.d2']:.6g} + v(dc0) + v(dr)*cos(2*pi*{F0:.6g}*time) - v(di)*sin(2*pi*{F0:.6g}*time){terms}
 Rl rfout 0 50
 .control
 save v(g2) i(vgm)
@@ -372,11 +414,15 @@ def build(bench):
           f"M2 gate {point['xdut.g2']:.4f} V, drain {point['xdut.d2']:.4f} V; "
           f"supply {point['idle'] * 1e3:.2f} mA", flush=True)
     output_table, driver_table_ = output_stage_table(bench), driver_table(bench)
-    output_column, output_feed = output_network(bench, point)
-    interstage_matrix, drain_gain, driver_feed = interstage(bench, point)
+    output_column, output_harmonics, output_feed = output_network(bench, point)
+    interstage_matrix, drain_gain, driver_harmonics, driver_feed = interstage(bench, point)
     transfer, reflection = input_match(bench, point)
-    driver = model.Stage("M1", driver_table_, point["xdut.g1"], point["xdut.d1"], driver_feed)
-    output = model.Stage("M2", output_table, point["xdut.g2"], point["xdut.d2"], output_feed)
+    driver = model.Stage("M1", driver_table_, point["xdut.g1"], point["xdut.d1"], driver_feed,
+                         harmonic_loads(driver_harmonics,
+                                        driver_table_.conductance(point["xdut.g1"], point["xdut.d1"])))
+    output = model.Stage("M2", output_table, point["xdut.g2"], point["xdut.d2"], output_feed,
+                         harmonic_loads(output_harmonics,
+                                        output_table.conductance(point["xdut.g2"], point["xdut.d2"])))
     drain_load = model.column_without_conductance(output_column, output.conductance)[0]
     rotation = drain_gain / (output.solve(SMALL_GATE, drain_load).drain_phasor / SMALL_GATE)
     print(f"  M2's drain gain at f0: {abs(rotation):.3f} times the table's at "
@@ -392,6 +438,10 @@ def build(bench):
               f"gds {stage.conductance * 1e3:.2f} mS, load {load.real:.2f}{load.imag:+.2f}j ohm, "
               f"onward {abs(onward):.2f} ohm at {math.degrees(np.angle(onward)):+.1f} deg, "
               f"feed {stage.feed_ohms:.2f} ohm", flush=True)
+    for stage in (driver, output):
+        print(f"  {stage.name}'s drain at the harmonics: " + ", ".join(
+            f"{abs(load):.2f} ohm at {math.degrees(np.angle(load)):+.0f} deg ({order} f0)"
+            for order, load in enumerate(stage.harmonic_loads, start=2)), flush=True)
     omega = 2 * np.pi * F0
     print("  M2 gate change: "
           + ", ".join(f"{charge.added_admittance(amplitude).real * 1e3:+.3f} mS {charge.added_admittance(amplitude).imag / omega * 1e12:+.3f} pF at {amplitude:.1f} V"

@@ -108,6 +108,51 @@ def test_stage_on_a_linear_device_gives_the_small_signal_answer():
     assert point.drain_dc == pytest.approx(1.8, abs=1e-9)
 
 
+def square_law_table(gm=0.1, curvature=0.05):
+    gate = np.linspace(-1.0, 3.0, 41)
+    drain = np.linspace(-0.5, 5.0, 56)
+    current = 0.02 + gm * (gate[:, None] - 1.0) + curvature * (gate[:, None] - 1.0) ** 2 + 0 * drain[None, :]
+    return model.DeviceTable(gate, drain, current, "square law")
+
+
+def test_harmonic_drain_loads_carry_the_device_harmonics():
+    print("solving a square-law device on loads at 2 f0 and 3 f0")
+    second, third = 12.0 + 30.0j, 5.0 - 8.0j
+    stage = model.Stage("square law", square_law_table(), 1.0, 1.8, 3.0, (second, third))
+    point = stage.solve(0.4, 20.0 - 5.0j)
+    # a (v cos t)^2 puts a v^2 / 2 on 2 f0 and on DC, and nothing on f0 or 3 f0
+    assert point.drain_harmonics[0] == pytest.approx(-second * 0.05 * 0.4 ** 2 / 2, rel=1e-4)
+    assert abs(point.drain_harmonics[1]) < 1e-6
+    assert point.drain_phasor == pytest.approx(-(20.0 - 5.0j) * 0.1 * 0.4, rel=1e-4)
+    assert point.drain_dc == pytest.approx(1.8 - 3.0 * 0.05 * 0.4 ** 2 / 2, rel=1e-6)
+    assert point.unknowns[-1] == point.drain_dc and len(point.unknowns) == 7
+
+    # without harmonic loads the harmonics are shorted
+    shorted = model.Stage("square law", square_law_table(), 1.0, 1.8, 3.0).solve(0.4, 20.0 - 5.0j)
+    assert shorted.drain_harmonics == ()
+
+
+def test_harmonic_drain_loads_must_be_finite():
+    with pytest.raises(model.ModelError, match="non-finite harmonic"):
+        model.Stage("square law", square_law_table(), 1.0, 1.8, 3.0, (12.0 + 30.0j, complex("nan")))
+
+
+def test_harmonic_loads_take_out_the_drain_conductance():
+    measured = [40.0 + 30.0j, 90.0 + 60.0j]
+    for load, impedance in zip(model_bench.harmonic_loads(measured, 0.002), measured):
+        assert 1 / load == pytest.approx(1 / impedance - 0.002, rel=1e-9)
+
+
+def test_harmonic_runs_cover_each_order_once():
+    print("checking that the block runs measure 2 f0 to the last harmonic, each into its own file")
+    text = model_bench.harmonic_runs("output_network", "v(d2)")
+    orders = range(2, model_bench.HARMONICS + 1)
+    assert model_bench.harmonic_raws("output_network") == [f"output_network_h{order}.raw" for order in orders]
+    for order in orders:
+        assert f"ac lin 1 {order * model.F0:.6g} {order * model.F0:.6g}\nwrite output_network_h{order}.raw v(d2)" in text
+    assert text.count("ac lin") == len(orders)
+
+
 def test_cascade_of_linear_stages_gives_the_measured_small_signal_gain():
     print("cascading two linear devices through measured networks")
     interstage = np.array([[40.0 + 12.0j, 25.0 - 30.0j], [25.0 - 30.0j, 60.0 + 45.0j]])
