@@ -80,8 +80,6 @@ def bench_pins(code):
     return "\n" + detector_bench.BOND_WIRE + "\n" + detector_bench.static_pins(code) + TESTER_PINS
 
 
-BENCH_PINS = bench_pins(detector_bench.NOMINAL_CODE)
-
 CORE = """
 XSUP vdd vdda vddd 0 supply
 XCORE d2 g2 vg2 vg1 iqleg rfout det dref vdda 0 iref trim2 trim1 trim0 core
@@ -92,8 +90,9 @@ CHIP = "Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 test det dref atest telmar_
 
 
 class Bench:
-    def __init__(self, folder, includes, root):
+    def __init__(self, folder, includes, root, code=detector_bench.NOMINAL_CODE):
         self.folder = folder
+        self.pins = bench_pins(code)
         self.includes = includes
         self.root = root
         self.above = detector_bench.parents(Path(includes[1]).read_text(), root)
@@ -188,7 +187,7 @@ def harmonic_loads(impedances, conductance):
 
 def quiescent(bench):
     raw = "quiescent.raw"
-    body = BENCH_PINS + f"""
+    body = bench.pins + f"""
 Vrf src 0 dc 0
 Rs src rfin 50
 Rl rfout 0 50
@@ -206,7 +205,7 @@ write {raw} v(xdut.g1) v(xdut.d1) v(xdut.g2) v(xdut.d2) v(vdd) i(vsup)
 
 def output_stage_table(bench):
     raw = "output_stage_dc.raw"
-    body = BENCH_PINS + CORE + f"""
+    body = bench.pins + CORE + f"""
 Vd2 d2 0 0
 Vg2 g2 0 0
 Rl rfout 0 50
@@ -229,7 +228,7 @@ XDRV g1 d1 g1 0 driver
 def output_network(bench, point):
     """M2's drain view at f0 and its harmonics, with M2 at its quiescent point and its gate held, and
     the feed's DC resistance."""
-    body = BENCH_PINS + CORE + f"""
+    body = bench.pins + CORE + f"""
 Vg2 g2 0 {point['xdut.g2']:.6g}
 Iinj 0 d2 dc 0 ac 1
 Isink d2 0 dc 0
@@ -260,7 +259,7 @@ def interstage(bench, point):
     M1's gate is held. M2 works into the output network, because the neutralisation leaves a
     little gate-to-drain coupling whose Miller term loads the interstage (0.6 dB of M1's gain at tt).
     """
-    body = BENCH_PINS + CORE + f"""
+    body = bench.pins + CORE + f"""
 Vg1 g1 0 {point['xdut.g1']:.6g}
 XDRV g1 d1 g1 0 driver
 Iinj 0 d1 dc 0 ac 1
@@ -336,7 +335,7 @@ Vdi{order} di{order} 0 pwl({envelope([swing[index].imag for swing in harmonics])
     terms = "".join(f" + v(dr{order})*cos({order}*2*pi*{F0:.6g}*time) - v(di{order})*sin({order}*2*pi*{F0:.6g}*time)"
                     for order in orders)
 
-    body = "\n.option method=trap\n" + BENCH_PINS + CORE + f"""
+    body = "\n.option method=trap\n" + bench.pins + CORE + f"""
 * gate and drain swings at the core's pins, the drain's harmonics included
 Vga ga 0 pwl({envelope(amplitudes)})
 Vdr dr 0 pwl({envelope([swing.real for swing in swings])})
@@ -387,7 +386,7 @@ write neutralisation_ac.raw i(vn)
 
 def input_match(bench, point):
     """Source to M1's gate at f0, M1 and M2 at their quiescent points on their own loads."""
-    body = BENCH_PINS + CORE + f"""
+    body = bench.pins + CORE + f"""
 Vrf src 0 dc 0 ac 1
 Rs src s1 50
 Vin s1 rfin 0
@@ -455,7 +454,7 @@ def build(bench):
 
 def noise(bench, temp):
     start, stop, count = NOISE_BAND
-    body = BENCH_PINS + f"""
+    body = bench.pins + f"""
 Vrf src 0 dc 0 ac 1
 Rs src rfin 50
 * the load's own noise is not the amplifier's
@@ -509,7 +508,7 @@ write noise_resistors.raw v(npd) v(nhi)
 def chain(bench, levels, dwells):
     points = detector.envelope_points(levels, dwells)
     stop = float(sum(dwells))
-    body = BENCH_PINS + f"""
+    body = bench.pins + f"""
 .option method=trap
 * stepped carrier from 50 ohm, DC-blocked in the IP
 Venv env 0 pwl({detector_bench.pwl(points)})
@@ -599,15 +598,12 @@ def main(argv=None):
     root = Path.cwd()
     print(f"model bench at {corner}: {temp:g} C and {vdd:g} V, trim code {code:03b}", flush=True)
 
-    # Tie the trim pins of every block run to the code
-    global BENCH_PINS
-    BENCH_PINS = bench_pins(code)
     started = os.times()
 
     try:
         # Check that the netlist holds every block of the chain
         detector_bench.chain_netlist(includes, root, model.ModelError)
-        bench = Bench(folder, includes, root)
+        bench = Bench(folder, includes, root, code)
 
         # Build the model from the block simulations
         cascade = build(bench)
