@@ -58,7 +58,7 @@ Findings that are open are listed in ``signoff/pending`` and printed by CI.
      - serious
      - Planted faults aimed at the idle and sparam benches cannot move a figure of the model, and the model's rerun was not in the CI budget.
      - The fault that moves the model comes with the model. The first circuit fault comes with the circuits.
-     - Circuit fault ``driver_power_down_inverted`` (S21), layout faults ``m2_source_vias_missing`` and ``m2_replica_half_width_drawn`` (LVS of the core), and the model's fault ``gate_trap_capacitor_on_gate``, which ties the gate trap's MIM to M2's gate and moved the model's OP1dB error from 0.05 to 1.57 dB at tt at trim code 100 on a scratch copy; signoff's faults check reruns it at tt in every CI run (row ``model_op1db_typical``, ``model`` bench). The model bench runs at every corner, about 110 to 150 CPU seconds each.
+     - Circuit fault ``driver_power_down_inverted`` (S21), layout faults ``m2_source_vias_missing`` and ``m2_replica_half_width_drawn`` (LVS of the core), and the model's fault ``gate_trap_capacitor_on_gate``, which ties the gate trap's MIM to M2's gate and moved the model's OP1dB error from 0.05 to 1.57 dB at tt at trim code 100 on a scratch copy, and from 0.10 to 0.89 dB on this version's chain at code 011; signoff's faults check reruns it at tt in every CI run (row ``model_op1db_typical``, ``model`` bench). The model bench runs at every corner, about 110 to 150 CPU seconds each.
    * - R10
      - minor
      - DIBL makes M2 at VDD draw 8 to 24% more than its replica near 0.75 V, and the I_q/500 leg read into a 1.0 V pin under-reads M2.

@@ -25,9 +25,9 @@ The output stage, bias generator and detector are drawn as one core (tools/draw_
 | Quiescent current, 1.8 V, 25 C, code 011 | at most 45 mA | 38.1 mA | 39.3 mA (16 mismatch samples) | tt | idle | extracted core |
 | Quiescent current at codes 010 and 100 | at most 45 mA | 36.6 and 39.5 mA | | | idle | extracted core |
 | Detector error, 5 to 15 dBm, after the trim, 8 mismatch samples | at most 1 dB | 0.19 dB | 0.36 dB | ff_cold | detector | extracted core |
-| IMD3, two tones 200 kHz apart, each 6 dB below OP1dB | at most -28 dBc | -29.1 dBc | -29.0 dBc | ss_cold | model | model |
-| IMD3 at codes 010 and 100 | at most -28 dBc | -28.4 and -29.8 dBc | | | model | model |
-| OP1dB of the model against the transistors | at most 0.5 dB | 0.19 dB | 0.48 dB | ff_cold | model | model against extracted core |
+| IMD3, two tones 200 kHz apart, each 6 dB below OP1dB | at most -28 dBc | -29.3 dBc | -29.2 dBc | ss_cold | model | model |
+| IMD3 at codes 010 and 100 | at most -28 dBc | -28.5 and -29.9 dBc | | | model | model |
+| OP1dB of the model against the transistors | at most 0.5 dB | 0.10 dB | 0.30 dB | ff_cold | model | model against extracted core |
 | HD2 at RFOUT, 1.62 V | at most -35 dBc | -51.3 dBc | -37.5 dBc | ss_hot | power, 1.62 V | extracted core |
 | Carrier on on-chip VDD | at most 20 mV | 11.7 mV | 15.5 mV | ff_cold | power, corner's supply | extracted core |
 | Carrier on M2R | at most 10 mV | 3.2 mV | 4.3 mV | ff_cold | power, corner's supply | extracted core |

@@ -148,7 +148,7 @@ At code 100 IMD3 missed the -28 dBc row at tt, ss_hot, ss_cold and ff_cold, by 0
 At code 100 the model's OP1dB met its 0.5 dB row at every corner, but with 0.013 dB to spare at ss_hot_bcs and 0.12 dB at ff_cold; at code 110 the error is 0.32 and 0.34 dB there. The model's gain lies up to 0.18 dB above the chain's at mid drive, and near the 1 dB point the gain falls by about 0.25 dB per dB of drive, so an excess that grows from the reference level to the 1 dB point moves the model's OP1dB about four times as far. At ss_hot_bcs the excess grows from -0.04 dB at the reference to 0.11 dB at the 1 dB point, and at ff_cold from 0.04 to 0.17 dB. A probe of the chain at ss_hot_bcs, before the drain swing was turned, put 0.2 dB of the excess in M1's stage and 0.1 dB in the interstage, and showed M2's gate susceptance falling by 0.90 and 1.99 mS at 0.41 and 0.62 V of gate swing, against 0.8 and 1.6 mS in the model's transient of the core. M1's own drain charge was ruled out: in a transient of the driver on its describing-function swing, the current beyond the DC table's changed by about 1% of its small-signal value at 0.2 V and 2% at 0.3 V of gate swing (ss_hot_bcs). The cause is not yet found.
 
 ## Model: planted fault
-The fault gate_trap_capacitor_on_gate ties the gate trap's MIM to M2's gate. The model, which takes the gate's harmonics as shorted, then reads OP1dB 14.47 dBm and the chain 12.90 dBm, an error of 1.57 dB against 0.05 dB without the patch (`signoff sim signoff/telmar-drive.toml model --corner tt` on a patched copy), so the model_op1db_typical row fails.
+The fault gate_trap_capacitor_on_gate ties the gate trap's MIM to M2's gate. The model, which takes the gate's harmonics as shorted, then reads OP1dB 14.47 dBm and the chain 12.90 dBm, an error of 1.57 dB against 0.05 dB without the patch (`signoff sim signoff/telmar-drive.toml model --corner tt` on a patched copy), so the model_op1db_typical row fails. On this version's chain (M1 at 9.8 mA, the damped drain, the model with drain harmonics) the same run on a patched copy gives 14.57 dBm for the model and 13.68 dBm for the chain, an error of 0.89 dB against 0.10 dB without the patch, so the row still fails by 0.39 dB. The model of the version before the drain harmonics gave 0.95 dB on the same copy, so most of the fault's smaller signature comes from the chain, whose lower driver current leaves less drive for the faulted gate to absorb.
 
 ## Core sign-off: two drawn faults built at once
 The core sign-off builds its two drawn faults side by side, each with `make gds` in a copy of its own. In the CI of version d86125b the build of m2_source_vias_missing stopped with a missing file in the kit's PCell library (bondpad_code.py), and in the project's CI of the same version it was m2_replica_half_width_drawn; three earlier CI runs had built both. Cause: the kit's PCell loader writes each module that it preprocesses to one fixed name in the temporary folder and removes it once loaded, so one build removed the file that the other was loading, and the loader's message names the kit's source instead of the temporary file. Fix: tools/draw_core.py points the temporary folder at a fresh folder of its own while the kit's library loads. Four drawings started at once then all built, with byte-identical GDS.
@@ -236,3 +236,6 @@ In the first cut of the wider strips, the new via pitch reused the name of the o
 
 ## SWSOA labels on reversed devices
 In the extracted core about half of M2's cells and the follower MD are netlisted with their source terminal on the drain net, and the model then reports each limit from that terminal order: M2's gate-to-drain shows up as VGS and its drain-to-bulk as VSB. tools/swsoa.py reads the terminal order of every M1, M2, MD and MR instance from the run's own netlist and swaps VGS with VGD and VSB with VDB for those devices. The earlier count, which found MD over VSB_MAX, was made by hand without this correction.
+
+## Model: harmonics at the drains
+After M1 was cut to 9.8 mA and the damper and 4f0 trap were added, the model's OP1dB lay 0.475 dB above the chain's at ff_cold and 0.364 dB above at ss_hot_bcs (`signoff sim signoff/telmar-drive.toml model -j 7`, extracted core, version 8e7eef0), with 0.025 dB left on the 0.5 dB row. A chain transient stepped to the model's 1 dB point put M2's own stage within 0.015 dB of the chain's compression. The excess lay in M1's stage (0.11 dB at ff_cold, 0.08 dB at ss_hot_bcs) and in the interstage's ratio from M1's drain to M2's gate (0.09 and 0.035 dB). Cause: the describing functions took every drain harmonic as shorted, but M1's drain sees about 50 ohm at 2f0 and 95 ohm at 3f0 through its feed coil and the series arm, and at 9.8 mA it carried 2f0 at 9% of its fundamental. Fix: the model bench measures both drains' impedances from 2f0 to 5f0 in its interstage and output network runs, each stage solves its drain's harmonics together with the fundamental and DC on its DC table, and M2's gate-admittance steps drive the drain with those harmonics, each turned by the device's lag at f0 taken as a time delay. The error is now 0.296 dB at ff_cold, 0.249 dB at ss_hot_bcs and 0.090 to 0.095 dB at the other corners (`signoff sim signoff/telmar-drive.toml model -j 3`, extracted core). What remains is mostly M2's gate loss: in the chain the gate's conductance falls by 0.06 mS at 0.46 V of swing, where the gate steps give 0.32 mS, because the steps short the gate's own harmonics (3f0 at about 5% of the swing). They stay shorted, since that is the model's statement of the gate trap, and the planted fault that moves the trap is caught through it.
