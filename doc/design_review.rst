@@ -127,7 +127,7 @@ Findings that are open are listed in ``signoff/pending`` and printed by CI.
    * - G2
      - moderate
      - At tt and 1.8 V code 111 drew 45.06 mA against the 45 mA quiescent row, and IMD3 was -26.97 dBc at code 100 and -28.0 dBc at code 101, so only the nominal code 110 met both rows. M1 idled near 14 mA.
-     - M1 idles at 9.8 mA. The output replica has a base of 14 units and legs of 1, 2 and 4 units, and the nominal code is 011 (the same M2 current as the old 110). Codes 010, 011 and 100 draw 36.6, 38.1 and 39.5 mA (idle bench, extracted core, version ea45450), and the model gives IMD3 of -28.5, -29.3 and -29.9 dBc at tt.
+     - M1 idles at 9.8 mA. The output replica has a base of 14 units and legs of 1, 2 and 4 units, and the nominal code is 011 (the same M2 current as the old 110). Codes 010, 011 and 100 draw 36.6, 38.1 and 39.5 mA (idle bench, extracted core, version ea45450), and the model gives IMD3 of -28.5, -29.2 and -29.9 dBc at tt.
      - ``idle`` row ``idle_current_codes`` and ``model`` row ``imd3_codes``, both at tt at codes 010, 011 and 100; ``idle_current_mismatch`` at the nominal code.
    * - G3
      - minor

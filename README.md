@@ -11,7 +11,7 @@ telmar-drive is a two-stage class AB transmit driver amplifier for the DCS1800 u
 
 ## Results
 
-The output stage, bias generator and detector are drawn as one core (tools/draw_core.py), and every chain bench simulates that core as Magic extracted it, with each PCell's fingers regrouped into one device (tools/merge_fingers.py). The networks, driver, test mux, supply network, coils and pads are simulated from their schematics. The figures below come from the CI run of version a8098a2, the version that these documents describe (`make test`, which runs `signoff run signoff/telmar-drive.toml` with every row's own corners, supplies and mismatch samples; logs in build/signoff/telmar-drive). The worst column is the worst of tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold. Power and PAE are the lower of 1710 and 1785 MHz. The full `signoff run` in CI judges every row at every corner, and signoff/pending lists what is not met.
+The output stage, bias generator and detector are drawn as one core (tools/draw_core.py), and every chain bench simulates that core as Magic extracted it, with each PCell's fingers regrouped into one device (tools/merge_fingers.py). The networks, driver, test mux, supply network, coils and pads are simulated from their schematics. The figures below come from the CI run of version 0a5b6b3, the version that these documents describe (`make test`, which runs `signoff run signoff/telmar-drive.toml` with every row's own corners, supplies and mismatch samples; logs in build/signoff/telmar-drive). The worst column is the worst of tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold. Power and PAE are the lower of 1710 and 1785 MHz. The full `signoff run` in CI judges every row at every corner, and signoff/pending lists what is not met.
 
 | Figure | Limit | tt | Worst | Worst at | Bench and figure's supply | Netlist |
 |---|---|---|---|---|---|---|
@@ -25,7 +25,7 @@ The output stage, bias generator and detector are drawn as one core (tools/draw_
 | Quiescent current, 1.8 V, 25 C, code 011 | at most 45 mA | 38.1 mA | 39.3 mA (16 mismatch samples) | tt | idle | extracted core |
 | Quiescent current at codes 010 and 100 | at most 45 mA | 36.6 and 39.5 mA | | | idle | extracted core |
 | Detector error, 5 to 15 dBm, after the trim, 8 mismatch samples | at most 1 dB | 0.19 dB | 0.36 dB | ff_cold | detector | extracted core |
-| IMD3, two tones 200 kHz apart, each 6 dB below OP1dB | at most -28 dBc | -29.3 dBc | -29.2 dBc | ss_cold | model | model |
+| IMD3, two tones 200 kHz apart, each 6 dB below OP1dB | at most -28 dBc | -29.2 dBc | -29.2 dBc | ss_cold | model | model |
 | IMD3 at codes 010 and 100 | at most -28 dBc | -28.5 and -29.9 dBc | | | model | model |
 | OP1dB of the model against the transistors | at most 0.5 dB | 0.10 dB | 0.30 dB | ff_cold | model | model against extracted core |
 | HD2 at RFOUT, 1.62 V | at most -35 dBc | -51.3 dBc | -37.5 dBc | ss_hot | power, 1.62 V | extracted core |

@@ -4,67 +4,67 @@ M2 straps at ff_cold, 1.98 V, against the process specification's maximum curren
 
 | Strap | Layer | Width (um) | Parallel paths | Drive | DC (mA) | RMS (mA) | Limit (mA) | DC margin | RMS margin |
 |---|---|---|---|---|---|---|---|---|---|
-| drain strip | Metal1 | 0.21 | 75 | -2 dBm | 0.086 | 0.134 | 0.36 | 4.17 | 2.69 |
-| drain strip | Metal1 | 0.21 | 75 | +2 dBm | 0.097 | 0.160 | 0.36 | 3.72 | 2.25 |
-| drain strip | Metal2 | 0.58 | 75 | -2 dBm | 0.486 | 0.753 | 1.16 | 2.39 | 1.54 |
-| drain strip | Metal2 | 0.58 | 75 | +2 dBm | 0.546 | 0.902 | 1.16 | 2.12 | 1.29 |
-| drain contacts, one | Contact | - | 2175 | -2 dBm | 0.035 | 0.054 | 0.30 | 8.54 | 5.51 |
-| drain contacts, one | Contact | - | 2175 | +2 dBm | 0.039 | 0.065 | 0.30 | 7.60 | 4.61 |
-| drain strip Via1, one | Via1 | - | 1800 | -2 dBm | 0.050 | 0.078 | 0.40 | 7.99 | 5.16 |
-| drain strip Via1, one | Via1 | - | 1800 | +2 dBm | 0.056 | 0.093 | 0.40 | 7.11 | 4.31 |
-| drain strip Via2, one | Via2 | - | 825 | -2 dBm | 0.103 | 0.159 | 0.40 | 3.90 | 2.52 |
-| drain strip Via2, one | Via2 | - | 825 | +2 dBm | 0.115 | 0.190 | 0.40 | 3.47 | 2.10 |
-| drain plate | Metal3 | 143.0 | 1 | -2 dBm | 76.381 | 118.328 | 286.00 | 3.74 | 2.42 |
-| drain plate | Metal3 | 143.0 | 1 | +2 dBm | 85.827 | 141.602 | 286.00 | 3.33 | 2.02 |
-| drain bus | Metal3 | 11.6 | 1 | -2 dBm | 3.735 | 5.787 | 23.20 | 6.21 | 4.01 |
-| drain bus | Metal3 | 11.6 | 1 | +2 dBm | 4.197 | 6.925 | 23.20 | 5.53 | 3.35 |
-| drain bus | Metal4 | 10.6 | 1 | -2 dBm | 2.957 | 4.580 | 21.20 | 7.17 | 4.63 |
-| drain bus | Metal4 | 10.6 | 1 | +2 dBm | 3.322 | 5.481 | 21.20 | 6.38 | 3.87 |
-| drain bus | Metal5 | 10.6 | 1 | -2 dBm | 3.302 | 5.115 | 21.20 | 6.42 | 4.14 |
-| drain bus | Metal5 | 10.6 | 1 | +2 dBm | 3.710 | 6.121 | 21.20 | 5.71 | 3.46 |
-| drain bus | TopMetal1 | 10.6 | 1 | -2 dBm | 16.207 | 25.107 | 159.00 | 9.81 | 6.33 |
-| drain bus | TopMetal1 | 10.6 | 1 | +2 dBm | 18.211 | 30.045 | 159.00 | 8.73 | 5.29 |
-| drain bus | TopMetal2 | 10.6 | 1 | -2 dBm | 71.312 | 110.476 | 169.60 | 2.38 | 1.54 |
-| drain bus | TopMetal2 | 10.6 | 1 | +2 dBm | 80.131 | 132.204 | 169.60 | 2.12 | 1.28 |
-| drain bus Via3, one | Via3 | - | 6556 | -2 dBm | 0.016 | 0.024 | 0.40 | 25.61 | 16.53 |
-| drain bus Via3, one | Via3 | - | 6556 | +2 dBm | 0.018 | 0.029 | 0.40 | 22.79 | 13.82 |
-| drain bus Via4, one | Via4 | - | 6556 | -2 dBm | 0.018 | 0.029 | 0.40 | 21.68 | 13.99 |
-| drain bus Via4, one | Via4 | - | 6556 | +2 dBm | 0.021 | 0.034 | 0.40 | 19.29 | 11.69 |
-| drain bus TopVia1, one | TopVia1 | - | 2028 | -2 dBm | 0.078 | 0.121 | 1.40 | 17.89 | 11.55 |
-| drain bus TopVia1, one | TopVia1 | - | 2028 | +2 dBm | 0.088 | 0.145 | 1.40 | 15.92 | 9.65 |
-| drain bus TopVia2, one | TopVia2 | - | 360 | -2 dBm | 1.019 | 1.578 | 10.00 | 9.82 | 6.34 |
-| drain bus TopVia2, one | TopVia2 | - | 360 | +2 dBm | 1.145 | 1.889 | 10.00 | 8.74 | 5.29 |
-| drain feed at the d2 pin | TopMetal2 | 10.6 | 1 | -2 dBm | 76.381 | 118.328 | 169.60 | 2.22 | 1.43 |
-| drain feed at the d2 pin | TopMetal2 | 10.6 | 1 | +2 dBm | 85.827 | 141.602 | 169.60 | 1.98 | 1.20 |
-| source strip | Metal1 | 0.21 | 90 | -2 dBm | 0.086 | 0.134 | 0.36 | 4.17 | 2.69 |
-| source strip | Metal1 | 0.21 | 90 | +2 dBm | 0.097 | 0.160 | 0.36 | 3.72 | 2.25 |
-| source strip | Metal2 | 0.58 | 90 | -2 dBm | 0.486 | 0.753 | 1.16 | 2.39 | 1.54 |
-| source strip | Metal2 | 0.58 | 90 | +2 dBm | 0.546 | 0.902 | 1.16 | 2.12 | 1.29 |
-| source contacts, one | Contact | - | 2610 | -2 dBm | 0.035 | 0.054 | 0.30 | 8.54 | 5.51 |
-| source contacts, one | Contact | - | 2610 | +2 dBm | 0.039 | 0.065 | 0.30 | 7.60 | 4.61 |
-| source strip Via1, one | Via1 | - | 2160 | -2 dBm | 0.050 | 0.078 | 0.40 | 7.99 | 5.16 |
-| source strip Via1, one | Via1 | - | 2160 | +2 dBm | 0.056 | 0.093 | 0.40 | 7.11 | 4.31 |
-| source strip Via2, one | Via2 | - | 990 | -2 dBm | 0.103 | 0.159 | 0.40 | 3.90 | 2.52 |
-| source strip Via2, one | Via2 | - | 990 | +2 dBm | 0.115 | 0.190 | 0.40 | 3.47 | 2.10 |
-| source plate | Metal3 | 143.0 | 1 | -2 dBm | 76.381 | 118.328 | 286.00 | 3.74 | 2.42 |
-| source plate | Metal3 | 143.0 | 1 | +2 dBm | 85.827 | 141.602 | 286.00 | 3.33 | 2.02 |
-| source bus | Metal3 | 14.6 | 1 | -2 dBm | 1.639 | 2.539 | 29.20 | 17.82 | 11.50 |
-| source bus | Metal3 | 14.6 | 1 | +2 dBm | 1.841 | 3.038 | 29.20 | 15.86 | 9.61 |
-| source bus | Metal4 | 13.6 | 1 | -2 dBm | 0.904 | 1.401 | 27.20 | 30.07 | 19.41 |
-| source bus | Metal4 | 13.6 | 1 | +2 dBm | 1.016 | 1.677 | 27.20 | 26.76 | 16.22 |
-| source bus | Metal5 | 13.6 | 1 | -2 dBm | 1.245 | 1.929 | 27.20 | 21.84 | 14.10 |
-| source bus | Metal5 | 13.6 | 1 | +2 dBm | 1.399 | 2.309 | 27.20 | 19.44 | 11.78 |
-| source bus | TopMetal1 | 13.6 | 1 | -2 dBm | 6.164 | 9.549 | 204.00 | 33.10 | 21.36 |
-| source bus | TopMetal1 | 13.6 | 1 | +2 dBm | 6.926 | 11.427 | 204.00 | 29.45 | 17.85 |
-| source bus | TopMetal2 | 13.6 | 1 | -2 dBm | 35.441 | 54.904 | 217.60 | 6.14 | 3.96 |
-| source bus | TopMetal2 | 13.6 | 1 | +2 dBm | 39.824 | 65.703 | 217.60 | 5.46 | 3.31 |
-| source bus Via3, one | Via3 | - | 8344 | -2 dBm | 0.011 | 0.017 | 0.40 | 37.54 | 24.23 |
-| source bus Via3, one | Via3 | - | 8344 | +2 dBm | 0.012 | 0.020 | 0.40 | 33.41 | 20.25 |
-| source bus Via4, one | Via4 | - | 8344 | -2 dBm | 0.011 | 0.017 | 0.40 | 35.60 | 22.98 |
-| source bus Via4, one | Via4 | - | 8344 | +2 dBm | 0.013 | 0.021 | 0.40 | 31.68 | 19.20 |
-| source bus TopVia1, one | TopVia1 | - | 2535 | -2 dBm | 0.044 | 0.069 | 1.40 | 31.53 | 20.35 |
-| source bus TopVia1, one | TopVia1 | - | 2535 | +2 dBm | 0.050 | 0.082 | 1.40 | 28.06 | 17.00 |
-| source bus TopVia2, one | TopVia2 | - | 432 | -2 dBm | 0.460 | 0.713 | 10.00 | 21.73 | 14.03 |
-| source bus TopVia2, one | TopVia2 | - | 432 | +2 dBm | 0.517 | 0.853 | 10.00 | 19.34 | 11.72 |
-| source feed at the vss pin | TopMetal2 | 13.6 | 1 | -2 dBm | 76.381 | 118.328 | 217.60 | 2.85 | 1.84 |
-| source feed at the vss pin | TopMetal2 | 13.6 | 1 | +2 dBm | 85.827 | 141.602 | 217.60 | 2.54 | 1.54 |
+| drain strip | Metal1 | 0.21 | 75 | -2 dBm | 0.087 | 0.130 | 0.36 | 4.13 | 2.77 |
+| drain strip | Metal1 | 0.21 | 75 | +2 dBm | 0.101 | 0.157 | 0.36 | 3.58 | 2.29 |
+| drain strip | Metal2 | 0.58 | 75 | -2 dBm | 0.492 | 0.732 | 1.16 | 2.36 | 1.58 |
+| drain strip | Metal2 | 0.58 | 75 | +2 dBm | 0.567 | 0.885 | 1.16 | 2.04 | 1.31 |
+| drain contacts, one | Contact | - | 2175 | -2 dBm | 0.036 | 0.053 | 0.30 | 8.45 | 5.67 |
+| drain contacts, one | Contact | - | 2175 | +2 dBm | 0.041 | 0.064 | 0.30 | 7.32 | 4.70 |
+| drain strip Via1, one | Via1 | - | 1800 | -2 dBm | 0.051 | 0.075 | 0.40 | 7.90 | 5.31 |
+| drain strip Via1, one | Via1 | - | 1800 | +2 dBm | 0.058 | 0.091 | 0.40 | 6.85 | 4.39 |
+| drain strip Via2, one | Via2 | - | 825 | -2 dBm | 0.104 | 0.154 | 0.40 | 3.86 | 2.59 |
+| drain strip Via2, one | Via2 | - | 825 | +2 dBm | 0.120 | 0.187 | 0.40 | 3.34 | 2.14 |
+| drain plate | Metal3 | 143.0 | 1 | -2 dBm | 77.251 | 115.019 | 286.00 | 3.70 | 2.49 |
+| drain plate | Metal3 | 143.0 | 1 | +2 dBm | 89.132 | 138.959 | 286.00 | 3.21 | 2.06 |
+| drain bus | Metal3 | 11.6 | 1 | -2 dBm | 3.778 | 5.625 | 23.20 | 6.14 | 4.12 |
+| drain bus | Metal3 | 11.6 | 1 | +2 dBm | 4.359 | 6.795 | 23.20 | 5.32 | 3.41 |
+| drain bus | Metal4 | 10.6 | 1 | -2 dBm | 2.990 | 4.452 | 21.20 | 7.09 | 4.76 |
+| drain bus | Metal4 | 10.6 | 1 | +2 dBm | 3.450 | 5.379 | 21.20 | 6.14 | 3.94 |
+| drain bus | Metal5 | 10.6 | 1 | -2 dBm | 3.340 | 4.972 | 21.20 | 6.35 | 4.26 |
+| drain bus | Metal5 | 10.6 | 1 | +2 dBm | 3.853 | 6.007 | 21.20 | 5.50 | 3.53 |
+| drain bus | TopMetal1 | 10.6 | 1 | -2 dBm | 16.391 | 24.405 | 159.00 | 9.70 | 6.52 |
+| drain bus | TopMetal1 | 10.6 | 1 | +2 dBm | 18.912 | 29.484 | 159.00 | 8.41 | 5.39 |
+| drain bus | TopMetal2 | 10.6 | 1 | -2 dBm | 72.124 | 107.386 | 169.60 | 2.35 | 1.58 |
+| drain bus | TopMetal2 | 10.6 | 1 | +2 dBm | 83.217 | 129.737 | 169.60 | 2.04 | 1.31 |
+| drain bus Via3, one | Via3 | - | 6556 | -2 dBm | 0.016 | 0.024 | 0.40 | 25.32 | 17.01 |
+| drain bus Via3, one | Via3 | - | 6556 | +2 dBm | 0.018 | 0.028 | 0.40 | 21.95 | 14.08 |
+| drain bus Via4, one | Via4 | - | 6556 | -2 dBm | 0.019 | 0.028 | 0.40 | 21.43 | 14.39 |
+| drain bus Via4, one | Via4 | - | 6556 | +2 dBm | 0.022 | 0.034 | 0.40 | 18.57 | 11.91 |
+| drain bus TopVia1, one | TopVia1 | - | 2028 | -2 dBm | 0.079 | 0.118 | 1.40 | 17.69 | 11.88 |
+| drain bus TopVia1, one | TopVia1 | - | 2028 | +2 dBm | 0.091 | 0.142 | 1.40 | 15.33 | 9.83 |
+| drain bus TopVia2, one | TopVia2 | - | 360 | -2 dBm | 1.030 | 1.534 | 10.00 | 9.71 | 6.52 |
+| drain bus TopVia2, one | TopVia2 | - | 360 | +2 dBm | 1.189 | 1.853 | 10.00 | 8.41 | 5.40 |
+| drain feed at the d2 pin | TopMetal2 | 10.6 | 1 | -2 dBm | 77.251 | 115.019 | 169.60 | 2.20 | 1.47 |
+| drain feed at the d2 pin | TopMetal2 | 10.6 | 1 | +2 dBm | 89.132 | 138.959 | 169.60 | 1.90 | 1.22 |
+| source strip | Metal1 | 0.21 | 90 | -2 dBm | 0.087 | 0.130 | 0.36 | 4.13 | 2.77 |
+| source strip | Metal1 | 0.21 | 90 | +2 dBm | 0.101 | 0.157 | 0.36 | 3.58 | 2.29 |
+| source strip | Metal2 | 0.58 | 90 | -2 dBm | 0.492 | 0.732 | 1.16 | 2.36 | 1.58 |
+| source strip | Metal2 | 0.58 | 90 | +2 dBm | 0.567 | 0.885 | 1.16 | 2.04 | 1.31 |
+| source contacts, one | Contact | - | 2610 | -2 dBm | 0.036 | 0.053 | 0.30 | 8.45 | 5.67 |
+| source contacts, one | Contact | - | 2610 | +2 dBm | 0.041 | 0.064 | 0.30 | 7.32 | 4.70 |
+| source strip Via1, one | Via1 | - | 2160 | -2 dBm | 0.051 | 0.075 | 0.40 | 7.90 | 5.31 |
+| source strip Via1, one | Via1 | - | 2160 | +2 dBm | 0.058 | 0.091 | 0.40 | 6.85 | 4.39 |
+| source strip Via2, one | Via2 | - | 990 | -2 dBm | 0.104 | 0.154 | 0.40 | 3.86 | 2.59 |
+| source strip Via2, one | Via2 | - | 990 | +2 dBm | 0.120 | 0.187 | 0.40 | 3.34 | 2.14 |
+| source plate | Metal3 | 143.0 | 1 | -2 dBm | 77.251 | 115.019 | 286.00 | 3.70 | 2.49 |
+| source plate | Metal3 | 143.0 | 1 | +2 dBm | 89.132 | 138.959 | 286.00 | 3.21 | 2.06 |
+| source bus | Metal3 | 14.6 | 1 | -2 dBm | 1.657 | 2.468 | 29.20 | 17.62 | 11.83 |
+| source bus | Metal3 | 14.6 | 1 | +2 dBm | 1.912 | 2.981 | 29.20 | 15.27 | 9.79 |
+| source bus | Metal4 | 13.6 | 1 | -2 dBm | 0.915 | 1.362 | 27.20 | 29.73 | 19.97 |
+| source bus | Metal4 | 13.6 | 1 | +2 dBm | 1.055 | 1.646 | 27.20 | 25.77 | 16.53 |
+| source bus | Metal5 | 13.6 | 1 | -2 dBm | 1.259 | 1.875 | 27.20 | 21.60 | 14.50 |
+| source bus | Metal5 | 13.6 | 1 | +2 dBm | 1.453 | 2.266 | 27.20 | 18.72 | 12.01 |
+| source bus | TopMetal1 | 13.6 | 1 | -2 dBm | 6.234 | 9.282 | 204.00 | 32.72 | 21.98 |
+| source bus | TopMetal1 | 13.6 | 1 | +2 dBm | 7.193 | 11.214 | 204.00 | 28.36 | 18.19 |
+| source bus | TopMetal2 | 13.6 | 1 | -2 dBm | 35.844 | 53.369 | 217.60 | 6.07 | 4.08 |
+| source bus | TopMetal2 | 13.6 | 1 | +2 dBm | 41.357 | 64.477 | 217.60 | 5.26 | 3.37 |
+| source bus Via3, one | Via3 | - | 8344 | -2 dBm | 0.011 | 0.016 | 0.40 | 37.12 | 24.93 |
+| source bus Via3, one | Via3 | - | 8344 | +2 dBm | 0.012 | 0.019 | 0.40 | 32.17 | 20.64 |
+| source bus Via4, one | Via4 | - | 8344 | -2 dBm | 0.011 | 0.017 | 0.40 | 35.20 | 23.64 |
+| source bus Via4, one | Via4 | - | 8344 | +2 dBm | 0.013 | 0.020 | 0.40 | 30.51 | 19.57 |
+| source bus TopVia1, one | TopVia1 | - | 2535 | -2 dBm | 0.045 | 0.067 | 1.40 | 31.17 | 20.94 |
+| source bus TopVia1, one | TopVia1 | - | 2535 | +2 dBm | 0.052 | 0.081 | 1.40 | 27.02 | 17.33 |
+| source bus TopVia2, one | TopVia2 | - | 432 | -2 dBm | 0.465 | 0.693 | 10.00 | 21.49 | 14.43 |
+| source bus TopVia2, one | TopVia2 | - | 432 | +2 dBm | 0.537 | 0.837 | 10.00 | 18.62 | 11.95 |
+| source feed at the vss pin | TopMetal2 | 13.6 | 1 | -2 dBm | 77.251 | 115.019 | 217.60 | 2.82 | 1.89 |
+| source feed at the vss pin | TopMetal2 | 13.6 | 1 | +2 dBm | 89.132 | 138.959 | 217.60 | 2.44 | 1.57 |
