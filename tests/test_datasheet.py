@@ -22,6 +22,7 @@ import datasheet  # noqa: E402
 
 CORNERS = datasheet.CORNERS
 LABEL = "test run of version 0000000"
+ROWS = datasheet.read_config(ROOT / "signoff/telmar-drive.toml")
 CELLS = "* The cells of bench {bench}\n* core, extracted by the project\n* core\n.subckt core a b\n.ends core\n"
 
 
@@ -58,9 +59,10 @@ def value_lines(model=True):
                     peak *= 0.6
                 lines.append(f"{name},{corner} vdd={vdd:g},{peak:.4f},V,schematic")
     lines += ["idle_current,tt,36.0,mA,schematic"]
-    lines += [f"idle_current_codes,tt code={code:.1f},{34.5 + code},mA,schematic" for code in datasheet.TRIM_STEPS]
+    codes = datasheet.row_setting(ROWS, "idle_current_codes", "code")
+    lines += [f"idle_current_codes,tt code={code:.1f},{34.5 + code},mA,schematic" for code in codes]
     if model:
-        lines += [f"imd3_codes,tt code={code:.1f},{-27.0 - code},dBc,schematic" for code in datasheet.TRIM_STEPS]
+        lines += [f"imd3_codes,tt code={code:.1f},{-27.0 - code},dBc,schematic" for code in codes]
     lines += [f"idle_current_mismatch,tt sample {sample},{value},mA,schematic"
               for sample, value in ((1, 35.2), (2, 37.7), (3, 36.1))]
     return lines
@@ -401,3 +403,9 @@ def test_generator_fails_without_a_trim_step(tmp_path, capsys):
                               if not line.startswith("idle_current_codes,tt code=2.0")))
     assert generate(tmp_path, run, doc, pending) == 1
     assert "row idle_current_codes has no value at tt and code 2" in capsys.readouterr().err
+
+
+def test_row_setting_needs_the_rows_own_at():
+    assert datasheet.row_setting(ROWS, "m2_drain_peak_overdrive", "vsrc") == pytest.approx(0.795)
+    with pytest.raises(datasheet.DatasheetError, match="sets no vsrc"):
+        datasheet.row_setting(ROWS, "m2_drain_peak", "vsrc")

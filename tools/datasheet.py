@@ -42,8 +42,6 @@ CURVE_HEADER = ["pin_dbm", "pout_dbm", "gain_db", "phase_deg", "pae_pct"]
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 NOMINAL_CODE = detector_bench.NOMINAL_CODE
-TRIM_STEPS = (NOMINAL_CODE - 1, NOMINAL_CODE, NOMINAL_CODE + 1)
-OVERDRIVE_VSRC = 0.795
 
 MODEL_LIMIT_V = 3.0
 RATING_V = 3.3
@@ -445,18 +443,19 @@ def characteristics(run, rows):
                  "mA", 1, samples=True),
     ]
     lines += [row_line(run, rows, "idle_current_codes", f"Quiescent current at trim code {code_text(code)}, 1.8 V, 25 C",
-                       "mA", 1, settings={"code": code}) for code in TRIM_STEPS]
+                       "mA", 1, settings={"code": code}) for code in row_setting(rows, "idle_current_codes", "code")]
     lines += [
         row_line(run, rows, "m2_drain_peak", "M2 drain peak at -2 dBm input, 1.98 V", "V", 2, vdd=1.98),
         row_line(run, rows, "m2_drain_peak_overdrive", "M2 drain peak at +2 dBm input, 1.98 V", "V", 2, vdd=1.98,
-                 settings={"vsrc": OVERDRIVE_VSRC}),
+                 settings={"vsrc": row_setting(rows, "m2_drain_peak_overdrive", "vsrc")}),
         row_line(run, rows, "detector_error", "Detector error after the trim, 5 to 15 dBm", "dB", 2,
                  samples=True),
         row_line(run, rows, "imd3", "IMD3, two tones 200 kHz apart, each 6 dB below OP1dB", "dBc", 1,
                  source="model", part="model"),
     ]
     lines += [row_line(run, rows, "imd3_codes", f"Two-tone IMD3 at trim code {code_text(code)}", "dBc", 1,
-                       source="model", part="model", settings={"code": code}) for code in TRIM_STEPS]
+                       source="model", part="model", settings={"code": code})
+              for code in row_setting(rows, "imd3_codes", "code")]
     lines += [
         model_line(run, "op1db_model_dbm", "OP1dB of the model", "dBm", 2, "model"),
         model_line(run, "op1db_chain_dbm", "OP1dB of the transistors", "dBm", 2,
@@ -471,6 +470,14 @@ def characteristics(run, rows):
                    f".noise, {run.netlist('model')}" if run.has("model") else ABSENT),
     ]
     return lines
+
+
+def row_setting(rows, name, key):
+    """A parameter that a row's own 'at' sets, as the configuration gives it."""
+    try:
+        return rows[name]["at"][key]
+    except (KeyError, TypeError):
+        raise DatasheetError(f"the configuration's row {name} sets no {key} in its 'at'") from None
 
 
 def code_text(code):
