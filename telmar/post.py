@@ -46,6 +46,13 @@ def supply_pair(text):
     return node, source
 
 
+def device(text):
+    parts = text.split(":")
+    if len(parts) not in (4, 5) or not all(parts):
+        raise argparse.ArgumentTypeError(f"expected NAME:DRAIN:GATE:SOURCE[:BULK], got {text!r}")
+    return parts
+
+
 def run_folder(given):
     folder = given or os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -66,6 +73,9 @@ def power(arguments):
         figures = rf.amplifier_figures(window, arguments.load, arguments.supply)
         if arguments.idle:
             figures["vg2_drop_mv"] = (idle_gate - figures["vg2_dc_v"]) * 1e3
+        for name, *nodes in arguments.device or []:
+            for terminal, peak in rf.terminal_peaks(window, *nodes).items():
+                figures[f"{name}_{terminal}_peak_v"] = peak
         results.append((frequency, figures))
 
     for frequency, figures in results:
@@ -76,6 +86,12 @@ def power(arguments):
     for key, pick in WORST.items():
         if key in results[0][1]:
             lines.append((key, pick(figures[key] for _, figures in results)))
+    if arguments.device:
+        device_keys = [f"{name}_{terminal}_peak_v" for name, *nodes in arguments.device
+                       for terminal in ("vds", "vgd", "vgs") + (("vgb", "vsb") if len(nodes) == 4 else ())]
+        for key in device_keys:
+            lines.append((key, max(figures[key] for _, figures in results)))
+        lines.append(("device_peak_v", max(figures[key] for _, figures in results for key in device_keys)))
     return lines
 
 
@@ -108,6 +124,8 @@ def parser():
     bench.add_argument("--load", type=float, default=50.0, help="load resistance (ohm)")
     bench.add_argument("--supply", type=supply_pair, action="append", metavar="NODE:SOURCE",
                        help="supply node and its source (default vdd:vsup)")
+    bench.add_argument("--device", type=device, action="append", metavar="NAME:DRAIN:GATE:SOURCE[:BULK]",
+                       help="print the peak VDS, VGD and VGS of a device (VGB and VSB with a bulk); 0 is ground")
     bench.set_defaults(run=power)
 
     bench = benches.add_parser("sparam", parents=[common], help="S21, S11 and stability from an sp analysis")

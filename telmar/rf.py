@@ -96,6 +96,28 @@ def stress(window, drain, gate):
     return np.max(drain_voltage), np.min(drain_voltage), np.max(gate_drain)
 
 
+def node_voltage(window, node):
+    """Return the recorded samples of a node inside the window; node 0 is ground."""
+    if node == "0":
+        return np.zeros(np.count_nonzero(window.inside))
+    return window.raw(f"v({node})")
+
+
+def terminal_peaks(window, drain, gate, source, bulk=None):
+    """Return the greatest magnitude of VDS, VGD and VGS of one device, and of VGB and VSB with a bulk node."""
+    d, g, s = (node_voltage(window, node) for node in (drain, gate, source))
+    peaks = {
+        "vds": np.max(np.abs(d - s)),
+        "vgd": np.max(np.abs(g - d)),
+        "vgs": np.max(np.abs(g - s)),
+    }
+    if bulk is not None:
+        b = node_voltage(window, bulk)
+        peaks["vgb"] = np.max(np.abs(g - b))
+        peaks["vsb"] = np.max(np.abs(s - b))
+    return peaks
+
+
 def amplifier_figures(window, load, supplies, input_node="rfin", input_source="vin",
                       output_node="rfout", drain="d2", gate="g2", ripple_node="vddc",
                       driver_drain="d1", driver_gate="g1", bias_node="m2r", driver_supply="vddd"):

@@ -1,0 +1,78 @@
+* Self-biased cascode output stage
+.subckt output_stage_cascode d g gc mid vdd vss
+
+* common-source device M2A, 30 cells of 100 um (10 fingers of 10 um), 3.0 mm
+* Sized with M2B so that the stack's knee stays near 0.56 V at the 175 mA peak that 17 dBm
+* at 2.25 V needs; each cell keeps the model's own gate resistance, so it is repeated, not merged.
+XM2A_1 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_2 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_3 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_4 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_5 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_6 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_7 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_8 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_9 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_10 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_11 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_12 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_13 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_14 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_15 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_16 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_17 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_18 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_19 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_20 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_21 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_22 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_23 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_24 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_25 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_26 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_27 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_28 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_29 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+XM2A_30 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
+
+* common-gate device M2B, 30 cells of 100 um, in the isolated p-well tied to its own source
+* With no body effect its VT stays near 0.7 V, so its gate and the mid node keep within
+* VGB_MAX and VSB_MAX at 2.75 V, and its drain junction sees only its VDS.
+XM2B_1 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_2 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_3 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_4 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_5 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_6 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_7 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_8 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_9 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_10 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_11 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_12 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_13 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_14 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_15 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_16 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_17 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_18 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_19 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_20 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_21 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_22 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_23 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_24 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_25 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_26 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_27 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_28 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_29 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+XM2B_30 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
+
+* isolated p-well under M2B, its n-type isolation at VDD
+XISO mid vdd vss isolbox w=70u l=50u
+
+* gate network of M2B
+XRB d gc vss rhigh w=0.5u l=6u b=0
+XCB1 gc vss cap_cmim w=40u l=40u
+.ends output_stage_cascode
