@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all setup power test unit gds extract core-picture signoff pending tables detector-law crossings input-rating datasheet clean
+.PHONY: all setup power power-cascode test unit gds extract core-picture signoff pending tables detector-law crossings input-rating datasheet clean
 
 all: power
 
@@ -16,6 +16,10 @@ setup:
 # Main job: the power bench at the typical corner, on the extracted core
 power: setup extract
 	signoff sim signoff/telmar-drive.toml power --corner tt -j 4
+
+# Power bench of the cascode variant at the typical corner, on its schematic core
+power-cascode: setup
+	signoff sim signoff/telmar-drive-cascode.toml power --corner tt -j 2
 
 # Unit tests, core layout, whole sign-off, open items
 test: setup unit extract
