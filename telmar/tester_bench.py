@@ -1,18 +1,24 @@
 # Tester bench: quiescent check and one-point trim
 
+import argparse
 import os
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from telmar import detector
-from telmar.detector_bench import (BOND_WIRE, STATIC_PINS, TRIM_PROBE_INPUTS_DBM, TRIM_TEMP, TRIM_VDD, SetupError,
-                                   chain_netlist, environment, parents, place_and_measure, probe, simulate)
+from telmar.detector_bench import (BOND_WIRE, PARENTS, STATIC_PINS, TRIM_PROBE_INPUTS_DBM, TRIM_TEMP, TRIM_VDD,
+                                   SetupError, chain_netlist, environment, parents, place_and_measure, probe, simulate,
+                                   subcircuits)
 from telmar.rawfile import RawFileError, load
 
 # Pass bands of the quiescent check in mA (Tester procedure, section Quiescent check)
 BANDS_MA = {"iq_atest_ma": (23.7, 32.0), "idd_test_ma": (23.2, 32.8)}
+# Pass bands of the cascode variant in mA (Tester procedure, section Cascode variant)
+CASCODE_BANDS_MA = {"iq_atest_ma": (24.5, 32.9), "idd_test_ma": (26.0, 34.6)}
 ATEST_RATIO = 500
 QUIESCENT_STOP = 200e-9
 QUIESCENT_STEP = 100e-12
@@ -28,7 +34,23 @@ class TesterError(Exception):
     pass
 
 
-def quiescent_deck(includes, above):
+@dataclass(frozen=True)
+class Variant:
+    name: str
+    top: str
+    parents: tuple
+    bands: dict
+    trim: bool
+
+
+# The cascode variant's detector law and trim are not derived yet, so its bench runs the quiescent check alone
+COMMON_SOURCE = Variant("common-source", "telmar_drive", PARENTS, BANDS_MA, True)
+CASCODE = Variant("cascode", "telmar_drive_cascode", ("ip/core_cascode.sp", "ip/telmar_drive_cascode.sp"),
+                  CASCODE_BANDS_MA, False)
+VARIANTS = {variant.name: variant for variant in (COMMON_SOURCE, CASCODE)}
+
+
+def quiescent_deck(includes, above, top=COMMON_SOURCE.top):
     """Whole chain with TEST high and no RF, ATEST held at VDD - 0.2 V through a current sense."""
     lines = ["tester bench quiescent check"]
     lines += [f".include {path}" for path in includes]
@@ -50,7 +72,7 @@ Vat at 0 {{vdd-0.2}}
 Vatest at atest 0
 
 Rl rfout 0 50
-Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 test det dref atest telmar_drive
+Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 test det dref atest {top}
 
 .control
 save i(vatest) i(vsup)
@@ -60,6 +82,34 @@ write quiescent.raw i(vatest) i(vsup)
 .end
 """)
     return "\n".join(lines)
+
+
+def instantiated(text):
+    """Subcircuit names that the deck's instances call."""
+    return {[word for word in line.split() if "=" not in word][-1].lower()
+            for line in text.splitlines() if re.match(r"\s*x", line, re.I)}
+
+
+def variant_parents(includes, root, variant):
+    """Parent decks of the variant's top cell to include, once the netlist holds every block below them."""
+    # keep the detector bench's own check for the common-source chain
+    if variant is COMMON_SOURCE:
+        netlist = chain_netlist(includes, root, TesterError)
+        return [root / parent for parent in parents(netlist, root)]
+    try:
+        defined = subcircuits(Path(includes[1]).read_text())
+    except OSError as failure:
+        raise TesterError(f"cannot read the netlist {includes[1]} ({failure.strerror})") from None
+    above = [root / parent for parent in variant.parents]
+    texts = {parent: parent.read_text() for parent in above}
+    above = [parent for parent in above if not subcircuits(texts[parent]) <= defined]
+    for parent in above:
+        defined |= subcircuits(texts[parent])
+    missing = sorted(set().union(*(instantiated(texts[parent]) for parent in above)) - defined)
+    if missing:
+        raise TesterError(f"the netlist lacks {', '.join(missing)}; "
+                          f"list every block of the {variant.name} chain in the bench's cell")
+    return above
 
 
 def window_mean(plot, name, start, stop):
@@ -126,7 +176,16 @@ def output_power(law, coefficient, reading):
     return detector.law_inverse(law, reading / coefficient)
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m telmar.tester_bench",
+                                     description="quiescent check and one-point trim of the tester procedure")
+    parser.add_argument("--variant", choices=sorted(VARIANTS), default=COMMON_SOURCE.name,
+                        help="top cell and pass bands to test (default common-source)")
+    return parser.parse_args(argv)
+
+
+def main(argv=()):
+    variant = VARIANTS[arguments(argv).variant]
     try:
         folder, includes, temp, vdd = environment("tester bench")
     except SetupError as error:
@@ -134,24 +193,29 @@ def main():
         return 2
     root = Path.cwd()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    print(f"tester bench at {corner}: quiescent check at {temp:g} C and {vdd:g} V, "
-          f"trim at {TRIM_TEMP:g} C and {TRIM_VDD:g} V", flush=True)
+    if variant.trim:
+        print(f"tester bench at {corner}: quiescent check at {temp:g} C and {vdd:g} V, "
+              f"trim at {TRIM_TEMP:g} C and {TRIM_VDD:g} V", flush=True)
+    else:
+        print(f"tester bench at {corner}, {variant.name} variant: quiescent check at {temp:g} C and {vdd:g} V, "
+              f"no detector trim", flush=True)
     started = os.times()
 
     try:
         # Check that the netlist holds every block of the chain
-        netlist = chain_netlist(includes, root, TesterError)
-        above = [root / parent for parent in parents(netlist, root)]
-        law = detector.read_law()
+        above = variant_parents(includes, root, variant)
+        law = detector.read_law() if variant.trim else None
 
         # Read ATEST and VDD with TEST high and no RF
-        simulate(folder, quiescent_deck(includes, above), "quiescent")
+        simulate(folder, quiescent_deck(includes, above, variant.top), "quiescent")
         iq, idd = quiescent_readings(load(folder / "quiescent.raw", "tran"))
         readings = {"iq_atest_ma": iq, "idd_test_ma": idd}
-        passed = quiescent_pass(readings)
-        name, margin, edge = worst_margin(readings)
+        passed = quiescent_pass(readings, variant.bands)
+        name, margin, edge = worst_margin(readings, variant.bands)
         print(f"  quiescent: 500 x ATEST {iq:.3f} mA, VDD {idd:.3f} mA; "
               f"{name} {abs(margin):.3f} mA {'inside' if passed else 'outside'} its {edge} edge")
+        if not variant.trim:
+            return report(started, iq, idd, passed)
 
         # Level the output to 10 dBm at the trim condition and read the detector
         trim = (TRIM_TEMP, TRIM_VDD)
@@ -170,15 +234,21 @@ def main():
         print(f"tester bench failed: {error}", file=sys.stderr)
         return 1
 
+    return report(started, iq, idd, passed, coefficient)
+
+
+def report(started, iq, idd, passed, coefficient=None):
+    """Print the figures and the CPU time since started; the trim's coefficient only where it ran."""
     finished = os.times()
     seconds = sum(finished[:4]) - sum(started[:4])
     print(f"iq_atest_ma = {iq:.4f}")
     print(f"idd_test_ma = {idd:.4f}")
-    print(f"trim_coefficient = {coefficient:.5f}")
+    if coefficient is not None:
+        print(f"trim_coefficient = {coefficient:.5f}")
     print(f"quiescent_pass = {int(passed)}")
     print(f"bench used {seconds:.1f} CPU seconds")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -200,3 +200,126 @@ def test_bench_fails_without_a_corner(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert tester_bench.main() == 2
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# Cascode variant
+
+CASCODE_IQ_LOW, CASCODE_IQ_HIGH = tester_bench.CASCODE_BANDS_MA["iq_atest_ma"]
+CASCODE_IDD_LOW, CASCODE_IDD_HIGH = tester_bench.CASCODE_BANDS_MA["idd_test_ma"]
+
+
+@pytest.mark.parametrize("name, value, passed", [
+    ("iq_atest_ma", CASCODE_IQ_LOW + NEAR, True), ("iq_atest_ma", CASCODE_IQ_LOW - NEAR, False),
+    ("iq_atest_ma", CASCODE_IQ_HIGH - NEAR, True), ("iq_atest_ma", CASCODE_IQ_HIGH + NEAR, False),
+    ("idd_test_ma", CASCODE_IDD_LOW + NEAR, True), ("idd_test_ma", CASCODE_IDD_LOW - NEAR, False),
+    ("idd_test_ma", CASCODE_IDD_HIGH - NEAR, True), ("idd_test_ma", CASCODE_IDD_HIGH + NEAR, False),
+])
+def test_cascode_band_edges(name, value, passed):
+    print(f"checking the cascode variant's {name} at {value:.2f} mA")
+    given = {"iq_atest_ma": (CASCODE_IQ_LOW + CASCODE_IQ_HIGH) / 2,
+             "idd_test_ma": (CASCODE_IDD_LOW + CASCODE_IDD_HIGH) / 2}
+    given[name] = value
+    assert tester_bench.quiescent_pass(given, tester_bench.CASCODE_BANDS_MA) is passed
+
+
+def test_cascode_bands_are_their_own():
+    bands = tester_bench.CASCODE_BANDS_MA
+    assert tester_bench.VARIANTS["cascode"].bands is bands
+    assert tester_bench.VARIANTS["common-source"].bands is BANDS_MA
+    for low, high in bands.values():
+        assert 0 < low < high
+    assert bands != BANDS_MA
+
+
+def test_cascode_deck_takes_its_own_top_cell(tmp_path):
+    deck = tester_bench.quiescent_deck(["header.spice", "cells.spice"], [tmp_path / "telmar_drive_cascode.sp"],
+                                       tester_bench.CASCODE.top)
+    assert "atest telmar_drive_cascode\n" in deck
+    assert "Vtest tst 0 {vdd}" in deck and "Vat at 0 {vdd-0.2}" in deck
+
+
+def cascode_tree(root, blocks):
+    """Project root with the cascode variant's two parent decks and a netlist that defines blocks."""
+    (root / "ip").mkdir(parents=True)
+    (root / "ip" / "core_cascode.sp").write_text(
+        ".subckt core_cascode d2 vss\nXOUT d2 vss output_stage_cascode\nXBIAS vss bias\n.ends core_cascode\n")
+    (root / "ip" / "telmar_drive_cascode.sp").write_text(
+        ".subckt telmar_drive_cascode rfin vss\nXPADI rfin vss pad\nXCORE d2 vss core_cascode\n"
+        ".ends telmar_drive_cascode\n")
+    netlist = root / "cells.spice"
+    netlist.write_text("".join(f".subckt {block} a b\n.ends {block}\n" for block in blocks))
+    return ["header.spice", netlist]
+
+
+def test_cascode_parents_follow_the_netlist(tmp_path):
+    print("checking the cascode chain's blocks against a netlist with and without its core")
+    includes = cascode_tree(tmp_path, ["output_stage_cascode", "bias", "pad"])
+    above = tester_bench.variant_parents(includes, tmp_path, tester_bench.CASCODE)
+    assert [path.name for path in above] == ["core_cascode.sp", "telmar_drive_cascode.sp"]
+    includes = cascode_tree(tmp_path / "drawn", ["core_cascode", "output_stage_cascode", "bias", "pad"])
+    above = tester_bench.variant_parents(includes, tmp_path / "drawn", tester_bench.CASCODE)
+    assert [path.name for path in above] == ["telmar_drive_cascode.sp"]
+
+
+def test_cascode_parents_name_the_absent_blocks(tmp_path):
+    includes = cascode_tree(tmp_path, ["output_stage_cascode"])
+    with pytest.raises(tester_bench.TesterError, match="lacks bias, pad; list every block of the cascode chain"):
+        tester_bench.variant_parents(includes, tmp_path, tester_bench.CASCODE)
+
+
+@pytest.fixture
+def cascode_corner(corner, monkeypatch):
+    monkeypatch.setattr(tester_bench, "variant_parents", lambda includes, root, variant: [])
+    return corner
+
+
+def test_cascode_bench_runs_the_quiescent_check_alone(cascode_corner, monkeypatch, capsys):
+    print("running the cascode variant's bench on a record inside its bands")
+    low, high = tester_bench.CASCODE_BANDS_MA["iq_atest_ma"]
+    atest = (low + high) / 2 / 500 * 1e-3
+    supply = sum(tester_bench.CASCODE_BANDS_MA["idd_test_ma"]) / 2 * 1e-3
+    decks = []
+
+    def quiescent(folder, deck, name):
+        decks.append(deck)
+        quiescent_record(folder / "quiescent.raw", atest, supply)
+        return 0.0
+
+    def no_trim(*args, **kwargs):
+        raise AssertionError("the cascode variant's bench must not run the detector trim")
+
+    monkeypatch.setattr(tester_bench, "simulate", quiescent)
+    monkeypatch.setattr(tester_bench, "probe", no_trim)
+    monkeypatch.setattr(detector, "read_law", no_trim)
+    assert tester_bench.main(["--variant", "cascode"]) == 0
+    output = capsys.readouterr().out
+    assert "atest telmar_drive_cascode\n" in decks[0]
+    assert "quiescent_pass = 1" in output and f"iq_atest_ma = {(low + high) / 2:.4f}" in output
+    assert "trim_coefficient" not in output
+
+
+def test_cascode_bench_fails_outside_its_band(cascode_corner, monkeypatch, capsys):
+    low, _ = tester_bench.CASCODE_BANDS_MA["iq_atest_ma"]
+    supply = sum(tester_bench.CASCODE_BANDS_MA["idd_test_ma"]) / 2 * 1e-3
+    monkeypatch.setattr(tester_bench, "simulate", lambda folder, deck, name: quiescent_record(
+        folder / "quiescent.raw", (low - 0.5) / 500 * 1e-3, supply))
+    assert tester_bench.main(["--variant", "cascode"]) == 0
+    output = capsys.readouterr().out
+    assert "quiescent_pass = 0" in output and "outside its low edge" in output
+
+
+def test_cascode_bench_fails_on_a_garbled_record(cascode_corner, monkeypatch, capsys):
+    def garbled(folder, deck, name):
+        path = quiescent_record(folder / "quiescent.raw", 56e-6, 29e-3)
+        path.write_bytes(path.read_bytes()[:-500])
+
+    monkeypatch.setattr(tester_bench, "simulate", garbled)
+    assert tester_bench.main(["--variant", "cascode"]) == 1
+    assert "truncated" in capsys.readouterr().err
+
+
+def test_bench_refuses_an_unknown_variant(corner, capsys):
+    with pytest.raises(SystemExit) as stop:
+        tester_bench.main(["--variant", "folded"])
+    assert stop.value.code == 2
+    assert "invalid choice" in capsys.readouterr().err
