@@ -121,6 +121,6 @@ The band is derived by the method above, at the variant's five corners. For I_q 
 
 The low edges come from ss_cold for I_q (25.89 x 0.949) and ss_hot_bcs for I_VDD (27.22 x 0.959), and the high edges from ff_cold (31.27 x 1.051 and 33.19 x 1.041). Over the atest bench's samples I_q lies between 25.48 and 26.49 mA at ss_cold and 2.25 V and between 30.50 and 32.05 mA at ff_cold and 2.75 V, and over the tester bench's samples I_VDD lies between 27.30 and 27.97 mA at ss_cold and between 32.65 and 33.42 mA at ff_cold. The nearest a sample comes to an edge is 0.85 mA (I_q at ff_cold, 32.05 mA).
 
-The corner readings and the tester samples come from the tester bench (`signoff sim signoff/telmar-drive-cascode.toml tester -j 2`, every row's corners and samples), and the 80 samples of I_q from the atest bench (`signoff sim signoff/telmar-drive-cascode.toml atest -j 2`), both at trim code 011 on version 044b234's chain. Every figure here is simulated on the schematic of the cascode core with its estimated wiring, and the other blocks from their schematics. The band follows M2A's quiescent current, so it must be derived again when the output replica, the gate bias or the output stage changes. No faulted part was simulated against the band.
+The corner readings and the tester samples come from the tester bench (`signoff sim signoff/telmar-drive-cascode.toml tester -j 2`, every row's corners and samples), and the 80 samples of I_q from the atest bench (`signoff sim signoff/telmar-drive-cascode.toml atest -j 2`), both at trim code 011 on version 044b234's chain. Every figure here is simulated on the schematic of the cascode core with its estimated wiring, and the other blocks from their schematics. The band follows M2A's quiescent current, so it must be derived again when the output replica, the gate bias or the output stage changes. To do so, run the two commands above, which leave their runs under build/signoff/, and then `python3 -m telmar.tester_band --tester build/signoff/telmar-drive-cascode.sim.tester/spec/tester --atest build/signoff/telmar-drive-cascode.sim.atest/spec/atest`, which prints each corner's readings, the pooled spreads, the band and the sample nearest an edge. No faulted part was simulated against the band.
 
 The tester bench runs the variant with `python3 -m telmar.tester_bench --variant cascode` (bench `tester` of signoff/telmar-drive-cascode.toml). Row cascode_tester_quiescent holds quiescent_pass at 1 at every corner, and row cascode_tester_quiescent_mismatch at 4 mismatch samples at ss_cold and at ff_cold. Rows cascode_tester_iq and cascode_tester_idd report the figures. A corner or sample took 3 to 6 CPU seconds.
