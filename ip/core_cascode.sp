@@ -25,6 +25,7 @@ XMQS5 sq vg2 vss vss sg13_hv_nmos w=10u l=0.45u ng=1
 * L of 2 um keeps the split within 1% over mismatch, where one 0.45 um finger at this low
 * current density spread it by 5%. The longer fingers set the node 0.2 V below the mid node,
 * which takes about 3.5% off the count, so the leg reads M2A/500 within 1% over the corners.
+* Through their gates and well the eight fingers load gc with 0.25 pF at the carrier, in parallel with Cb.
 XMQC iqleg gc sq sq sg13_hv_nmos w=10u l=2u ng=1
 XMQD1 vddp gc sq sq sg13_hv_nmos w=10u l=2u ng=1
 XMQD2 vddp gc sq sq sg13_hv_nmos w=10u l=2u ng=1
