@@ -2,18 +2,22 @@
 .subckt detector_cascode vdd vss rfout vdb vsnk det dref
 
 * attenuator
-* 380 fF over 150 fF plus the follower gate gives about 0.6, so the source stays under 1.2 V at 15 dBm and 1.62 V
-* RFOUT sees about 159 fF in parallel with 55 kohm (small signal, tt, 1.75 GHz), to be absorbed by the output network
+* 230 fF over 334 fF plus the follower gate gives about 0.35. At 2.75 V and 20 dBm
+* (3.16 V peak) the follower's gate then falls to about -0.14 V, so its gate-to-drain
+* stays near 2.85 V against the 3.0 V limit, and its source stays near 1.3 V against
+* the 1.6 V source-to-bulk limit. At 5 dBm the gate still swings about 0.2 V.
+* RFOUT sees the common-source detector's 149 fF in series, so the output network
+* needs no retuning for it.
 * each capacitor is two units, placed common-centroid with the replica's
-XCA1 rfout gd cap_cmim w=11.3u l=11.3u
-XCA2 rfout gd cap_cmim w=11.3u l=11.3u
-XCB1 gd vss cap_cmim w=7.055u l=7.055u
-XCB2 gd vss cap_cmim w=7.055u l=7.055u
+XCA1 rfout gd cap_cmim w=8.7u l=8.7u
+XCA2 rfout gd cap_cmim w=8.7u l=8.7u
+XCB1 gd vss cap_cmim w=10.5u l=10.5u
+XCB2 gd vss cap_cmim w=10.5u l=10.5u
 * replica attenuator, top plate on VSS
-XCAR1 vss gr cap_cmim w=11.3u l=11.3u
-XCAR2 vss gr cap_cmim w=11.3u l=11.3u
-XCBR1 gr vss cap_cmim w=7.055u l=7.055u
-XCBR2 gr vss cap_cmim w=7.055u l=7.055u
+XCAR1 vss gr cap_cmim w=8.7u l=8.7u
+XCAR2 vss gr cap_cmim w=8.7u l=8.7u
+XCBR1 gr vss cap_cmim w=10.5u l=10.5u
+XCBR2 gr vss cap_cmim w=10.5u l=10.5u
 
 * gate feeds
 * 15 kohm rhigh, corner near 16 MHz
