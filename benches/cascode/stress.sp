@@ -3,16 +3,15 @@ telmar-drive cascode variant, device stress at both band edges
 .include $ROOT/ip/telmar_drive_cascode.sp
 .param freq=1.71e9 vsrc=0.502
 
-* trapezoidal integration at a 10 ps step
-* Against Gear at 5 ps it gave the same output power within 0.006 dB, PAE within 0.14 points
-* and HD2 within 0.5 dB (tt, ss_hot_bcs and ff_cold at 1.62, 1.8 and 1.98 V), at a quarter less CPU.
+* trapezoidal integration at a 10 ps step, as in the power bench, so both follow the same waveform
 .option method=trap
 
 * 85 ns runs, read over 40 periods from 60 ns
 * The split of the drain swing between M2A and M2B drifts as M2B's gate settles through Rb,
 * so a shorter read moves the mid node's share. Read 40 periods from 60 ns, every device's
 * VDS, VGD and VGS (and M2B's VGB and VSB) came within 0.017 V of the power bench's read from
-* 100 ns (ff_cold, 2.75 V, -2 and +2 dBm, 1710 and 1785 MHz), at about 57% of its CPU time.
+* 100 ns (ff_cold, 2.75 V, -2 and +2 dBm, 1710 and 1785 MHz), at half its CPU time (55 s
+* against 114 s at +2 dBm).
 
 * bench supply through the bond wire
 Vsup vsrc_n 0 {vdd}
