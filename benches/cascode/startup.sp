@@ -1,13 +1,14 @@
 telmar-drive cascode variant, VDD ramp from 0 in 1 us with and without RF
 .include $ROOT/ip/core_cascode.sp
 .include $ROOT/ip/telmar_drive_cascode.sp
+* The post averages the gate over periods of 1.71 GHz, so freq must stay at that value.
 .param freq=1.71e9 vsrc=0.502
 .csparam carrier={freq} drive={vsrc}
 
 * trapezoidal integration, reltol 3e-4, steps of at most 25 ps with RF and 1 ns without
-* Against Gear at reltol 1e-4 and 10 ps (tt, 2.75 V), every device's peak moved by 0.004 V
-* or less and the gate's settling time not at all, at half the CPU time (173 s against
-* 355 s with RF). Gear at reltol 1e-3 moved M2A's gate-to-drain peak by 0.035 V. Without RF
+* Against Gear at reltol 1e-4 and 10 ps (tt, 2.75 V, 400 periods after the ramp), every
+* device's peak moved by 0.004 V or less and the gate's settling time not at all, at half
+* the CPU time (173 s against 355 s with RF). Gear at reltol 1e-3 moved M2A's gate-to-drain peak by 0.035 V. Without RF
 * the 1 ns steps moved no figure by more than 0.1 mV and took 2.4 s.
 .option method=trap reltol=3e-4
 
@@ -46,12 +47,13 @@ Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 test det dref atest telmar_drive_ca
 save v(vdd) v(xdut.d1) v(xdut.g1) v(xdut.xcore.mid) v(xdut.g2) v(xdut.d2) v(xdut.xcore.gc) v(xdut.vdda)
 + v(xdut.xcore.xdet.gd) v(xdut.xcore.xdet.sd) v(xdut.xcore.xdet.gr) v(xdut.xcore.xdet.sr)
 
-* run the ramp and 400 carrier periods after it
-* M2B's gate lags the ramp by about 57 ns (tt), so 400 periods (234 ns) leave it within
-* 0.12% of its final value, which the post takes from the last 40 periods and checks
-* against the trend of the two windows before them.
+* run the ramp and 700 carrier periods after it
+* M2B's gate lags the ramp with a time constant of about 54 ns at tt and 87 ns at ss_cold,
+* where the wcs rhigh is cold. With 400 periods (234 ns) the post found ss_cold 0.76% and
+* ss_hot 0.22% short of final, over its limit of a tenth of the 2% band. 700 periods (409 ns)
+* leave ss_cold 0.12% short. The post takes the final value from the last 40 periods.
 let period = 1/carrier
-let finish = 1u + 400*period
+let finish = 1u + 700*period
 if drive > 0
   tran 25p $&finish 0 25p
 else
