@@ -8,8 +8,8 @@ telmar-drive cascode variant, VDD ramp from 0 in 1 us with and without RF
 * trapezoidal integration, reltol 3e-4, steps of at most 25 ps with RF and 1 ns without
 * Against Gear at reltol 1e-4 and 10 ps (tt, 2.75 V, 400 periods after the ramp), every
 * device's peak moved by 0.004 V or less and the gate's settling time not at all, at half
-* the CPU time (173 s against 355 s with RF). Gear at reltol 1e-3 moved M2A's gate-to-drain peak by 0.035 V. Without RF
-* the 1 ns steps moved no figure by more than 0.1 mV and took 2.4 s.
+* the CPU time (173 s against 355 s with RF). Gear at reltol 1e-3 moved M2A's gate-to-drain
+* peak by 0.035 V. Without RF the 1 ns steps moved no figure by more than 0.1 mV and took 2.4 s.
 .option method=trap reltol=3e-4
 
 * bench supply ramped through the bond wire
