@@ -38,7 +38,9 @@ Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 test det dref atest telmar_drive_ca
 save v(rfout) v(xdut.vdda) v(xdut.xcore.xdet.gd) v(xdut.xcore.xdet.sd) v(xdut.xcore.xdet.gr) v(xdut.xcore.xdet.sr) v(det) v(dref)
 
 * run 120 carrier periods, read the last 40
-* The held peak settles with a time constant near 11 ns, so 80 periods (47 ns) leave it settled.
+* The held peak settles with a time constant near 11 ns. At 20 dBm (ff_cold, 2.75 V) the
+* follower's peaks and the reading moved by 3 mV or less between windows of 40 periods from
+* 40 to 160 periods.
 let period = 1/carrier
 let stop = 120*period
 let from = 80*period
