@@ -39,8 +39,8 @@ save v(rfout) v(xdut.vdda) v(xdut.xcore.xdet.gd) v(xdut.xcore.xdet.sd) v(xdut.xc
 
 * run 120 carrier periods, read the last 40
 * The held peak settles with a time constant near 11 ns. At 20 dBm (ff_cold, 2.75 V) the
-* follower's peaks and the reading moved by 3 mV or less between windows of 40 periods from
-* 40 to 160 periods.
+* follower's peaks and the reading moved by 3 mV or less from the window of periods 80 to 120
+* to that of periods 120 to 160.
 let period = 1/carrier
 let stop = 120*period
 let from = 80*period
