@@ -4,10 +4,10 @@
 * attenuator
 * 230 fF over 334 fF plus the follower gate gives about 0.35. At 2.75 V and 20 dBm
 * (3.16 V peak) the follower's gate then falls to about -0.14 V, so its gate-to-drain
-* stays near 2.85 V against the 3.0 V limit, and its source stays near 1.3 V against
-* the 1.6 V source-to-bulk limit. At 5 dBm the gate still swings about 0.2 V.
-* RFOUT sees the common-source detector's 149 fF in series, so the output network
-* needs no retuning for it.
+* peaks at 2.87 V against the 3.0 V limit (ff_cold), and its source peaks near 1.0 V
+* against the 1.6 V source-to-bulk limit. At 5 dBm the gate still swings about 0.2 V.
+* The series capacitance at RFOUT stays near the common-source detector's, so the output
+* network needs no retuning for it (the first cut's output power moved by 0.005 dB).
 * each capacitor is two units, placed common-centroid with the replica's
 XCA1 rfout gd cap_cmim w=8.7u l=8.7u
 XCA2 rfout gd cap_cmim w=8.7u l=8.7u
