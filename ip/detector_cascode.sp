@@ -9,9 +9,9 @@
 * The series capacitance at RFOUT stays near the common-source detector's, so the output
 * network needs no retuning for it (the first cut's output power moved by 0.005 dB).
 * each capacitor is two units, placed common-centroid with the replica's
-XCA1 rfout gd cap_cmim w=8.7u l=8.7u
+XCA1 rfout gd cap_cmim w=8.7u l=8.7u     $ 115 fF a unit, the ratio's top arm
 XCA2 rfout gd cap_cmim w=8.7u l=8.7u
-XCB1 gd vss cap_cmim w=10.5u l=10.5u
+XCB1 gd vss cap_cmim w=10.5u l=10.5u    $ 167 fF a unit, large against the follower's gate so the ratio holds over drive
 XCB2 gd vss cap_cmim w=10.5u l=10.5u
 * replica attenuator, top plate on VSS
 XCAR1 vss gr cap_cmim w=8.7u l=8.7u
