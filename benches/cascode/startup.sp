@@ -48,8 +48,8 @@ save v(vdd) v(xdut.d1) v(xdut.g1) v(xdut.xcore.mid) v(xdut.g2) v(xdut.d2) v(xdut
 + v(xdut.xcore.xdet.gd) v(xdut.xcore.xdet.sd) v(xdut.xcore.xdet.gr) v(xdut.xcore.xdet.sr)
 
 * run the ramp and 700 carrier periods after it
-* M2B's gate lags the ramp with a time constant of about 54 ns at tt and 87 ns at ss_cold,
-* where the wcs rhigh is cold. With 400 periods (234 ns) the post found ss_cold 0.76% and
+* M2B's gate lags the ramp with a time constant of about 54 ns at tt and 87 ns at ss_cold
+* (wcs passives at -40 C). With 400 periods (234 ns) the post found ss_cold 0.76% and
 * ss_hot 0.22% short of final, over its limit of a tenth of the 2% band. 700 periods (409 ns)
 * leave ss_cold 0.12% short. The post takes the final value from the last 40 periods.
 let period = 1/carrier
