@@ -10,8 +10,8 @@ telmar-drive cascode variant, device stress at both band edges
 * The split of the drain swing between M2A and M2B drifts as M2B's gate settles through Rb,
 * so a shorter read moves the mid node's share. Read 40 periods from 60 ns, every device's
 * VDS, VGD and VGS (and M2B's VGB and VSB) came within 0.017 V of the power bench's read from
-* 100 ns (ff_cold, 2.75 V, -2 and +2 dBm, 1710 and 1785 MHz), at half its CPU time (55 s
-* against 114 s at +2 dBm).
+* 100 ns at 2.75 V, 1710 and 1785 MHz (ff_cold at -2 and +2 dBm, tt and ss_cold at +2 dBm),
+* at half its CPU time (55 s against 114 s at ff_cold and +2 dBm).
 
 * bench supply through the bond wire
 Vsup vsrc_n 0 {vdd}
