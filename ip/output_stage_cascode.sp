@@ -74,5 +74,5 @@ XISO mid vdd vss isolbox w=70u l=50u
 
 * gate network of M2B
 XRB d gc vss rhigh w=0.5u l=6u b=0
-XCB1 gc vss cap_cmim w=40u l=40u
+XCB1 gc vss cap_cmim w=50u l=50u
 .ends output_stage_cascode

@@ -1,11 +1,6 @@
 * Supply network of the cascode variant
 .subckt supply_cascode vdd vdda vddd vss
-
-* feed the driver, 1.4 ohm and 500 pF in 60 MIM units
-* The 500 pF returns the driver's carrier at the feed coil, about 0.2 ohm at
-* 1.75 GHz, and through the 1.4 ohm it also damps the bond-wire resonance near
-* 170 MHz, so no separate damping branch is needed. The drop is 23 mV at 16 mA.
-XRF vdd vddd vss rppd w=140u l=0.5u b=0
+XRF vdd vddd vss rppd w=40u l=7.7u b=0
 XCF1 vddd vss cap_cmim w=74.5u l=74.5u
 XCF2 vddd vss cap_cmim w=74.5u l=74.5u
 XCF3 vddd vss cap_cmim w=74.5u l=74.5u
@@ -66,8 +61,6 @@ XCF57 vddd vss cap_cmim w=74.5u l=74.5u
 XCF58 vddd vss cap_cmim w=74.5u l=74.5u
 XCF59 vddd vss cap_cmim w=74.5u l=74.5u
 XCF60 vddd vss cap_cmim w=74.5u l=74.5u
-
-* feed the bias generator and detector, 20 ohm and 20 pF in three MIM units
 XRA vdd vdda vss rppd w=10u l=0.5u b=0
 XCA1 vdda vss cap_cmim w=66.4u l=66.4u
 XCA2 vdda vss cap_cmim w=66.4u l=66.4u
