@@ -8,7 +8,6 @@ XDET vdd vss rfout vdb vsnk det dref detector_cascode
 * M2A is 300 fingers against M2's 150, so two replica fingers keep M2A/150 and its
 * current near the common-source variant's at the same code.
 XM2RB vg2 vg2 vss vss sg13_hv_nmos w=10u l=0.45u ng=1
-XM2RC vg2 vg2 vss vss sg13_hv_nmos w=10u l=0.45u ng=1
 
 * second quiescent test chain beside the bias generator's, so the two read M2A/500
 XMQ1 iql vg2 q1 vss sg13_hv_nmos w=10u l=0.45u ng=1

@@ -1,6 +1,13 @@
 * Output network of the cascode variant
 .subckt output_network_cascode d vdd rfout vss
+
+* feed the drain
+* 1.35 nH is about 15 ohm at 1.75 GHz. It resonates M2B's drain, the 1.1 pF of wiring and
+* the traps' and damper's capacitance at the carrier, so it carries most of the network's loss.
 XLF vdd d coil l=1.35n
+
+* return the carrier locally, 500 pF in 60 MIM units
+* Sized to hold the carrier on VDD under 20 mV at ff_cold and 1.98 V in the common-source variant.
 XCR1 vdd vss cap_cmim w=74.4u l=74.4u
 XCR2 vdd vss cap_cmim w=74.4u l=74.4u
 XCR3 vdd vss cap_cmim w=74.4u l=74.4u
@@ -61,16 +68,35 @@ XCR57 vdd vss cap_cmim w=74.4u l=74.4u
 XCR58 vdd vss cap_cmim w=74.4u l=74.4u
 XCR59 vdd vss cap_cmim w=74.4u l=74.4u
 XCR60 vdd vss cap_cmim w=74.4u l=74.4u
-XLT d t coil l=1.15n
-XCT t vss cap_cmim w=33.6u l=33.6u
-XLT3 d t3 coil l=0.71n
-XCT3 t3 vss cap_cmim w=28.8u l=28.8u
+
+* trap the second harmonic at 3.5 GHz
+* Both low-order traps keep the common-source variant's low L/C ratio, so that a 10% MIM
+* shift still leaves them low across their harmonic band.
+XLT d t coil l=1.16n
+XCT t vss cap_cmim w=33.5u l=33.5u   $ 1.68 pF, centred so both MIM corners stay under 4.3 ohm
+
+* trap the third harmonic at 5.25 GHz
+XLT3 d t3 coil l=0.72n
+XCT3 t3 vss cap_cmim w=28.5u l=28.5u   $ 1.22 pF, same margin as the 2f0 trap
+
+* trap the fourth harmonic near 6.8 GHz
+* Without it the third-harmonic trap, inductive above 5.3 GHz, resonates the 2.4 pF of
+* drain near 7 GHz at over 250 ohm.
 XLT4 d t4 coil l=1.23n
-XCT4 t4 vss cap_cmim w=15.0u l=15.0u
-XCD d dd cap_cmim w=18.4u l=18.4u
-XLD dd vss coil l=0.51n
-XRD dd vss vss rppd w=10u l=2.8u b=0
-XLS d s coil l=2.72n
+XCT4 t4 vss cap_cmim w=15.8u l=15.8u   $ 0.37 pF, the least that holds 4f0 at both MIM corners
+
+* damp the drain above 4f0
+* The traps are inductive above 4f0 and resonate the drain near 8 to 8.5 GHz (over 220 ohm
+* without the damper). The coil shorts the resistor at the carrier, and the resistor damps
+* the drain from 7 to 12.5 GHz.
+XCD d dd cap_cmim w=20.6u l=20.6u   $ 0.64 pF, sized with the resistor for 15 ohm or less from 6.84 to 12.5 GHz
+XLD dd vss coil l=0.51n          $ 5.6 ohm at the carrier, so the damper loads it very little
+XRD dd vss vss rppd w=10u l=2.8u b=0   $ about 80 ohm, flattest drain over the MIM corners
+
+* transform to 50 ohm, series coil with the 80 pF DC block in ten MIM units
+* The 23 ohm load line lets the stack reach its knee with the drive that the driver gives at
+* ss_hot; a lower load line left the drain 0.8 V above it, current-limited.
+XLS d s coil l=3.0n              $ holds the real drain load near 22 ohm over the MIM corners
 XCB1 s rfout cap_cmim w=73u l=73u
 XCB2 s rfout cap_cmim w=73u l=73u
 XCB3 s rfout cap_cmim w=73u l=73u
@@ -81,7 +107,9 @@ XCB7 s rfout cap_cmim w=73u l=73u
 XCB8 s rfout cap_cmim w=73u l=73u
 XCB9 s rfout cap_cmim w=73u l=73u
 XCB10 s rfout cap_cmim w=73u l=73u
-XC2 rfout vss cap_cmim w=36.1u l=36.1u
+
+* add the shunt at the 50 ohm side
+XC2 rfout vss cap_cmim w=34u l=34u   $ 1.73 pF, with the pad, wire load and detector attenuator beside it
 XPAD rfout vss pad
 XCW rfout vss cparasitic c=50f
 .ends output_network_cascode

@@ -1,9 +1,10 @@
 telmar-drive cascode variant, knee of the stack at the driven gates
-.param vgpeak=1.6 vgcmin=1.5
+.include $ROOT/ip/output_stage_cascode.sp
+.param vgpeak=1.70 vgcmin=1.75
 
 * hold M2A's gate at its delivered peak and M2B's gate at its driven minimum
-* Both are taken from the power bench at ss_hot and 2.25 V (vg2_peak_v, and the low point of
-* the cascode gate at the drain's minimum), and move with it whenever the chain changes.
+* Both come from the power bench at ss_hot and 2.25 V: vg2_peak_v is 1.70 V, and the cascode
+* gate's lowest point, 1.75 V, falls with the drain's minimum. Move them with the chain.
 Vd d 0 {vdd}
 Vg g 0 {vgpeak}
 Vgc gc 0 {vgcmin}
