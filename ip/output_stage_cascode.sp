@@ -2,8 +2,9 @@
 .subckt output_stage_cascode d g gc mid vdd vss
 
 * common-source device M2A, 30 cells of 100 um (10 fingers of 10 um), 3.0 mm
-* Sized with M2B so that the stack's knee stays near 0.56 V at the 175 mA peak that 17 dBm
-* at 2.25 V needs; each cell keeps the model's own gate resistance, so it is repeated, not merged.
+* Sized with M2B for the 175 mA peak that 17 dBm at 2.25 V needs. The stack's knee there is
+* 0.64 V at ss_hot with both gates at their driven extremes. Each cell keeps the model's own
+* gate resistance, so it is repeated, not merged.
 XM2A_1 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
 XM2A_2 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
 XM2A_3 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
@@ -79,9 +80,10 @@ XISO mid vdd vss isolbox w=68u l=66u
 * carrier and its harmonics. With about 13 pF on the gate (Cb and M2B's gate) its time
 * constant is near 220 ns, which sets how fast the gate follows VDD at power-up.
 XRB d gc vss rhigh w=0.5u l=6u b=0   $ about 16 kohm
-* Cb sets the part of the drain swing that the gate follows. At 8.4 pF the gate keeps near
-* VDD when the drain bottoms, so M2B adds little to the knee: 17.8 dBm and 31.9% PAE at
-* ss_hot against 16.8 dBm and 26.6% with 3.75 pF. It leaves M2B the larger share of the
-* drain's peak at 2.75 V.
+* Cb sets the part of the drain swing that the gate follows. At 8.4 pF the gate stays within
+* 0.5 V of VDD when the drain bottoms, so M2B adds little to the stack's knee (17.8 dBm and
+* 31.9% PAE at ss_hot and 2.25 V). Each smaller size tried, down to 3.75 pF, gave up to 1 dB
+* less power and 5 points less PAE there. It leaves M2B the larger share of the drain's peak
+* at 2.75 V.
 XCB1 gc vss cap_cmim w=75u l=75u   $ 8.4 pF, the largest single MIM unit
 .ends output_stage_cascode

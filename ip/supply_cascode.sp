@@ -1,6 +1,13 @@
 * Supply network of the cascode variant
 .subckt supply_cascode vdd vdda vddd vss
-XRF vdd vddd vss rppd w=40u l=7.7u b=0
+
+* feed the driver through a 50 ohm drop, bypassed by 500 pF in 60 MIM units
+* The drop lowers M1's drain from VDD to about 1.5 V at idle and 1.44 V under drive at ss_hot,
+* 2.25 V, where the five cells still reach their voltage and current limits together. It
+* tracks VDD, so at 2.75 V M1's drain sits near 1.8 V and its peak passes 3.0 V at ff_cold.
+* The bypass returns the driver's carrier at the feed coil, and with the drop it holds the
+* RC near 25 ns, well inside the power bench's settling.
+XRF vdd vddd vss rppd w=40u l=7.7u b=0   $ 40 um wide for the 15 to 24 mA it carries
 XCF1 vddd vss cap_cmim w=74.5u l=74.5u
 XCF2 vddd vss cap_cmim w=74.5u l=74.5u
 XCF3 vddd vss cap_cmim w=74.5u l=74.5u
@@ -61,6 +68,8 @@ XCF57 vddd vss cap_cmim w=74.5u l=74.5u
 XCF58 vddd vss cap_cmim w=74.5u l=74.5u
 XCF59 vddd vss cap_cmim w=74.5u l=74.5u
 XCF60 vddd vss cap_cmim w=74.5u l=74.5u
+
+* feed the bias generator and detector, 20 ohm and 20 pF in three MIM units
 XRA vdd vdda vss rppd w=10u l=0.5u b=0
 XCA1 vdda vss cap_cmim w=66.4u l=66.4u
 XCA2 vdda vss cap_cmim w=66.4u l=66.4u
