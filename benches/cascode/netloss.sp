@@ -9,7 +9,7 @@ Lbw bw vdd 1n
 
 * drive the drain from the load line
 * The source sits at VDD so that no DC current flows through the feed coil.
-* Cdevice stands in for the stack seen at M2B's drain (small signal, 27 mA, 2.25 V,
+* Cdevice stands in for the stack seen at M2B's drain (small signal, tt, 27 mA, 2.25 V,
 * 1.75 GHz, with the gate network), and XCWD for the core's 1.1 pF wiring estimate.
 Vdrv src 0 dc {vdd} ac 1
 Rline src d {rline}
