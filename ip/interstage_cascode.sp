@@ -5,7 +5,7 @@
 XLF vddd d1 coil l=7.08n          $ with the series arm, shows the driver about 80 ohm in the band
 
 * pass the carrier to M2A's gate through a 1.05 pF DC block and a series coil
-* M2A's gate is about 6 pF and 15 to 19 mS at the carrier, so with the shunt coil the gate node
+* M2A's gate is about 6 pF and 12 to 15 mS at the carrier, so with the shunt coil the gate node
 * is near 40 ohm. The series arm lifts it to the 80 ohm that lets the five driver cells reach
 * both their current and their voltage limit together at ss_hot.
 XCS1 d1 s cap_cmim w=26.4u l=26.4u

@@ -73,25 +73,25 @@ XCR60 vdd vss cap_cmim w=74.4u l=74.4u
 * Both low-order traps keep the common-source variant's low L/C ratio, so that a 10% MIM
 * shift still leaves them low across their harmonic band.
 XLT d t coil l=1.16n
-XCT t vss cap_cmim w=33.5u l=33.5u   $ 1.68 pF, centred so both MIM corners stay under 4.3 ohm
+XCT t vss cap_cmim w=33.5u l=33.5u   $ 1.68 pF, centred so both MIM corners stay under 4.5 ohm
 
 * trap the third harmonic at 5.25 GHz
 XLT3 d t3 coil l=0.72n
-XCT3 t3 vss cap_cmim w=28.5u l=28.5u   $ 1.22 pF, same margin as the 2f0 trap
+XCT3 t3 vss cap_cmim w=28.5u l=28.5u   $ 1.22 pF, with the same margin across its band
 
 * trap the fourth harmonic near 6.8 GHz
 * Without it the third-harmonic trap, inductive above 5.3 GHz, resonates the 2.4 pF of
 * drain near 7 GHz at over 250 ohm.
 XLT4 d t4 coil l=1.23n
-XCT4 t4 vss cap_cmim w=15.8u l=15.8u   $ 0.37 pF, the least that holds 4f0 at both MIM corners
+XCT4 t4 vss cap_cmim w=15.8u l=15.8u   $ 0.37 pF, tuned with the damper for the flattest drain above 6.84 GHz
 
 * damp the drain above 4f0
 * The traps are inductive above 4f0 and resonate the drain near 8 to 8.5 GHz (over 220 ohm
 * without the damper). The coil shorts the resistor at the carrier, and the resistor damps
 * the drain from 7 to 12.5 GHz.
-XCD d dd cap_cmim w=20.6u l=20.6u   $ 0.64 pF, sized with the resistor for 15 ohm or less from 6.84 to 12.5 GHz
+XCD d dd cap_cmim w=20.6u l=20.6u   $ 0.64 pF, with the resistor holds 18 ohm or less from 6.84 to 12.5 GHz
 XLD dd vss coil l=0.51n          $ 5.6 ohm at the carrier, so the damper loads it very little
-XRD dd vss vss rppd w=10u l=2.8u b=0   $ about 80 ohm, flattest drain over the MIM corners
+XRD dd vss vss rppd w=10u l=2.8u b=0   $ about 75 ohm, flattest drain over the MIM corners
 
 * transform to 50 ohm, series coil with the 80 pF DC block in ten MIM units
 * The 23 ohm load line lets the stack reach its knee with the drive that the driver gives at
