@@ -71,19 +71,20 @@ XM2B_29 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
 XM2B_30 d gc mid mid sg13_hv_nmos w=100u l=0.45u ng=10
 
 * isolated p-well under M2B, its n-type isolation at VDD
-* The 30 cells of 9.1 by 11.0 um sit in six columns and five rows with 1 um between them,
-* 60 by 59 um, inside the well's 1.05 um ring and its own p-tap ring.
-XISO mid vdd vss isolbox w=68u l=66u
+* The 30 cells of 9.1 by 11.0 um sit in six columns and five rows 0.5 um apart, 57 by 57 um,
+* inside a 1 um p-tap ring and the well's 1.05 um ring. Keep the well this tight, because its
+* junction loads the mid node: at 68 by 66 um PAE fell by a point at ss_hot and ss_hot_bcs.
+XISO mid vdd vss isolbox w=62u l=62u
 
 * gate network of M2B
 * Rb gives the gate the drain's DC and is large against Cb at every frequency of the
-* carrier and its harmonics. With about 13 pF on the gate (Cb and M2B's gate) its time
-* constant is near 220 ns, which sets how fast the gate follows VDD at power-up.
+* carrier and its harmonics. With about 16 pF on the gate (Cb and M2B's gate) its time
+* constant is near 260 ns, which sets how fast the gate follows VDD at power-up.
 XRB d gc vss rhigh w=0.5u l=6u b=0   $ about 16 kohm
-* Cb sets the part of the drain swing that the gate follows. At 8.4 pF the gate stays within
-* 0.5 V of VDD when the drain bottoms, so M2B adds little to the stack's knee (17.8 dBm and
-* 31.9% PAE at ss_hot and 2.25 V). Each smaller size tried, down to 3.75 pF, gave up to 1 dB
-* less power and 5 points less PAE there. It leaves M2B the larger share of the drain's peak
-* at 2.75 V.
+* Cb sets the part of the drain swing that the gate follows. At 10.8 pF the gate stays within
+* 0.5 V of VDD when the drain bottoms, so M2B adds little to the stack's knee. Each smaller
+* size tried, down to 3.75 pF, gave up to 1 dB less power and 5 points less PAE at ss_hot,
+* 2.25 V. It leaves M2B the larger share of the drain's peak at 2.75 V.
 XCB1 gc vss cap_cmim w=75u l=75u   $ 8.4 pF, the largest single MIM unit
+XCB2 gc vss cap_cmim w=40u l=40u   $ 2.4 pF, for PAE margin at ss_hot_bcs
 .ends output_stage_cascode
