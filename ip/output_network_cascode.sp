@@ -2,12 +2,12 @@
 .subckt output_network_cascode d vdd rfout vss
 
 * feed the drain
-* 2.33 nH is about 26 ohm at 1.75 GHz, with 1.71 ohm of DC resistance
-* Sized to resonate the damper's and the 4f0 trap's capacitance at the carrier as well.
-XLF vdd d coil l=2.33n
+* 1.35 nH is about 15 ohm at 1.75 GHz. It resonates M2B's drain, the 1.1 pF of wiring and
+* the traps' and damper's capacitance at the carrier, so it carries most of the network's loss.
+XLF vdd d coil l=1.35n
 
 * return the carrier locally, 500 pF in 60 MIM units
-* Sized to hold the carrier on VDD under 20 mV at ff_cold and 1.98 V.
+* Sized to hold the carrier on VDD under 20 mV at ff_cold and 1.98 V in the common-source variant.
 XCR1 vdd vss cap_cmim w=74.4u l=74.4u
 XCR2 vdd vss cap_cmim w=74.4u l=74.4u
 XCR3 vdd vss cap_cmim w=74.4u l=74.4u
@@ -69,37 +69,34 @@ XCR58 vdd vss cap_cmim w=74.4u l=74.4u
 XCR59 vdd vss cap_cmim w=74.4u l=74.4u
 XCR60 vdd vss cap_cmim w=74.4u l=74.4u
 
-* trap the second harmonic at 3.53 GHz
-* The 2f0 and 3f0 traps use a low L/C ratio so that a 10% MIM shift still leaves them
-* low across their harmonic band.
-XLT d t coil l=1.17n             $ evens the band's edges over the MIM corners
-XCT t vss cap_cmim w=34u l=34u
+* trap the second harmonic at 3.5 GHz
+* Both low-order traps keep the common-source variant's low L/C ratio, so that a 10% MIM
+* shift still leaves them low across their harmonic band.
+XLT d t coil l=1.16n
+XCT t vss cap_cmim w=33.5u l=33.5u   $ 1.68 pF, centred so both MIM corners stay under 4.5 ohm
 
-* trap the third harmonic at 5.24 GHz
-* At 1.75 GHz the three traps look like 4.2 pF at the drain, which is the first
-* shunt capacitor of the match together with the drain, the damper and the feed coil.
-XLT3 d t3 coil l=0.735n          $ lower L/C and a little high, clear of the pole that the 4f0 trap puts near 6 GHz
-XCT3 t3 vss cap_cmim w=28.9u l=28.9u
+* trap the third harmonic at 5.25 GHz
+XLT3 d t3 coil l=0.72n
+XCT3 t3 vss cap_cmim w=28.5u l=28.5u   $ 1.22 pF, with the same margin across its band
 
-* trap the fourth harmonic at 6.8 GHz
-* Centred a little low, since the network beside it is inductive there, which
-* raises the band's low edge at the fast MIM corner.
-XLT4 d t4 coil l=1.21n
-XCT4 t4 vss cap_cmim w=17.3u l=17.3u   $ 0.45 pF, the least that keeps 4f0 under 10 ohm at both MIM corners
+* trap the fourth harmonic near 6.8 GHz
+* Without it the third-harmonic trap, inductive above 5.3 GHz, resonates the 2.4 pF of
+* drain near 7 GHz at over 250 ohm.
+XLT4 d t4 coil l=1.23n
+XCT4 t4 vss cap_cmim w=15.8u l=15.8u   $ 0.37 pF, tuned with the damper for the flattest drain above 6.84 GHz
 
 * damp the drain above 4f0
-* Above 4f0 the traps are inductive and resonate the drain capacitance above
-* 12 GHz, since M2's output loss is far too small to damp it. The damper is a
-* capacitor in series with a coil shunted by a resistor: the coil shorts the
-* resistor at the carrier (5.7 ohm beside 76 ohm), and the resistor damps the
-* drain from 8 to 12.5 GHz, so it loads the carrier very little.
-XCD d dd cap_cmim w=20.4u l=20.4u   $ 0.63 pF, 21 ohm at 12 GHz, pulls 5f0 down as well
-XLD dd vss coil l=0.52n          $ 39 ohm at 12 GHz, 5.7 ohm at the carrier
-XRD dd vss vss rppd w=10u l=2.65u b=0   $ 76 ohm, flattest drain from 8 to 12.5 GHz over the MIM corners
+* The traps are inductive above 4f0 and resonate the drain near 8 to 8.5 GHz (over 220 ohm
+* without the damper). The coil shorts the resistor at the carrier, and the resistor damps
+* the drain from 7 to 12.5 GHz.
+XCD d dd cap_cmim w=20.6u l=20.6u   $ 0.64 pF, with the resistor holds 18 ohm or less from 6.84 to 12.5 GHz
+XLD dd vss coil l=0.51n          $ 5.6 ohm at the carrier, so the damper loads it very little
+XRD dd vss vss rppd w=10u l=2.8u b=0   $ about 75 ohm, flattest drain over the MIM corners
 
 * transform to 50 ohm, series coil with the 80 pF DC block in ten MIM units
-* The large block keeps its reactance out of the series arm, so the coil and its loss stay small.
-XLS d s coil l=2.79n             $ holds the real drain load with the traps and damper in
+* The 23 ohm load line lets the stack reach its knee with the drive that the driver gives at
+* ss_hot; a lower load line left the drain 0.8 V above it, current-limited.
+XLS d s coil l=3.0n              $ holds the real drain load near 22 ohm over the MIM corners
 XCB1 s rfout cap_cmim w=73u l=73u
 XCB2 s rfout cap_cmim w=73u l=73u
 XCB3 s rfout cap_cmim w=73u l=73u
@@ -111,9 +108,8 @@ XCB8 s rfout cap_cmim w=73u l=73u
 XCB9 s rfout cap_cmim w=73u l=73u
 XCB10 s rfout cap_cmim w=73u l=73u
 
-* add the shunt at the 50 ohm side, loaded Q 1.35
-* Sized for the pad, the wire load and about 0.16 pF of detector attenuator at rfout.
-XC2 rfout vss cap_cmim w=37.25u l=37.25u
+* add the shunt at the 50 ohm side
+XC2 rfout vss cap_cmim w=34u l=34u   $ 1.73 pF, with the pad, wire load and detector attenuator beside it
 XPAD rfout vss pad
 XCW rfout vss cparasitic c=50f
 .ends output_network_cascode
