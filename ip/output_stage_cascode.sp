@@ -3,7 +3,7 @@
 
 * common-source device M2A, 30 cells of 100 um (10 fingers of 10 um), 3.0 mm
 * Sized with M2B for the 175 mA peak that 17 dBm at 2.25 V needs. The stack's knee there is
-* 0.64 V at ss_hot with both gates at their driven extremes. Each cell keeps the model's own
+* 0.56 V at ss_hot with both gates at their driven extremes. Each cell keeps the model's own
 * gate resistance, so it is repeated, not merged.
 XM2A_1 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10
 XM2A_2 mid g vss vss sg13_hv_nmos w=100u l=0.45u ng=10

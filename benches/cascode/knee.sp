@@ -1,10 +1,10 @@
 telmar-drive cascode variant, knee of the stack at the driven gates
 .include $ROOT/ip/output_stage_cascode.sp
-.param vgpeak=1.70 vgcmin=1.75
+.param vgpeak=1.71 vgcmin=1.82
 
 * hold M2A's gate at its delivered peak and M2B's gate at its driven minimum
-* Both come from the power bench at ss_hot and 2.25 V: vg2_peak_v is 1.70 V, and the cascode
-* gate's lowest point, 1.75 V, falls with the drain's minimum. Move them with the chain.
+* Both come from the power bench at ss_hot and 2.25 V: vg2_peak_v is 1.71 V, and the cascode
+* gate's lowest point, 1.82 V, falls with the drain's minimum. Move them with the chain.
 Vd d 0 {vdd}
 Vg g 0 {vgpeak}
 Vgc gc 0 {vgcmin}

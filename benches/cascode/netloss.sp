@@ -1,5 +1,5 @@
 telmar-drive cascode variant, output network loss and drain impedance
-.param rline=23 cdevice=1.31p cdetector=0.16p
+.param rline=23 cdevice=1.29p cdetector=0.16p
 .csparam rline={rline}
 
 * feed the supply through the bond wire
