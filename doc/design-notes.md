@@ -249,3 +249,27 @@ In the extracted core about half of M2's cells and the follower MD are netlisted
 
 ## Model: harmonics at the drains
 After M1 was cut to 9.8 mA and the damper and 4f0 trap were added, the model's OP1dB lay 0.475 dB above the chain's at ff_cold and 0.364 dB above at ss_hot_bcs (`signoff sim signoff/telmar-drive.toml model -j 7`, extracted core, version 8e7eef0), with 0.025 dB left on the 0.5 dB row. A chain transient stepped to the model's 1 dB point put M2's own stage within 0.015 dB of the chain's compression. The excess lay in M1's stage (0.11 dB at ff_cold, 0.08 dB at ss_hot_bcs) and in the interstage's ratio from M1's drain to M2's gate (0.09 and 0.035 dB). Cause: the describing functions took every drain harmonic as shorted, but M1's drain sees about 50 ohm at 2f0 and 95 ohm at 3f0 through its feed coil and the series arm, and at 9.8 mA it carried 2f0 at 9% of its fundamental. Fix: the model bench measures both drains' impedances from 2f0 to 5f0 in its interstage and output network runs, each stage solves its drain's harmonics together with the fundamental and DC on its DC table, and M2's gate-admittance steps drive the drain with those harmonics, each turned by the device's lag at f0 taken as a time delay. The error is now 0.296 dB at ff_cold, 0.249 dB at ss_hot_bcs and 0.090 to 0.095 dB at the other corners (`signoff sim signoff/telmar-drive.toml model -j 3`, extracted core). What remains is mostly M2's gate loss: in the chain the gate's conductance falls by 0.06 mS at 0.46 V of swing, where the gate steps give 0.32 mS, because the steps short the gate's own harmonics (3f0 at about 5% of the swing). They stay shorted, since that is the model's statement of the gate trap, and the planted fault that moves the trap is caught through it.
+
+## Cascode: load line of the stack
+The first output network of the cascode variant put 16 to 20 ohm on the stack's drain, the plan's load line for 17 dBm at 2.25 V. The drive then limited the stack's current, so its drain stayed 0.8 to 1.0 V above the knee and the chain gave 15.9 to 16.3 dBm at ss_hot and 2.25 V. The network now loads the drain with about 23 ohm (21.4 to 23.4 ohm over the MIM corners, `netloss` bench of signoff/telmar-drive-cascode.toml), and the same drive reaches the knee.
+
+## Cascode: M2B's gate capacitor
+With 2.4 to 3.75 pF from M2B's gate to VSS the gate followed so much of the drain swing that it fell to about 1.6 V when the drain bottomed, M2B entered triode early and added to the stack's knee, and PAE was 24 to 27% at ss_hot and 2.25 V. At 10.8 pF the gate stays within 0.5 V of VDD at the drain's minimum, and the stack's knee at 175 mA is 0.56 V at ss_hot (`knee` bench). The price is that M2B takes the larger share of the drain peak at 2.75 V.
+
+## Cascode: size of the isolated well
+The isolbox's junction to its n-type isolation loads the mid node, since the well is tied to M2B's source. A 68 by 66 um well cost about 1 point of PAE at ss_hot and ss_hot_bcs (29.8% at ss_hot_bcs). The well is now 62 by 62 um, the 30 cells of 9.1 by 11.0 um (the PCell's size) at 0.5 um spacing with the p-tap ring and the well's 1.05 um enclosure.
+
+## Cascode: interstage and driver
+The common-source variant's interstage, kept for the 3 mm gate, showed the driver 4.6 + j12.8 ohm. It is retuned for about 6 pF of gate and shows the driver about 80 ohm. The Q-15 shunt coil that resonates the gate takes about a quarter of the driver's power, so the interstage passes about 59% of it to the gate. Four driver cells gave 0.2 to 0.4 dB less power and no better PAE than five at ss_hot, so the variant has its own driver block of five cells (about 12 mA from the shared replica). A 2 pF shunt capacitor on the driver's drain, tried against M1's harmonics, lowered the interstage's efficiency to 0.49 and cost 0.6 dB, and was dropped.
+
+## Cascode: drain resonances
+Without the 4f0 trap the cascode network's drain reached 260 ohm near 7 GHz, and without the damper 230 ohm at 8 to 8.5 GHz (`netloss` bench). Both are kept, as in the common-source network, and the drain stays under 18 ohm from 6.84 to 12.5 GHz.
+
+## Cascode: quiescent test leg
+The first leg put the common-source variant's test chain, doubled, under a cascode finger. A stacked chain acts as one long device with about half of M2A's drain sensitivity, and the cascode makes the chain's drain follow VDD as the mid node does, so the ATEST error fell by 4.6% for every 0.5 V of supply, from +7.0% at ss_hot and 2.25 V to -2.9% at ff_cold and 2.75 V (`atest` bench). A single 3 um finger in place of the second chain read +12.5 to +36%, because the model's narrow-width effect rules out narrow fingers for a ratio against 10 um fingers. The leg is now five fingers of M2A's own size on the gate bias, whose drain node is held near the mid node by eight equal fingers gated like M2B, one of which passes its share to ATEST. With splitter fingers of L 0.45 um the leg spread by 5.1% (samples from -6.4 to +9.3% at ss_cold and 2.75 V), because one finger at this current density sits near threshold, and at L 2 um the split's spread is 0.9%. The error is -3.0% to +2.7% over 120 samples at every corner at 2.25, 2.5 and 2.75 V, with the output stage of the first cut.
+
+## Cascode: detector at 2.75 V
+With the common-source detector's attenuator of about 0.6, the follower MD's gate-to-drain reached 3.14 V at only 15.4 dBm out at ff_cold and 2.75 V (`power` bench). The variant's attenuator is about 0.35, which holds it at 2.87 V with RFOUT held at 20 dBm (`detector_stress` bench). That bench first fed RFOUT from 50 ohm into the idle chain, which loads RFOUT to about 25 ohm, so RFOUT reached only 1.6 V of the 3.16 V intended and its onset rang to a false peak. It now sets RFOUT directly and integrates by Gear, because the trapezoidal rule stopped on a time step too small once RFOUT was held by the source.
+
+## Cascode: start-up bench
+With M2B's gate charging through 16 kohm, its time constant was 54 ns at tt and 87 ns at ss_cold, and 400 carrier periods after the ramp left ss_cold 0.76% short of its final value, so the bench runs 700 periods after the ramp. Gear at 10 ps took 355 CPU seconds a run with RF at tt. The trapezoidal rule at reltol 3e-4 with steps of at most 25 ps moved no peak by more than 0.004 V at half the time.
