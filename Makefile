@@ -41,11 +41,22 @@ extract: gds
 core-picture: gds
 	$(LAYOUT_PYTHON) tools/plot_core.py --gds build/gds/core.gds --out build/gds/core.png --size 900
 
+# The core's layout checks first, then both variants' rows side by side, since each variant's
+# longest runs would otherwise leave cores idle at its end; each log is printed whole.
+VARIANTS := $(filter-out signoff/core%,$(filter-out %.limits.toml,$(CONFIGS)))
 signoff:
-	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	@for config in $(filter signoff/core%,$(CONFIGS)); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(VARIANTS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(VARIANTS); do \
+		echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"
