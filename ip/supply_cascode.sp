@@ -1,13 +1,55 @@
 * Supply network of the cascode variant
 .subckt supply_cascode vdd vdda vddd vss
 
-* feed the driver through a 50 ohm drop, bypassed by 500 pF in 60 MIM units
-* The drop lowers M1's drain from VDD to about 1.5 V at idle and 1.44 V under drive at ss_hot,
-* 2.25 V, where the five cells still reach their voltage and current limits together. It
-* tracks VDD, so at 2.75 V M1's drain sits near 1.8 V and its peak passes 3.0 V at ff_cold.
-* The bypass returns the driver's carrier at the feed coil, and with the drop it holds the
-* RC near 25 ns, well inside the power bench's settling.
-XRF vdd vddd vss rppd w=40u l=7.7u b=0   $ 40 um wide for the 15 to 24 mA it carries
+* follow the reference onto the driver's feed, 30 cells of 100 um
+* The follower's VGS cancels one of the reference's three drops, so the feed sits near two drops:
+* 1.40 V at ff_cold, 1.43 V at tt and 1.48 V at ss_cold with 2.75 V and +2 dBm. Below about 2.4 V
+* the reference leaves its clamp and the feed falls with VDD, to 1.24 V at ss_hot and 2.25 V,
+* which costs 0.2 dB of output power against the 50 ohm drop it replaces. At 3 mm the follower
+* runs near threshold, so its VGS moves little between idle and full drive.
+XMF1 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF2 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF3 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF4 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF5 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF6 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF7 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF8 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF9 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF10 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF11 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF12 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF13 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF14 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF15 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF16 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF17 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF18 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF19 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF20 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF21 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF22 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF23 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF24 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF25 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF26 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF27 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF28 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF29 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XMF30 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
+XISOF vddd vdd vss isolbox w=62u l=62u   $ own p-well on the feed, so no body effect lifts its VGS
+
+* hold the follower's gate at three diode drops
+XRREF vdd vref vss rhigh w=0.5u l=6u b=0   $ about 16 kohm, 37 uA at 2.75 V and ff_cold
+XMD1 vref vref nd1 nd1 sg13_hv_nmos w=10u l=0.45u ng=1
+XMD2 nd1 nd1 nd2 nd2 sg13_hv_nmos w=10u l=0.45u ng=1
+XMD3 nd2 nd2 vss vss sg13_hv_nmos w=10u l=0.45u ng=1
+XISOD1 nd1 vdd vss isolbox w=15u l=15u
+XISOD2 nd2 vdd vss isolbox w=15u l=15u
+XCREF vref vss cap_cmim w=40u l=40u   $ 2.4 pF beside the follower's gate
+
+* bypass the driver's feed, 500 pF in 60 MIM units
+* It returns the driver's carrier at the feed coil.
 XCF1 vddd vss cap_cmim w=74.5u l=74.5u
 XCF2 vddd vss cap_cmim w=74.5u l=74.5u
 XCF3 vddd vss cap_cmim w=74.5u l=74.5u
