@@ -1,8 +1,17 @@
 * Interstage of the cascode variant
 .subckt interstage_cascode d1 vddd g2 vb2 vss
 
-* feed the driver drain from its lower supply
-XLF vddd d1 coil l=7.08n          $ with the series arm, shows the driver about 80 ohm in the band
+* feed the driver drain from its regulated supply
+XLF vddd d1 coil l=5.75n          $ with the trap and the series arm, shows the driver about 80 ohm in the band
+
+* trap the fourth harmonic at the driver's drain, 2.07 nH and 0.25 pF, resonant near 7 GHz
+* Without it M1's 4f0 and 5f0 added 0.44 V to its peak at ff_cold, 2.75 V and +2 dBm. With it
+* M1 peaks at 2.79 V at ff_cold and 2.95 V at ss_cold there. The trap is capacitive at the
+* carrier, so the feed coil is 5.75 nH instead of 7.08 nH. A 1 pF shunt at the drain cut M1's
+* peak as well, but its smaller feed coil cost 0.2 dB of output power and 0.9 points of PAE
+* at ss_hot_bcs and 2.25 V.
+XLT1 d1 t1 coil l=2.07n
+XCT1 t1 vss cap_cmim w=12.9u l=12.9u
 
 * pass the carrier to M2A's gate through a 1.05 pF DC block and a series coil
 * M2A's gate is about 6 pF and 12 to 15 mS at the carrier, so with the shunt coil the gate node

@@ -2,9 +2,9 @@
 .subckt output_network_cascode d vdd rfout vss
 
 * feed the drain
-* 1.35 nH is about 15 ohm at 1.75 GHz. It resonates M2B's drain, the 1.1 pF of wiring and
+* 1.30 nH is about 14 ohm at 1.75 GHz. It resonates M2B's drain, the 1.1 pF of wiring and
 * the traps' and damper's capacitance at the carrier, so it carries most of the network's loss.
-XLF vdd d coil l=1.35n
+XLF vdd d coil l=1.30n
 
 * return the carrier locally, 500 pF in 60 MIM units
 * Sized to hold the carrier on VDD under 20 mV at ff_cold and 1.98 V in the common-source variant.
@@ -79,11 +79,13 @@ XCT t vss cap_cmim w=33.5u l=33.5u   $ 1.68 pF, centred so both MIM corners stay
 XLT3 d t3 coil l=0.72n
 XCT3 t3 vss cap_cmim w=28.5u l=28.5u   $ 1.22 pF, with the same margin across its band
 
-* trap the fourth harmonic near 6.8 GHz
+* trap the fourth harmonic near 7 GHz
 * Without it the third-harmonic trap, inductive above 5.3 GHz, resonates the 2.4 pF of
-* drain near 7 GHz at over 250 ohm.
-XLT4 d t4 coil l=1.23n
-XCT4 t4 vss cap_cmim w=15.8u l=15.8u   $ 0.37 pF, tuned with the damper for the flattest drain above 6.84 GHz
+* drain near 7 GHz at over 250 ohm. Its low L/C ratio keeps 4f0 low at both MIM corners:
+* with 1.23 nH and 0.37 pF the drain rose to 18 ohm at 6.84 GHz with bcs MIM, where its 4f0
+* lifted the peak at ff_cold and 2.75 V by 0.17 V.
+XLT4 d t4 coil l=0.5n
+XCT4 t4 vss cap_cmim w=25.5u l=25.5u   $ 0.98 pF, 5.2 ohm or less at 4f0 over the MIM corners
 
 * damp the drain above 4f0
 * The traps are inductive above 4f0 and resonate the drain near 8 to 8.5 GHz (over 220 ohm

@@ -2,10 +2,9 @@
 .subckt supply_cascode vdd vdda vddd vss
 
 * follow the reference onto the driver's feed, 30 cells of 100 um
-* The follower's VGS cancels one of the reference's three drops, so the feed sits near two drops:
-* 1.40 V at ff_cold, 1.43 V at tt and 1.48 V at ss_cold with 2.75 V and +2 dBm. Below about 2.4 V
-* the reference leaves its clamp and the feed falls with VDD, to 1.24 V at ss_hot and 2.25 V,
-* which costs 0.2 dB of output power against the 50 ohm drop it replaces. At 3 mm the follower
+* The follower's VGS cancels one of the reference's three drops, so the feed sits near two
+* drops: 1.29 V at ff_cold and 1.45 V at ss_cold with 2.75 V and +2 dBm. At 2.25 V the mirror
+* runs out of headroom and the feed is 1.25 V at ss_hot under drive. At 3 mm the follower
 * runs near threshold, so its VGS moves little between idle and full drive.
 XMF1 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
 XMF2 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
@@ -39,8 +38,12 @@ XMF29 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
 XMF30 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
 XISOF vddd vdd vss isolbox w=62u l=62u   $ own p-well on the feed, so no body effect lifts its VGS
 
-* hold the follower's gate at three diode drops
-XRREF vdd vref vss rhigh w=0.5u l=6u b=0   $ about 16 kohm, 37 uA at 2.75 V and ff_cold
+* hold the follower's gate at three diode drops, fed by a mirror
+* A resistor from VDD left the reference 0.22 V higher at 2.75 V than at 2.25 V. The mirror's
+* current follows VDD less VSG, so the feed now moves 0.07 V over the supply range at ff_cold.
+XRREF pg vss vss rhigh w=0.5u l=30u b=0   $ about 100 kohm, 14 uA in each branch at tt and 2.5 V
+XMP1 pg pg vdd vdd sg13_hv_pmos w=10u l=2u ng=1
+XMP2 vref pg vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 XMD1 vref vref nd1 nd1 sg13_hv_nmos w=10u l=0.45u ng=1
 XMD2 nd1 nd1 nd2 nd2 sg13_hv_nmos w=10u l=0.45u ng=1
 XMD3 nd2 nd2 vss vss sg13_hv_nmos w=10u l=0.45u ng=1
