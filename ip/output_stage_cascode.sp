@@ -79,12 +79,18 @@ XISO mid vdd vss isolbox w=62u l=62u
 * gate network of M2B
 * Rb gives the gate the drain's DC and is large against Cb at every frequency of the
 * carrier and its harmonics. With about 16 pF on the gate (Cb and M2B's gate) its time
-* constant is near 260 ns, which sets how fast the gate follows VDD at power-up.
-XRB d gc vss rhigh w=0.5u l=6u b=0   $ about 16 kohm
+* constant is near 65 ns, which sets how fast the gate follows VDD at power-up. At 16 kohm
+* the gate also sat 0.09 V below the drain's DC at ff_cold and 2.75 V; at 4 kohm it sits
+* 0.03 V below, which takes 0.07 V off M2B's peak there. Its loss of the drain swing costs
+* 0.2 points of PAE at ss_hot_bcs and 2.25 V.
+XRB d gc vss rhigh w=1u l=2.6u b=0   $ about 4 kohm
 * Cb sets the part of the drain swing that the gate follows. At 10.8 pF the gate stays within
 * 0.5 V of VDD when the drain bottoms, so M2B adds little to the stack's knee. Each smaller
 * size tried, down to 3.75 pF, gave up to 1 dB less power and 5 points less PAE at ss_hot,
-* 2.25 V. It leaves M2B the larger share of the drain's peak at 2.75 V.
+* 2.25 V. It leaves M2B the larger share of the drain's peak at 2.75 V: at ff_cold and +2 dBm
+* M2B's VDS reaches 3.20 V while M2A's gate-to-drain peak is 2.58 V. At 8.4 pF M2B peaked
+* at 3.16 V but PAE fell to 29.5% at ss_hot_bcs; at 6 pF the two shared 3.02 and 2.78 V,
+* and ss_hot_bcs gave 16.9 dBm and 27.9%.
 XCB1 gc vss cap_cmim w=75u l=75u   $ 8.4 pF, the largest single MIM unit
 XCB2 gc vss cap_cmim w=40u l=40u   $ 2.4 pF, for PAE margin at ss_hot_bcs
 .ends output_stage_cascode
