@@ -38,6 +38,11 @@ XMF29 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
 XMF30 vdd vref vddd vddd sg13_hv_nmos w=100u l=0.45u ng=10
 XISOF vddd vdd vss isolbox w=62u l=62u   $ own p-well on the feed, so no body effect lifts its VGS
 
+* load the feed lightly
+* With TEST high the driver is off and the feed had no DC path but the well's junction, so
+* the tester bench's operating point failed at ff_cold (timestep too small in the well's diode).
+XRLOAD vddd vss vss rhigh w=0.5u l=12u b=0   $ about 40 kohm, 33 uA
+
 * hold the follower's gate at three diode drops, fed by a mirror
 * A resistor from VDD left the reference 0.22 V higher at 2.75 V than at 2.25 V. The mirror's
 * current follows VDD less VSG, so the feed now moves 0.07 V over the supply range at ff_cold.
