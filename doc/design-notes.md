@@ -273,3 +273,9 @@ With the common-source detector's attenuator of about 0.6, the follower MD's gat
 
 ## Cascode: start-up bench
 With M2B's gate charging through 16 kohm, its time constant was 54 ns at tt and 87 ns at ss_cold, and 400 carrier periods after the ramp left ss_cold 0.76% short of its final value, so the bench runs 700 periods after the ramp. Gear at 10 ps took 355 CPU seconds a run with RF at tt. The trapezoidal rule at reltol 3e-4 with steps of at most 25 ps moved no peak by more than 0.004 V at half the time.
+
+## Cascode: stress at 2.75 V
+The first cut of the variant fed its driver through a 50 ohm drop, which follows VDD, so at ff_cold and 2.75 V the driver's supply sat near 2.1 V, M1 reached 3.36 V (-2 dBm) and 4.09 V (+2 dBm), and M2A's gate fell to -0.60 V. The stack's drain peaked at 6.17 V, and M2B reached 3.68 V (`stress` bench at 2.75 V). With the driver's supply held at an ideal 1.4 V in a trial, M1 still reached 3.2 V at +2 dBm through its drain's 4f0 and 5f0, and the stack 5.98 V, because the stack saturates to the rails at ff_cold even at -2 dBm. The driver is now fed by a 3 mm source follower in its own isolated p-well, on three diode drops fed by a pMOS mirror (a plain resistor from VDD let the reference rise 0.22 V over the supply range), which holds the feed at 1.29 V (ff_cold) to 1.45 V (ss_cold) at 2.75 V. A 4f0 trap at M1's drain holds M1 at 2.79 V; a 1 pF shunt there instead raised its 2f0 and 3f0 and cost PAE. The drain's 4f0 trap is 0.5 nH and 0.98 pF, since the first one left 18 ohm at 6.84 GHz with bcs MIM and added 0.17 V to the drain peak. Rb is 4 kohm instead of 16 kohm, since at 16 kohm the gate sat 0.09 V below the drain's DC under drive. M2B still reaches 3.20 V at ff_cold, 2.75 V and +2 dBm: the drain-to-gate sum of the stack at the peak is about 5.77 V, near the 5.8 V that two devices with 0.1 V of margin can take, but M2B takes 3.20 V and M2A 2.58 V. A smaller Cb evens the split (6 pF gave 3.02 and 2.78 V) but loses the PAE row at ss_hot_bcs (27.9%), whose margin at 10.8 pF is 0.3 points. Each attempt and its figures are in the pending row.
+
+## Cascode: driver feed with the driver off
+With TEST high the driver is off, and the follower's feed then had no DC path. The tester bench's operating point failed with a time step too small in the follower well's diode at ss_cold and ff_cold. The feed now carries a 40 kohm load (33 uA).
