@@ -18,7 +18,7 @@ from telmar.rawfile import RawFileError, load
 # Pass bands of the quiescent check in mA (Tester procedure, section Quiescent check)
 BANDS_MA = {"iq_atest_ma": (23.7, 32.0), "idd_test_ma": (23.2, 32.8)}
 # Pass bands of the cascode variant in mA (Tester procedure, section Cascode variant)
-CASCODE_BANDS_MA = {"iq_atest_ma": (24.5, 32.9), "idd_test_ma": (26.0, 34.6)}
+CASCODE_BANDS_MA = {"iq_atest_ma": (23.3, 34.7), "idd_test_ma": (23.6, 38.0)}
 ATEST_RATIO = 500
 QUIESCENT_STOP = 200e-9
 QUIESCENT_STEP = 100e-12

@@ -99,28 +99,28 @@ Row tester_quiescent holds quiescent_pass at 1 at every corner, and row tester_q
 
 The self-biased cascode variant (top cell telmar_drive_cascode) is tested with the same fixture and the same quiescent check, at its own supply. Hold VDD at 2.5 V, or at a corner's own supply and temperature, and ATEST at VDD - 0.2 V. Its detector has its own law and trim, which are not derived yet, so the variant's tester bench runs the quiescent check alone and prints no trim coefficient.
 
-In test mode the variant's quiescent leg copies the common-source device M2A with five of its fingers, whose drains are held near M2A's drain (the mid node) by eight long fingers gated like the common-gate device M2B. One of the eight passes its share to ATEST, so that ATEST carries M2A/500. Over the atest bench's 80 mismatch samples (8 at every corner at 2.25 and at 2.75 V) 500 times the ATEST current lies within -3.0% and +2.7% of M2A's drain current.
+In test mode the variant's quiescent leg copies the common-source device M2A with five of its fingers, whose drains are held near M2A's drain (the mid node) by eight long fingers gated like the common-gate device M2B. One of the eight passes its share to ATEST, so that ATEST carries M2A/500. Over the atest bench's 80 mismatch samples (8 at every corner at 2.25 and at 2.75 V) 500 times the ATEST current lies within -5.3% and +3.3% of M2A's drain current.
 
 | Reading | Low edge | High edge |
 |---|---|---|
-| I_q = 500 x I_ATEST | 24.5 mA | 32.9 mA |
-| I_VDD with TEST high | 26.0 mA | 34.6 mA |
+| I_q = 500 x I_ATEST | 23.3 mA | 34.7 mA |
+| I_VDD with TEST high | 23.6 mA | 38.0 mA |
 
 ### Derivation of the variant's band
 
-The band is derived by the method above, at the variant's five corners. For I_q the standard deviation is 1.27%, pooled over the atest bench's 80 samples, each about the mean of its own corner and supply, so the guard is 5.1%. For I_VDD it is 1.04%, pooled over the tester bench's 8 samples (4 each at ss_cold and ff_cold), so the guard is 4.1%.
+The band is derived by the method above, at the variant's five corners. For I_q the standard deviation is 2.57%, pooled over the atest bench's 80 samples, each about the mean of its own corner and supply, so the guard is 10.3%. For I_VDD it is 3.41%, pooled over the tester bench's 8 samples (4 each at ss_cold and ff_cold), so the guard is 13.6%. The spreads are wider than the common-source variant's because the driver's regulated feed and the leg's splitter add devices whose mismatch moves both readings, and the band is wide for the same reason.
 
 | Corner | VDD | Temperature | I_q | I_VDD, TEST high |
 |---|---|---|---|---|
-| tt | 2.5 V | 25 C | 28.24 mA | 29.83 mA |
-| ss_hot | 2.25 V | 85 C | 25.97 mA | 27.33 mA |
-| ss_cold | 2.25 V | -40 C | 25.89 mA | 27.59 mA |
-| ss_hot_bcs | 2.25 V | 85 C | 25.97 mA | 27.22 mA |
-| ff_cold | 2.75 V | -40 C | 31.27 mA | 33.19 mA |
-| Band | | | 24.5 to 32.9 mA | 26.0 to 34.6 mA |
+| tt | 2.5 V | 25 C | 28.34 mA | 30.00 mA |
+| ss_hot | 2.25 V | 85 C | 26.05 mA | 27.47 mA |
+| ss_cold | 2.25 V | -40 C | 25.99 mA | 27.72 mA |
+| ss_hot_bcs | 2.25 V | 85 C | 26.05 mA | 27.38 mA |
+| ff_cold | 2.75 V | -40 C | 31.40 mA | 33.41 mA |
+| Band | | | 23.3 to 34.7 mA | 23.6 to 38.0 mA |
 
-The low edges come from ss_cold for I_q (25.89 x 0.949) and ss_hot_bcs for I_VDD (27.22 x 0.959), and the high edges from ff_cold (31.27 x 1.051 and 33.19 x 1.041). Over the atest bench's samples I_q lies between 25.48 and 26.49 mA at ss_cold and 2.25 V and between 30.50 and 32.05 mA at ff_cold and 2.75 V, and over the tester bench's samples I_VDD lies between 27.30 and 27.97 mA at ss_cold and between 32.65 and 33.42 mA at ff_cold. The nearest a sample comes to an edge is 0.85 mA (I_q at ff_cold, 32.05 mA).
+The low edges come from ss_cold for I_q (25.99 x 0.897) and ss_hot_bcs for I_VDD (27.38 x 0.864), and the high edges from ff_cold (31.40 x 1.103 and 33.41 x 1.136), each rounded outward to 0.1 mA. The nearest a sample comes to an edge is 0.66 mA (I_q at ss_cold, 2.25 V, sample 3).
 
-The corner readings and the tester samples come from the tester bench (`signoff sim signoff/telmar-drive-cascode.toml tester -j 2`, every row's corners and samples), and the 80 samples of I_q from the atest bench (`signoff sim signoff/telmar-drive-cascode.toml atest -j 2`), both at trim code 011 on version 044b234's chain. Every figure here is simulated on the schematic of the cascode core with its estimated wiring, and the other blocks from their schematics. The band follows M2A's quiescent current, so it must be derived again when the output replica, the gate bias or the output stage changes. To do so, run the two commands above, which leave their runs under build/signoff/, and then `python3 -m telmar.tester_band --tester build/signoff/telmar-drive-cascode.sim.tester/spec/tester --atest build/signoff/telmar-drive-cascode.sim.atest/spec/atest`, which prints each corner's readings, the pooled spreads, the band and the sample nearest an edge. No faulted part was simulated against the band.
+The corner readings and the tester samples come from the tester bench (`signoff sim signoff/telmar-drive-cascode.toml tester atest -j 3`, every row's corners and samples), and the 80 samples of I_q from the atest bench of the same command, both at trim code 011 on version c8a9a51's chain. Every figure here is simulated on the schematic of the cascode core with its estimated wiring, and the other blocks from their schematics. The band follows M2A's quiescent current, so it must be derived again when the output replica, the gate bias, the output stage or the driver's feed changes. To do so, run the command above, which leaves its runs under build/signoff/, and then `python3 -m telmar.tester_band --tester build/signoff/telmar-drive-cascode.sim.tester+atest/spec/tester --atest build/signoff/telmar-drive-cascode.sim.tester+atest/spec/atest`, which prints each corner's readings, the pooled spreads, the band and the sample nearest an edge. No faulted part was simulated against the band.
 
-The tester bench runs the variant with `python3 -m telmar.tester_bench --variant cascode` (bench `tester` of signoff/telmar-drive-cascode.toml). Row cascode_tester_quiescent holds quiescent_pass at 1 at every corner, and row cascode_tester_quiescent_mismatch at 4 mismatch samples at ss_cold and at ff_cold. Rows cascode_tester_iq and cascode_tester_idd report the figures. A corner or sample took 3 to 6 CPU seconds.
+The tester bench runs the variant with `python3 -m telmar.tester_bench --variant cascode` (bench `tester` of signoff/telmar-drive-cascode.toml). Row cascode_tester_quiescent holds quiescent_pass at 1 at every corner, and row cascode_tester_quiescent_mismatch at 4 mismatch samples at ss_cold and at ff_cold. Rows cascode_tester_iq and cascode_tester_idd report the figures.
