@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the kit's process specification and model parameters, and no simulation was run for the review itself. The cases S1 and S2 came from a second reading of the plan, and F1 to F9 from a review of the first whole chain, which ran it at the crossings of the specification's ranges as well as at its corners. G1 to G5 came from a review of the finished chain with its extracted core, and H3 and H5 from the review of the plan for hardening it. The table keeps each finding with its failing case, its fix and the bench or run that now covers it. Bench names are those of ``signoff/telmar-drive.toml``. Figures of the first chain are from its schematic; figures of this version are from the power, sparam and other benches with the core extracted, as each row says.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the kit's process specification and model parameters, and no simulation was run for the review itself. The cases S1 and S2 came from a second reading of the plan, and F1 to F9 from a review of the first whole chain, which ran it at the crossings of the specification's ranges as well as at its corners. G1 to G5 came from a review of the finished chain with its extracted core, and H1 to H5 from the review of the plan beyond the specification, of which H1, H2 and H4 concern the cascode variant, whose bench names are those of ``signoff/telmar-drive-cascode.toml``. The table keeps each finding with its failing case, its fix and the bench or run that now covers it. The other rows' bench names are those of ``signoff/telmar-drive.toml``. Figures of the first chain are from its schematic; figures of this version are from the power, sparam and other benches with the core extracted, as each row says.
 
 Findings that are open are listed in ``signoff/pending`` and printed by CI.
 
@@ -144,11 +144,26 @@ Findings that are open are listed in ``signoff/pending`` and printed by CI.
      - PAE takes the supply power as on-chip VDD times the source current, which leaves the bond wire's 0.1 ohm loss outside the figure.
      - The definition is stated in the datasheet and the README. Taken at the bench's source instead, PAE is 0.13 to 0.15 points lower at ss_hot and ss_hot_bcs and 1.62 V (power bench, extracted core, version ea45450).
      - ``power`` rows ``pae`` and ``pae_typical``.
+   * - H1
+     - serious
+     - The cascode at 2.25 V and ss_hot_bcs needs a 174 mA peak for 66 mW into its load, not the 125 mA that the knee was budgeted at, and with 1.5 mm devices and body effect the stage gives about 16.3 dBm and 29% PAE.
+     - M2A and M2B are 3 mm each (30 cells of 100 um), and the knee is budgeted at 175 mA: 0.557 V at ss_hot with M2B's gate at its driven minimum. M2B's gate is held by 10.8 pF, so that it stays within 0.5 V of VDD when the drain bottoms. The load line is about 23 ohm, since at 16 to 20 ohm the drive limited the current and the chain gave 15.9 to 16.3 dBm. The driver is five cells near 12 mA, and the interstage is tuned for the 6 pF gate. Pout and PAE at 2.25 V are in doc/cascode.md (schematic).
+     - ``knee`` row ``cascode_knee`` at ss_hot; ``power`` rows ``cascode_pout`` and ``cascode_pae`` at 2.25 V at every corner, in ``signoff/telmar-drive-cascode.toml``.
+   * - H2
+     - serious
+     - On the substrate, body effect lifts the common-gate device's VT to about 1.16 V at 2.75 V and ff_cold, so its gate passes VGB_MAX, the mid node passes VSB_MAX, and the top drain stands 5.05 to 5.35 V above the substrate.
+     - M2B sits in the kit's isolated p-well (isolbox, 62 by 62 um) tied to its own source, with the n-type isolation at VDD, so its VSB is 0 and its VGB equals its VGS. Every RF-path device's peaks at 2.75 V, -2 and +2 dBm are printed by the stress bench and tabled in doc/cascode.md. M2B's VDS still reaches 3.20 V at ff_cold and +2 dBm, and the row stays open with its attempts (signoff/pending). The cascode core is not drawn yet, so signoff's LVS has not read the isolated well.
+     - ``stress`` rows ``cascode_device_peak``, ``cascode_top_drain`` and ``cascode_device_peak_typical``; ``startup`` row ``cascode_startup``.
    * - H3
      - serious
      - A gm-tracking reference makes the driver's gm follow 1/R of its rppd, which moves with the passive corner on the same side as the devices, so it cannot close the gain spread between ss_hot and ff_cold alone.
      - No gm-tracking reference was added, so there is no self-biased loop and no start-up to show. The drive is bounded by M1's lower class-A current, and the drain-peak rows bind. S21 still spreads from 20.0 dB (ss_hot) to 27.5 dB (ff_cold).
      - ``power`` prints ``vg2_min_v`` at every corner and supply, rows ``m2_drain_peak`` and ``m2_drain_peak_overdrive``; ``sparam`` row ``s21`` at every corner.
+   * - H4
+     - serious
+     - In the cascode the common-source device's drain is the mid node, about 0.65 V below VDD, so a quiescent leg whose drain sits at VDD reads about 18% high.
+     - The leg is five fingers of M2A's own size on its gate bias, whose drains are held near the mid node by eight long fingers gated like M2B in their own isolated well, one of which passes its share to ATEST (M2A/500). The error is -5.3% to +3.3% over 80 mismatch samples at every corner at 2.25 and 2.75 V, and the tester's band was derived again (doc/tester_procedure.md, "Cascode variant").
+     - ``atest`` row ``cascode_atest_ratio`` with 8 samples at every corner at 2.25 and 2.75 V; ``tester`` rows ``cascode_tester_quiescent`` and ``cascode_tester_quiescent_mismatch``.
    * - H5
      - moderate
      - A plain series RC at the drain that holds 30 ohm near 8 GHz costs the network loss row (about 1.10 dB at ss_hot against 0.9 dB).
