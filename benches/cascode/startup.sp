@@ -47,13 +47,13 @@ Xdut rfin rfout vdd 0 iref trim2 trim1 trim0 test det dref atest telmar_drive_ca
 save v(vdd) v(xdut.d1) v(xdut.g1) v(xdut.xcore.mid) v(xdut.g2) v(xdut.d2) v(xdut.xcore.gc) v(xdut.vdda)
 + v(xdut.xcore.xdet.gd) v(xdut.xcore.xdet.sd) v(xdut.xcore.xdet.gr) v(xdut.xcore.xdet.sr)
 
-* run the ramp and 700 carrier periods after it
-* M2B's gate lags the ramp with a time constant of about 54 ns at tt and 87 ns at ss_cold
-* (wcs passives at -40 C). With 400 periods (234 ns) the post found ss_cold 0.76% and
-* ss_hot 0.22% short of final, over its limit of a tenth of the 2% band. 700 periods (409 ns)
-* leave ss_cold 0.12% short. The post takes the final value from the last 40 periods.
+* run the ramp and 1000 carrier periods after it
+* Under RF the chain's bias settles after the gate does. With the regulated driver feed and
+* Rb of 4 kohm, 700 periods (409 ns) left ss_cold still moving 0.23% at the end, over the
+* post's limit of a tenth of the 2% band, and 1000 periods (585 ns) leave it 0.04%.
+* The post takes the final value from the last 40 periods.
 let period = 1/carrier
-let finish = 1u + 700*period
+let finish = 1u + 1000*period
 if drive > 0
   tran 25p $&finish 0 25p
 else
