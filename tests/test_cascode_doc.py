@@ -34,11 +34,11 @@ def test_results_take_the_worst_of_each_row(tmp_path):
     assert any(line.startswith("| cascode_top_drain |") and "| reported |" in line for line in lines)
 
 
-def test_missing_row_fails(tmp_path):
+def test_row_without_values_is_marked_open(tmp_path):
     print("a row of the configuration with no value in the run")
     write_values(tmp_path, ["cascode_pout,ss_hot,17.4,dBm,schematic"])
-    with pytest.raises(cascode_doc.DocError, match="cascode_atest_ratio has no value"):
-        cascode_doc.results_table(ROWS, cascode_doc.read_values(tmp_path), "test run")
+    table = cascode_doc.results_table(ROWS, cascode_doc.read_values(tmp_path), "test run")
+    assert any(line.startswith("| cascode_atest_ratio |") and "not measured" in line for line in table.splitlines())
 
 
 @pytest.mark.parametrize("line", ["cascode_pout,ss_hot,seventeen,dBm,schematic", "cascode_pout"])

@@ -53,7 +53,8 @@ def results_table(rows, values, label):
     for row in rows:
         name = row["name"]
         if name not in values:
-            raise DocError(f"row {name} has no value in the run")
+            lines.append(f"| {name} | {row['about']} | | | not measured | | open, see signoff/pending |")
+            continue
         entries = values[name]
         unit = entries[0][2]
         low, high = row.get("min"), row.get("max")
@@ -94,8 +95,7 @@ def stress_table(run, label):
         raise DocError(f"{folder}: missing")
     head = ["Corner", "Input"] + [f"{name} VDS / VGD / VGS" for name, _ in DEVICES] + ["M2B VGB / VSB", "Top drain"]
     lines = [f"Peak voltages in volts at 2.75 V from the stress bench, the greater of 1710 and 1785 MHz ({label}, "
-             "schematic). The kit's model limits are 3.0 V for VDS, VGD and VGS, and M2B's VGB and VSB stand against "
-             "its VGS and 1.6 V limits. The top drain stands against the 5.3 V minimum BVDSS.", "",
+             "schematic). The kit's model limits are 3.0 V for VDS, VGD, VGS and VGB, and 1.6 V for VSB. The top drain stands against the 5.3 V minimum BVDSS.", "",
              "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for corner in CORNERS:
         for level, text in LEVELS.items():

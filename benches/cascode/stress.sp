@@ -12,6 +12,9 @@ telmar-drive cascode variant, device stress at both band edges
 * VDS, VGD and VGS (and M2B's VGB and VSB) came within 0.017 V of the power bench's read from
 * 100 ns at 2.75 V, 1710 and 1785 MHz (ff_cold at -2 and +2 dBm, tt and ss_cold at +2 dBm),
 * at half its CPU time (55 s against 114 s at ff_cold and +2 dBm).
+* At 2.25 V and -2 dBm the same read gave the output power within 0.025 dB (lower), PAE within
+* 0.09 points and HD2 within 0.3 dB of the power bench (tt, ss_hot, ss_hot_bcs and ff_cold, version
+* ae163e2), so the variant's power rows run here too.
 
 * bench supply through the bond wire
 Vsup vsrc_n 0 {vdd}

@@ -40,8 +40,13 @@ The output stage, bias generator and detector are drawn as one core (tools/draw_
 | Output network loss | at most 0.9 dB | 0.80 dB | 0.86 dB | ss_hot | netloss | schematic |
 | Drain impedance, 6.84 to 12.5 GHz | at most 40 ohm | 23.3 ohm | 26.5 ohm | ss_hot | netloss | schematic |
 | On-chip VDD impedance, 0.1 to 10 GHz | at most 3 ohm | 2.28 ohm | 2.53 ohm | ss_hot_bcs | vddz | schematic and extracted core |
+| Cascode variant: output power at -2 dBm input, 2.25 V | at least 17 dBm | 18.40 dBm | 17.31 dBm | ss_hot_bcs | power, 2.25 V | schematic core |
+| Cascode variant: PAE at -2 dBm input, 2.25 V, all supply current | at least 30% | 34.2% | 30.3% | ss_hot_bcs | power, 2.25 V | schematic core |
+| Cascode variant: greatest VDS, VGD and VGS of every RF-path device, 2.75 V, -2 and +2 dBm | at most 3.0 V | 2.87 V | 3.20 V (unmet) | ff_cold | stress, 2.75 V | schematic core |
 
 PAE takes the supply power as the on-chip VDD times the current of the bench's source, so the bond wire's 0.1 ohm and its loss lie outside the figure (0.13 to 0.15 points at ss_hot and ss_hot_bcs). M2's drain and gate-to-drain peaks exceed the model's 3.0 V limits at every supply, and the highest input power at which M2's drain stays under 4.5 V at every corner is stated in the datasheet as an absolute maximum rating. The SWSOA run and its counts are in doc/design-notes.md and doc/swsoa.md, and the current-density check of M2's straps in doc/straps.md. The crossings of the specification's ranges are in doc/crossings.md.
+
+The cascode variant's lines come from the sign-off run of version ae163e2 of its own configuration, signoff/telmar-drive-cascode.toml (corners at 2.25, 2.5 and 2.75 V), with its core simulated from the schematic and estimated wiring, since it is not drawn yet. doc/cascode.md is its user guide, with every row, its stress table and a cross-check at the specification's supplies.
 
 IMD3 and the OP1dB agreement come from the Python two-stage model (telmar/model.py), which the model bench builds at each corner from block simulations and compares with the chain's own power sweep. doc/datasheet.md is the user's datasheet, and doc/tester_procedure.md the production test through the DC pins.
 
@@ -72,12 +77,18 @@ Run the power bench at the typical corner:
 make power
 ```
 
-Draw the core, extract it, run the unit tests, `signoff run` on every configuration in signoff/ (signoff/core.toml checks the drawn core with DRC, LVS and its own row), and print the open items. CI runs this command:
+Run the cascode variant's power bench at its typical corner (2.5 V):
+
+```
+make power-cascode
+```
+
+Draw the core, extract it, run the unit tests, `signoff run` on every configuration in signoff/ (signoff/core.toml checks the drawn core with DRC, LVS and its own row, and the two variants' configurations then run side by side), and print the open items. CI runs this command:
 
 ```
 make test
 ```
 
-`make gds` draws the core into build/gds/core.gds, `make extract` extracts it and regroups its fingers, `make core-picture` draws a picture of it, and `make crossings` runs each block's shortest bench at the crossings outside CI. `make input-rating` sweeps the power bench at 1.98 V from -2 to +8 dBm of input at every corner for the datasheet's input rating. `$PYTHON_EXE tools/strap_check.py` computes the series resistance of M2's straps from the drawing, and with `--currents` writes their current-density table (doc/straps.md). `python3 tools/swsoa.py --out FILE` runs the power bench with the kit's safe-operating check at every corner and supply and counts its warnings. `make datasheet RUN=build/signoff/telmar-drive LABEL="..."` writes the datasheet's tables and plots from a sign-off run. Other targets are `make tables`, which sweeps the gm/ID and fT tables of sg13_hv_nmos and sg13_hv_pmos into build/gmid, and `make detector-law`, which regenerates the typical detector law in telmar/detector_law.csv. The law must be regenerated whenever the chain changes.
+`make gds` draws the core into build/gds/core.gds, `make extract` extracts it and regroups its fingers, `make core-picture` draws a picture of it, and `make crossings` runs each block's shortest bench at the crossings outside CI. `make input-rating` sweeps the power bench at 1.98 V from -2 to +8 dBm of input at every corner for the datasheet's input rating. `$PYTHON_EXE tools/strap_check.py` computes the series resistance of M2's straps from the drawing, and with `--currents` writes their current-density table (doc/straps.md). `python3 tools/swsoa.py --out FILE` runs the power bench with the kit's safe-operating check at every corner and supply and counts its warnings. `make datasheet RUN=build/signoff/telmar-drive LABEL="..."` writes the datasheet's tables and plots from a sign-off run. `python3 tools/cascode_doc.py --label "..."` writes doc/cascode.md's results and stress tables from a sign-off run of the cascode variant, and `python3 tools/cascode_crosscheck.py --label "..."` runs the variant at the specification's supplies for its cross-check table. Other targets are `make tables`, which sweeps the gm/ID and fT tables of sg13_hv_nmos and sg13_hv_pmos into build/gmid, and `make detector-law`, which regenerates the typical detector law in telmar/detector_law.csv. The law must be regenerated whenever the chain changes.
 
 The blocks are in ip/, one subcircuit a file. Benches are in benches/, and the measurement code that reads their raw files is the Python package telmar/. The review of the plan and its coverage are in doc/design_review.rst, and the failures met while designing are in doc/design-notes.md.

@@ -196,6 +196,10 @@ The sentences under the table state which peaks exceed which limit in this run. 
 
 The kit's SWSOA check was run on this version's chain at all five corners at 1.62, 1.8 and 1.98 V and -2 dBm (document "Design notes", section "SWSOA check of M1 and M2", with its tables in doc/swsoa.md). M2 crosses VDS_MAX and VGD_MAX at every supply (VDS up to 3.26 V at 1.62 V and 3.94 V at 1.98 V, VGD up to 3.46 and 4.17 V, all at ff_cold). M1 crosses none of VGS_MAX, VGD_MAX, VDS_MAX, VGB_MAX and VSB_MAX. The detector followers MD and MR stay within VSB_MAX. VDB_MAX flags every drain held at VDD at DC and was set aside, and so was the same junction of the I_q/500 leg's first device, whose extracted terminals name it VSB (up to 2.14 V at ff_cold and 1.98 V), because the leg is parked at VDD in normal operation.
 
+## Cascode variant
+
+A self-biased cascode variant of telmar-drive runs from 2.25 to 2.75 V (doc/cascode.md gives its blocks, conditions and results). Its common-gate device sits in an isolated p-well tied to its own source, so its drain junction sees only its own VDS. The top drain peaks at 5.69 V against VSS at ff_cold, 2.75 V and +2 dBm of input, which spans the device's VDS (at most 3.20 V) and the isolated well's junctions, whose breakdown in the kit's isolbox model is 9.7 V (p-well to isolation) and 13.5 V (isolation to substrate). These figures come from the variant's stress bench on its schematic core (sign-off run of version ae163e2). The common-gate device's VDS exceeds the model's 3.0 V VDS_MAX at ff_cold and at ss_cold with +2 dBm of input, and that row is open.
+
 ## Production test
 
 The document "Tester procedure" describes the test of each part through its DC pins and one RF power meter, with the fixture of the operating conditions above. Two steps are run on every part. The quiescent check reads the ATEST and VDD currents in test mode with no RF, and passes the part when both lie inside their bands. The one-point trim sets the output to 10 dBm at 25 C and 1.8 V, reads the detector, and stores the part's gain coefficient k, the reading divided by the typical law's reading at the same power. A later reading V gives the output power from the law at V / k.
