@@ -137,20 +137,29 @@ def parser():
     return main
 
 
+def finite(lines):
+    """Return the figures, or raise ValueError on one that is not a finite number."""
+    for name, value in lines:
+        if not math.isfinite(value):
+            raise ValueError(f"figure {name} is {value}")
+    return lines
+
+
+def print_figures(lines):
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     arguments = parser().parse_args(argv)
     if arguments.bench == "power" and not arguments.supply:
         arguments.supply = [("vdd", "vsup")]
     try:
-        lines = arguments.run(arguments)
-        for name, value in lines:
-            if not math.isfinite(value):
-                raise ValueError(f"figure {name} is {value}")
+        lines = finite(arguments.run(arguments))
     except (RawFileError, ValueError) as error:
         print(f"telmar.post {arguments.bench}: error: {error}", file=sys.stderr)
         return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
+    print_figures(lines)
     return 0
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from telmar.post import finite, print_figures
 from telmar.rawfile import RawFileError, load
 
 
@@ -127,15 +128,11 @@ def main(argv=None):
     try:
         if arguments.final_periods < 1:
             raise ValueError(f"--final-periods must be at least 1, got {arguments.final_periods}")
-        lines = figures(arguments)
-        for name, value in lines:
-            if not math.isfinite(value):
-                raise ValueError(f"figure {name} is {value}")
+        lines = finite(figures(arguments))
     except (RawFileError, ValueError) as error:
         print(f"telmar.startup: error: {error}", file=sys.stderr)
         return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
+    print_figures(lines)
     return 0
 
 

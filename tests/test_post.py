@@ -18,9 +18,9 @@ POWER = ["power", "--idle", "power_op.raw", "--raw", "power_1710.raw:1710e6", "-
          "--start", f"{START!r}", "--periods", str(PERIODS)]
 
 
-def post(folder, *arguments):
+def post(folder, *arguments, module="telmar.post"):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    run = subprocess.run([sys.executable, "-m", "telmar.post", *arguments], cwd=ROOT,
+    run = subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT,
                          env=environment, capture_output=True, text=True, timeout=60)
     figures = {}
     for line in run.stdout.splitlines():

@@ -1,16 +1,13 @@
 # Start-up post-processing tests
 
-import os
 import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from rawgen import write_raw
+from test_post import post as run_post
 
-ROOT = Path(__file__).resolve().parent.parent
 CARRIER = 200e6
 RAMP = 1e-6
 FINAL = 2.7
@@ -20,15 +17,7 @@ STARTUP = ["--carrier", f"{CARRIER!r}", "--ramp", f"{RAMP!r}", "--gate", "gc", "
 
 
 def post(folder, *arguments):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    run = subprocess.run([sys.executable, "-m", "telmar.startup", *arguments], cwd=ROOT,
-                         env=environment, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in run.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"unparsed line {line!r}"
-        figures[name] = float(value)
-    return run, figures
+    return run_post(folder, *arguments, module="telmar.startup")
 
 
 def lagged_ramp(time, lag):
