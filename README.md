@@ -40,13 +40,13 @@ The output stage, bias generator and detector are drawn as one core (tools/draw_
 | Output network loss | at most 0.9 dB | 0.80 dB | 0.86 dB | ss_hot | netloss | schematic |
 | Drain impedance, 6.84 to 12.5 GHz | at most 40 ohm | 23.3 ohm | 26.5 ohm | ss_hot | netloss | schematic |
 | On-chip VDD impedance, 0.1 to 10 GHz | at most 3 ohm | 2.28 ohm | 2.53 ohm | ss_hot_bcs | vddz | schematic and extracted core |
-| Cascode variant: output power at -2 dBm input, 2.25 V | at least 17 dBm | 18.40 dBm | 17.31 dBm | ss_hot_bcs | power, 2.25 V | schematic core |
-| Cascode variant: PAE at -2 dBm input, 2.25 V, all supply current | at least 30% | 34.2% | 30.3% | ss_hot_bcs | power, 2.25 V | schematic core |
+| Cascode variant: output power at -2 dBm input, 2.25 V | at least 17 dBm | 18.39 dBm | 17.29 dBm | ss_hot_bcs | stress, 2.25 V | schematic core |
+| Cascode variant: PAE at -2 dBm input, 2.25 V, all supply current | at least 30% | 34.2% | 30.2% | ss_hot_bcs | stress, 2.25 V | schematic core |
 | Cascode variant: greatest VDS, VGD and VGS of every RF-path device, 2.75 V, -2 and +2 dBm | at most 3.0 V | 2.87 V | 3.20 V (unmet) | ff_cold | stress, 2.75 V | schematic core |
 
 PAE takes the supply power as the on-chip VDD times the current of the bench's source, so the bond wire's 0.1 ohm and its loss lie outside the figure (0.13 to 0.15 points at ss_hot and ss_hot_bcs). M2's drain and gate-to-drain peaks exceed the model's 3.0 V limits at every supply, and the highest input power at which M2's drain stays under 4.5 V at every corner is stated in the datasheet as an absolute maximum rating. The SWSOA run and its counts are in doc/design-notes.md and doc/swsoa.md, and the current-density check of M2's straps in doc/straps.md. The crossings of the specification's ranges are in doc/crossings.md.
 
-The cascode variant's lines come from the sign-off run of version ae163e2 of its own configuration, signoff/telmar-drive-cascode.toml (corners at 2.25, 2.5 and 2.75 V), with its core simulated from the schematic and estimated wiring, since it is not drawn yet. doc/cascode.md is its user guide, with every row, its stress table and a cross-check at the specification's supplies.
+The cascode variant's lines come from the CI run of version be5bd94 of its own configuration, signoff/telmar-drive-cascode.toml (corners at 2.25, 2.5 and 2.75 V), with its core simulated from the schematic and estimated wiring, since it is not drawn yet. doc/cascode.md is its user guide, with every row, its stress table and a cross-check at the specification's supplies.
 
 IMD3 and the OP1dB agreement come from the Python two-stage model (telmar/model.py), which the model bench builds at each corner from block simulations and compares with the chain's own power sweep. doc/datasheet.md is the user's datasheet, and doc/tester_procedure.md the production test through the DC pins.
 

@@ -279,3 +279,9 @@ The first cut of the variant fed its driver through a 50 ohm drop, which follows
 
 ## Cascode: driver feed with the driver off
 With TEST high the driver is off, and the follower's feed then had no DC path. The tester bench's operating point failed with a time step too small in the follower well's diode at ss_cold and ff_cold. The feed now carries a 40 kohm load (33 uA).
+
+## Cascode: start-up tail at tt
+With -2 dBm of RF at tt, M2B's gate was within 2% of its final value 1.04 us after the ramp began, but at the end of the 1000-period run it still crept by about 50 uV every 40 carrier periods, a tail of several microseconds. The start-up post extrapolates the last three 40-period windows and found 0.75% still to come, over its limit of a tenth of the 2% band, so that run gives no figure (sign-off run of version ae163e2). ss_cold needed 1000 periods where 700 had left it 0.23% short. The tail's source was not found in this version, and the row is open.
+
+## Cascode: CI time
+The variant's first whole sign-off run (version ae163e2, 8 cores, beside a cross-check run for part of it) took 14 min 44 s and 72 CPU minutes: the start-up bench about 36, the stress bench 18, the power bench 16 and the atest bench 5. With the common-source variant's 110 to 120 CPU minutes that would pass 30 minutes in CI. The start-up bench at reltol 1e-3 saved 40% but moved M2B's peaks by up to 0.044 V, so it was not taken. The power rows run on the stress bench instead, whose shorter read gave the output power within 0.025 dB, PAE within 0.09 points and HD2 within 0.3 dB of the power bench at 2.25 V, and the two variants' configurations run side by side in `make signoff`. The clean-clone CI run of version be5bd94 then took 1496 s (24 min 56 s): after the unit tests, the core and the core's sign-off, the common-source configuration took 1155 s for its rows and 77 s for its faults, and the cascode's 1201 s and 92 s beside it.
