@@ -2,13 +2,11 @@
 
 import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from telmar.post import finite, print_figures
+from telmar.post import finite, print_figures, run_folder
 from telmar.rawfile import RawFileError, load
 
 
@@ -77,13 +75,6 @@ def terminal_peaks(plot, drain, gate, source):
     """Return the greatest magnitude of VDS and VGD of one device over the whole record."""
     d, g, s = (node_voltage(plot, node) for node in (drain, gate, source))
     return {"vds": np.max(np.abs(d - s)), "vgd": np.max(np.abs(g - d))}
-
-
-def run_folder(given):
-    folder = given or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise RawFileError("SIGNOFF_DIR", "no run folder (set SIGNOFF_DIR or pass --dir)")
-    return Path(folder)
 
 
 def figures(arguments):
