@@ -23,7 +23,7 @@ The reference current is drawn from VDD, so the VDD reading includes its 50 uA. 
 ## Quiescent check
 
 1. Apply VDD, IREF and the static pins with TEST high and no RF.
-2. Wait for the currents to settle. The tester bench takes each as its mean from 150 to 200 ns after power-up, and stops with an error if either differs by more than 0.1% from its mean over the 50 ns before.
+2. Wait until both readings are stable before you read them. After power-up both currents are still moving at 200 ns. The tester bench starts its 200 ns transient from the settled operating point, so its window does not show the time after power-up: it takes each current as its mean from 150 to 200 ns of that transient, and stops with an error if either differs by more than 0.1% from its mean over the 50 ns before.
 3. Read the current into ATEST (I_ATEST) and the VDD current (I_VDD).
 4. Compute I_q = 500 x I_ATEST.
 5. The part passes when both readings lie inside their bands.
