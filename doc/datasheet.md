@@ -56,7 +56,7 @@ The nominal trim code 011 is characterised at every corner. One step either side
 |---|---|---|
 | Available input power at RFIN | +8 dBm | VDD up to 1.98 V, every corner |
 
-The input rating bounds M2's drain peak alone: it keeps that peak under 4.5 V, 0.8 V below the device's 5.3 V minimum BVDSS. It does not cover the other devices' peaks, which the input rating sweep does not read. At +8 dBm and 1.98 V, at ff_cold and at ss_cold, M2's gate-to-drain peak exceeds 5.3 V and M1's drain exceeds its 3.3 V rating, so those cases fail the limits of the section "Device stress". The drain peak grows slowly with input power once the output stage is in compression, and at +8 dBm it reaches 4.33 V at ff_cold, the highest of the five corners. Inputs above +8 dBm were not simulated, so the rating is the highest level that was. The table below gives M2's drain peak at 1.98 V, the worse of 1710 and 1785 MHz, from the input rating sweep (`make input-rating`, power bench, extracted core, version 8e7eef0).
+The input rating bounds M2's drain peak alone: it keeps that peak under 4.5 V, 0.8 V below the device's 5.3 V minimum BVDSS. It does not cover M2's gate-to-drain peak or M1's peaks, which the input rating sweep does not read. At +8 dBm and 1.98 V, at ff_cold and at ss_cold, M2's gate-to-drain peak exceeds 5.3 V and M1's drain exceeds its 3.3 V rating, so those cases fail the limits of the section "Device stress". The drain peak grows slowly with input power once the output stage is in compression, and at +8 dBm it reaches 4.33 V at ff_cold, the highest of the five corners. Inputs above +8 dBm were not simulated, so the rating is the highest level that was. The table below gives M2's drain peak at 1.98 V, the worse of 1710 and 1785 MHz, from the input rating sweep (`make input-rating`, power bench, extracted core, version 8e7eef0).
 
 | Corner | -2 dBm | +0 dBm | +2 dBm | +4 dBm | +6 dBm | +8 dBm | Highest input under 4.5 V |
 |---|---|---|---|---|---|---|---|
