@@ -7,8 +7,8 @@ Vd d 0 {vdd}
 Vg g 0 {vgpeak}
 
 * M2's drain and source straps, which the capacitance-only extraction leaves out
-* 0.0835 ohm is the mean per-finger series resistance of both, printed as strap_series_ohm by tools/strap_check.py.
-Rstrap d dcore 0.0835
+* 0.0834 ohm is the mean per-finger series resistance of both, printed as strap_series_ohm by tools/strap_check.py.
+Rstrap d dcore 0.0834
 
 * core at its own supply and reference, M2 alone on the drain
 Vsup vdd 0 {vdd}

@@ -87,7 +87,7 @@ Findings that are open are listed in ``signoff/pending`` and printed by CI.
    * - F3
      - serious
      - M2's gate peaked at only 1.75 to 1.79 V in the chain at ss_hot while the knee row held it at 2.2 V DC, and M1 fell into triode.
-     - The knee row holds the gate at the lowest peak that the chain delivers at ss_hot and ss_hot_bcs, now 1.79 V with four driver cells at 9.8 mA and the gate's 2f0 trap, and the knee bench carries M2's strap resistance (0.0835 ohm). Four attempts are recorded in ``doc/knee/`` and named in the row's ``out_of_reach``: every drive level that gives the 2.1 V the row needs overdrives M2 at ff_cold, where HD2 and now the drain-peak rows bind, and a 2.0 mm M2 meets the knee at 1.79 V but then gets only 1.52 V of gate and misses the output power and PAE rows at ss_hot (schematic). The row is missed (0.375 V) and listed in ``signoff/pending``; the self-biased cascode of later work is the cure.
+     - The knee row holds the gate at the lowest peak that the chain delivers at ss_hot and ss_hot_bcs, now 1.79 V with four driver cells at 9.8 mA and the gate's 2f0 trap, and the knee bench carries M2's strap resistance (0.0834 ohm). Four attempts are recorded in ``doc/knee/`` and named in the row's ``out_of_reach``: every drive level that gives the 2.1 V the row needs overdrives M2 at ff_cold, where HD2 and now the drain-peak rows bind, and a 2.0 mm M2 meets the knee at 1.79 V but then gets only 1.52 V of gate and misses the output power and PAE rows at ss_hot (schematic). The row is missed (0.375 V) and listed in ``signoff/pending``; the self-biased cascode of later work is the cure.
      - ``power`` prints ``vg2_peak_v``, ``vd_min_v`` and ``vd1_min_v`` at every corner; ``knee`` row at the delivered gate peak.
    * - F4
      - moderate
@@ -137,7 +137,7 @@ Findings that are open are listed in ``signoff/pending`` and printed by CI.
    * - G4
      - minor
      - M2's drain and source buses added about 0.15 ohm in series, fed from opposite ends, and the straps had been sized for 44 mA DC against about 82 mA at ff_cold and 1.98 V under drive. No current-density check had been made.
-     - Both plates are stacked from Metal3 to TopMetal2, the source bus has a pin at each end, and the Metal2 strips are 0.58 um. The straps add 0.0835 ohm in series, computed from the drawing, and the knee bench carries that resistance. Every strap holds the process specification's maximum current density at DC and, held to the same figure, at RMS, with a lowest margin of 1.20 at ff_cold, 1.98 V and +2 dBm.
+     - Both plates are stacked from Metal3 to TopMetal2, the source bus has a pin at each end, and the Metal2 strips are 0.58 um. The straps add 0.0834 ohm in series, computed from the drawing, and the knee bench carries that resistance. Every strap holds the process specification's maximum current density at DC and, held to the same figure, at RMS, with a lowest margin of 1.20 at ff_cold, 1.98 V and +2 dBm.
      - ``tools/strap_check.py`` and its table ``doc/straps.md``; ``knee`` bench; ``signoff run signoff/core.toml``.
    * - G5
      - minor

@@ -367,6 +367,8 @@ class OutputStage:
     # along a strip sit 0.23 um apart against Vn.b's 0.22 um.
     STRIP = {1: 0.21, 2: 0.58}
     STRIP_VIA_PITCH = 0.42
+    # TM2.bR: two TopMetal2 lines, one wider than 5 um, side by side over more than 50 um
+    TM2_BUS_SPACE = 5.0
 
     def __init__(self, drawing, x, y):
         self.drawing = drawing
@@ -405,17 +407,25 @@ class OutputStage:
         draw.metal(2, self.x0, self.gate_bus[0], self.x1, y - 1.0)
         draw.vias(1, self.x0, self.gate_bus[0], self.x1, y - 1.0)
 
-        # source plate down over the gate bus, stacked to TopMetal2 over all of it, taps under it
-        # The top metals stop 1 um short of the plates' split to keep TopMetal2's 2 um spacing.
+        # source plate down over the gate bus, stacked to TopMetal1 over all of it, taps under it
+        # Metal4 to TopMetal1 stop 1.4 um from the split between the Metal3 plates. Both TopMetal2 buses
+        # are wider than 5 um and run side by side for the whole row, so TM2.bR asks 5.0 um between
+        # them. The source bus's TopMetal2 keeps its width but sits lower, 5.0 um from the drain
+        # bus's, over TopMetal1 carried down to meet it, in free space above the cell's lower edge.
         self.source_bus = (y - 10.0, y + height / 2 - 1.4)
+        self.drain_bus = (y + height / 2 + 1.4, y + height + 7.0)
+        lower = self.TM2_BUS_SPACE - (self.drain_bus[0] - self.source_bus[1])
+        self.source_top = (self.source_bus[0] - lower, self.source_bus[1] - lower)
         draw.metal(3, self.x0, self.source_bus[0], self.x1, y + height / 2 - 0.4)
-        draw.stack(3, 7, self.x0, self.source_bus[0], self.x1, self.source_bus[1])
+        draw.stack(3, 6, self.x0, self.source_bus[0], self.x1, self.source_bus[1])
+        draw.metal(6, self.x0, self.source_top[0], self.x1, self.source_bus[0])
+        draw.vias(6, self.x0, self.source_top[0], self.x1, self.source_top[1])
+        draw.metal(7, self.x0, self.source_top[0], self.x1, self.source_top[1])
         tap = drawing.device("ptap1", w=f"{self.x1 - self.x0:.2f}u", l="1u")
         draw.place(tap, self.x0, y - 7.5)
         draw.stack(1, 3, self.x0 + 0.1, y - 7.5 + 0.1, self.x1 - 0.1, y - 6.5 - 0.1)
 
         # drain plate up to its bus, stacked to TopMetal2 from the plates' split
-        self.drain_bus = (y + height / 2 + 1.4, y + height + 7.0)
         draw.metal(3, self.x0, y + height / 2 + 0.4, self.x1, self.drain_bus[1])
         draw.stack(3, 7, self.x0, self.drain_bus[0], self.x1, self.drain_bus[1])
 
@@ -530,9 +540,9 @@ def draw_core(drawing):
     # port labels
     drawing.label(7, "d2", stage.x1 - 3.0, stage.drain_bus[0], stage.x1 - 1.0, stage.drain_bus[1])
     drawing.label(2, "g2", stage.x1 - 3.0, base - 2.8, stage.x1 - 1.0, base - 1.0)
-    drawing.label(7, "vss", stage.x0 + 1.0, stage.source_bus[0], stage.x0 + 3.0, stage.source_bus[1])
+    drawing.label(7, "vss", stage.x0 + 1.0, stage.source_top[0], stage.x0 + 3.0, stage.source_top[1])
     # The source bus is tapped at both ends, as the strap resistance assumes.
-    drawing.label(7, "vss", stage.x1 - 3.0, stage.source_bus[0], stage.x1 - 1.0, stage.source_bus[1])
+    drawing.label(7, "vss", stage.x1 - 3.0, stage.source_top[0], stage.x1 - 1.0, stage.source_top[1])
     drawing.label(7, "rfout", *rfout)
     ends = {net: (columns[net], tops[net]) for net in ("det", "dref")}
     ends.update((net, (spine_x[net], spans[net][1]))

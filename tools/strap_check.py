@@ -144,7 +144,7 @@ class Geometry:
         self.x0, self.x1, self.y, self.height = stage.x0, stage.x1, stage.y, stage.height
         pitch = self.device.active[1][0] + stage.GAP
         middle = self.y + self.height / 2
-        self.windows = {"drain": (middle, stage.drain_bus[1] + 0.01), "source": (stage.source_bus[0] - 0.01, middle)}
+        self.windows = {"drain": (middle, stage.drain_bus[1] + 0.01), "source": (stage.source_top[0] - 0.01, middle)}
 
         # strips by net, with the fingers that each one serves
         self.strips = {"drain": [], "source": []}

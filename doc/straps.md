@@ -14,19 +14,19 @@ M2 straps at ff_cold, 1.98 V, against the process specification's maximum curren
 | drain strip Via1, one | Via1 | - | 1800 | +2 dBm | 0.058 | 0.091 | 0.40 | 6.85 | 4.39 |
 | drain strip Via2, one | Via2 | - | 825 | -2 dBm | 0.104 | 0.154 | 0.40 | 3.86 | 2.59 |
 | drain strip Via2, one | Via2 | - | 825 | +2 dBm | 0.120 | 0.187 | 0.40 | 3.34 | 2.14 |
-| drain plate | Metal3 | 143.0 | 1 | -2 dBm | 77.251 | 115.019 | 286.00 | 3.70 | 2.49 |
-| drain plate | Metal3 | 143.0 | 1 | +2 dBm | 89.132 | 138.959 | 286.00 | 3.21 | 2.06 |
+| drain plate | Metal3 | 143.0 | 1 | -2 dBm | 77.246 | 115.033 | 286.00 | 3.70 | 2.49 |
+| drain plate | Metal3 | 143.0 | 1 | +2 dBm | 89.129 | 138.957 | 286.00 | 3.21 | 2.06 |
 | drain bus | Metal3 | 11.6 | 1 | -2 dBm | 3.778 | 5.625 | 23.20 | 6.14 | 4.12 |
 | drain bus | Metal3 | 11.6 | 1 | +2 dBm | 4.359 | 6.795 | 23.20 | 5.32 | 3.41 |
-| drain bus | Metal4 | 10.6 | 1 | -2 dBm | 2.990 | 4.452 | 21.20 | 7.09 | 4.76 |
+| drain bus | Metal4 | 10.6 | 1 | -2 dBm | 2.990 | 4.453 | 21.20 | 7.09 | 4.76 |
 | drain bus | Metal4 | 10.6 | 1 | +2 dBm | 3.450 | 5.379 | 21.20 | 6.14 | 3.94 |
-| drain bus | Metal5 | 10.6 | 1 | -2 dBm | 3.340 | 4.972 | 21.20 | 6.35 | 4.26 |
+| drain bus | Metal5 | 10.6 | 1 | -2 dBm | 3.339 | 4.973 | 21.20 | 6.35 | 4.26 |
 | drain bus | Metal5 | 10.6 | 1 | +2 dBm | 3.853 | 6.007 | 21.20 | 5.50 | 3.53 |
-| drain bus | TopMetal1 | 10.6 | 1 | -2 dBm | 16.391 | 24.405 | 159.00 | 9.70 | 6.52 |
-| drain bus | TopMetal1 | 10.6 | 1 | +2 dBm | 18.912 | 29.484 | 159.00 | 8.41 | 5.39 |
-| drain bus | TopMetal2 | 10.6 | 1 | -2 dBm | 72.124 | 107.386 | 169.60 | 2.35 | 1.58 |
-| drain bus | TopMetal2 | 10.6 | 1 | +2 dBm | 83.217 | 129.737 | 169.60 | 2.04 | 1.31 |
-| drain bus Via3, one | Via3 | - | 6556 | -2 dBm | 0.016 | 0.024 | 0.40 | 25.32 | 17.01 |
+| drain bus | TopMetal1 | 10.6 | 1 | -2 dBm | 16.390 | 24.408 | 159.00 | 9.70 | 6.51 |
+| drain bus | TopMetal1 | 10.6 | 1 | +2 dBm | 18.911 | 29.484 | 159.00 | 8.41 | 5.39 |
+| drain bus | TopMetal2 | 10.6 | 1 | -2 dBm | 72.119 | 107.399 | 169.60 | 2.35 | 1.58 |
+| drain bus | TopMetal2 | 10.6 | 1 | +2 dBm | 83.214 | 129.735 | 169.60 | 2.04 | 1.31 |
+| drain bus Via3, one | Via3 | - | 6556 | -2 dBm | 0.016 | 0.024 | 0.40 | 25.33 | 17.01 |
 | drain bus Via3, one | Via3 | - | 6556 | +2 dBm | 0.018 | 0.028 | 0.40 | 21.95 | 14.08 |
 | drain bus Via4, one | Via4 | - | 6556 | -2 dBm | 0.019 | 0.028 | 0.40 | 21.43 | 14.39 |
 | drain bus Via4, one | Via4 | - | 6556 | +2 dBm | 0.022 | 0.034 | 0.40 | 18.57 | 11.91 |
@@ -34,8 +34,8 @@ M2 straps at ff_cold, 1.98 V, against the process specification's maximum curren
 | drain bus TopVia1, one | TopVia1 | - | 2028 | +2 dBm | 0.091 | 0.142 | 1.40 | 15.33 | 9.83 |
 | drain bus TopVia2, one | TopVia2 | - | 360 | -2 dBm | 1.030 | 1.534 | 10.00 | 9.71 | 6.52 |
 | drain bus TopVia2, one | TopVia2 | - | 360 | +2 dBm | 1.189 | 1.853 | 10.00 | 8.41 | 5.40 |
-| drain feed at the d2 pin | TopMetal2 | 10.6 | 1 | -2 dBm | 77.251 | 115.019 | 169.60 | 2.20 | 1.47 |
-| drain feed at the d2 pin | TopMetal2 | 10.6 | 1 | +2 dBm | 89.132 | 138.959 | 169.60 | 1.90 | 1.22 |
+| drain feed at the d2 pin | TopMetal2 | 10.6 | 1 | -2 dBm | 77.246 | 115.033 | 169.60 | 2.20 | 1.47 |
+| drain feed at the d2 pin | TopMetal2 | 10.6 | 1 | +2 dBm | 89.129 | 138.957 | 169.60 | 1.90 | 1.22 |
 | source strip | Metal1 | 0.21 | 90 | -2 dBm | 0.087 | 0.130 | 0.36 | 4.13 | 2.77 |
 | source strip | Metal1 | 0.21 | 90 | +2 dBm | 0.101 | 0.157 | 0.36 | 3.58 | 2.29 |
 | source strip | Metal2 | 0.58 | 90 | -2 dBm | 0.492 | 0.732 | 1.16 | 2.36 | 1.58 |
@@ -46,25 +46,25 @@ M2 straps at ff_cold, 1.98 V, against the process specification's maximum curren
 | source strip Via1, one | Via1 | - | 2160 | +2 dBm | 0.058 | 0.091 | 0.40 | 6.85 | 4.39 |
 | source strip Via2, one | Via2 | - | 990 | -2 dBm | 0.104 | 0.154 | 0.40 | 3.86 | 2.59 |
 | source strip Via2, one | Via2 | - | 990 | +2 dBm | 0.120 | 0.187 | 0.40 | 3.34 | 2.14 |
-| source plate | Metal3 | 143.0 | 1 | -2 dBm | 77.251 | 115.019 | 286.00 | 3.70 | 2.49 |
-| source plate | Metal3 | 143.0 | 1 | +2 dBm | 89.132 | 138.959 | 286.00 | 3.21 | 2.06 |
-| source bus | Metal3 | 14.6 | 1 | -2 dBm | 1.657 | 2.468 | 29.20 | 17.62 | 11.83 |
-| source bus | Metal3 | 14.6 | 1 | +2 dBm | 1.912 | 2.981 | 29.20 | 15.27 | 9.79 |
-| source bus | Metal4 | 13.6 | 1 | -2 dBm | 0.915 | 1.362 | 27.20 | 29.73 | 19.97 |
-| source bus | Metal4 | 13.6 | 1 | +2 dBm | 1.055 | 1.646 | 27.20 | 25.77 | 16.53 |
-| source bus | Metal5 | 13.6 | 1 | -2 dBm | 1.259 | 1.875 | 27.20 | 21.60 | 14.50 |
-| source bus | Metal5 | 13.6 | 1 | +2 dBm | 1.453 | 2.266 | 27.20 | 18.72 | 12.01 |
-| source bus | TopMetal1 | 13.6 | 1 | -2 dBm | 6.234 | 9.282 | 204.00 | 32.72 | 21.98 |
-| source bus | TopMetal1 | 13.6 | 1 | +2 dBm | 7.193 | 11.214 | 204.00 | 28.36 | 18.19 |
-| source bus | TopMetal2 | 13.6 | 1 | -2 dBm | 35.844 | 53.369 | 217.60 | 6.07 | 4.08 |
-| source bus | TopMetal2 | 13.6 | 1 | +2 dBm | 41.357 | 64.477 | 217.60 | 5.26 | 3.37 |
-| source bus Via3, one | Via3 | - | 8344 | -2 dBm | 0.011 | 0.016 | 0.40 | 37.12 | 24.93 |
-| source bus Via3, one | Via3 | - | 8344 | +2 dBm | 0.012 | 0.019 | 0.40 | 32.17 | 20.64 |
-| source bus Via4, one | Via4 | - | 8344 | -2 dBm | 0.011 | 0.017 | 0.40 | 35.20 | 23.64 |
-| source bus Via4, one | Via4 | - | 8344 | +2 dBm | 0.013 | 0.020 | 0.40 | 30.51 | 19.57 |
-| source bus TopVia1, one | TopVia1 | - | 2535 | -2 dBm | 0.045 | 0.067 | 1.40 | 31.17 | 20.94 |
-| source bus TopVia1, one | TopVia1 | - | 2535 | +2 dBm | 0.052 | 0.081 | 1.40 | 27.02 | 17.33 |
-| source bus TopVia2, one | TopVia2 | - | 432 | -2 dBm | 0.465 | 0.693 | 10.00 | 21.49 | 14.43 |
-| source bus TopVia2, one | TopVia2 | - | 432 | +2 dBm | 0.537 | 0.837 | 10.00 | 18.62 | 11.95 |
-| source feed at the vss pin | TopMetal2 | 13.6 | 1 | -2 dBm | 77.251 | 115.019 | 217.60 | 2.82 | 1.89 |
-| source feed at the vss pin | TopMetal2 | 13.6 | 1 | +2 dBm | 89.132 | 138.959 | 217.60 | 2.44 | 1.57 |
+| source plate | Metal3 | 143.0 | 1 | -2 dBm | 77.246 | 115.033 | 286.00 | 3.70 | 2.49 |
+| source plate | Metal3 | 143.0 | 1 | +2 dBm | 89.129 | 138.957 | 286.00 | 3.21 | 2.06 |
+| source bus | Metal3 | 14.6 | 1 | -2 dBm | 1.598 | 2.380 | 29.20 | 18.27 | 12.27 |
+| source bus | Metal3 | 14.6 | 1 | +2 dBm | 1.844 | 2.875 | 29.20 | 15.83 | 10.16 |
+| source bus | Metal4 | 13.6 | 1 | -2 dBm | 0.857 | 1.276 | 27.20 | 31.74 | 21.31 |
+| source bus | Metal4 | 13.6 | 1 | +2 dBm | 0.989 | 1.542 | 27.20 | 27.51 | 17.64 |
+| source bus | Metal5 | 13.6 | 1 | -2 dBm | 1.194 | 1.779 | 27.20 | 22.77 | 15.29 |
+| source bus | Metal5 | 13.6 | 1 | +2 dBm | 1.378 | 2.149 | 27.20 | 19.74 | 12.66 |
+| source bus | TopMetal1 | 15.8 | 1 | -2 dBm | 6.704 | 9.983 | 237.00 | 35.35 | 23.74 |
+| source bus | TopMetal1 | 15.8 | 1 | +2 dBm | 7.735 | 12.060 | 237.00 | 30.64 | 19.65 |
+| source bus | TopMetal2 | 13.6 | 1 | -2 dBm | 35.804 | 53.319 | 217.60 | 6.08 | 4.08 |
+| source bus | TopMetal2 | 13.6 | 1 | +2 dBm | 41.312 | 64.408 | 217.60 | 5.27 | 3.38 |
+| source bus Via3, one | Via3 | - | 8344 | -2 dBm | 0.011 | 0.016 | 0.40 | 37.35 | 25.08 |
+| source bus Via3, one | Via3 | - | 8344 | +2 dBm | 0.012 | 0.019 | 0.40 | 32.37 | 20.76 |
+| source bus Via4, one | Via4 | - | 8344 | -2 dBm | 0.011 | 0.017 | 0.40 | 35.63 | 23.93 |
+| source bus Via4, one | Via4 | - | 8344 | +2 dBm | 0.013 | 0.020 | 0.40 | 30.88 | 19.81 |
+| source bus TopVia1, one | TopVia1 | - | 2535 | -2 dBm | 0.044 | 0.066 | 1.40 | 31.73 | 21.31 |
+| source bus TopVia1, one | TopVia1 | - | 2535 | +2 dBm | 0.051 | 0.079 | 1.40 | 27.50 | 17.64 |
+| source bus TopVia2, one | TopVia2 | - | 432 | -2 dBm | 0.471 | 0.702 | 10.00 | 21.21 | 14.24 |
+| source bus TopVia2, one | TopVia2 | - | 432 | +2 dBm | 0.544 | 0.848 | 10.00 | 18.38 | 11.79 |
+| source feed at the vss pin | TopMetal2 | 13.6 | 1 | -2 dBm | 77.246 | 115.033 | 217.60 | 2.82 | 1.89 |
+| source feed at the vss pin | TopMetal2 | 13.6 | 1 | +2 dBm | 89.129 | 138.957 | 217.60 | 2.44 | 1.57 |
